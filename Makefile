@@ -1,0 +1,38 @@
+# Cayro channel build
+
+CELLS := cayro_tia cayro_idac cayro_bias cayro_comparator cayro_capdac
+XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/cosim/cayro_sar_cosim.so
+PYTHON ?= python3
+
+.PHONY: all netlist cosim sim test clean
+
+all: netlist cosim
+
+netlist: $(NETLISTS)
+
+build/xschem/xschemrc: $(XSCHEM_RC)
+	mkdir -p build/xschem $(or $(HOME),/tmp)/.xschem
+	cp $< $@
+	echo 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' >> $@
+
+# Netlist each leaf cell as a real .subckt
+build/xschem/%.spice: xschem/%.sch xschem/%.sym build/xschem/xschemrc
+	xschem -n -s -q -x --rcfile build/xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	grep -q '^\.subckt $*' $@
+
+clean:
+	rm -rf build
+
+# Build the logic for d_cosim and check the vector order its shim will use
+$(COSIM): rtl/cayro_sar_ctrl.sv rtl/cayro_sar_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cat $^ > build/cosim/cayro_sar_cosim.v
+	cd build/cosim && ngspice vlnggen -- -sv --top-module cayro_sar_cosim cayro_sar_cosim.v > vlnggen.log 2>&1
+	test -f $@
+	sed -n 2,3p build/cosim/cayro_sar_cosim_obj_dir/outputs.h | tr -d '\n ' | \
+	  grep -q 'VL_DATA(,out_hi,31,0)VL_DATA(,out_lo,31,0)'
+
+cosim: $(COSIM)
