@@ -10,6 +10,17 @@ PYTHON ?= python3
 
 all: netlist cosim
 
+# Run the whole channel at typical and print its code
+sim: all
+	signoff sim signoff/cayro.toml channel --corner tt
+
+# Check the measurement code, then sign off every row and show what is still open
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/cayro.toml
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
 netlist: $(NETLISTS)
 
 build/xschem/xschemrc: $(XSCHEM_RC)

@@ -1,13 +1,13 @@
 Capacitor DAC sampled capacitance
 
-* tracking array with the comparator as its load
+* Load the array with the comparator
 x1 vdd 0 track toprst vout refp refn vrefa top
 + code code code code code code code code code code code code code code code code
 + code code code code code code code code code code code code code code code
 + code code code code code cayro_capdac
 x2 vdd 0 clkc top vrefa toprst out cayro_comparator
 
-* supplies and references
+* Drive supplies and references
 vdd vdd 0 {vdd}
 vrefa vrefa_s 0 0.6
 rrefa vrefa_s vrefa 100
@@ -16,7 +16,7 @@ rrefp refp_s refp 100
 vrefn refn_s 0 0.35
 rrefn refn_s refn 100
 
-* controls held in tracking, code all zero
+* Hold the controls in tracking with code zero
 vtrack track_s 0 {vdd}
 rtrack track_s track 50
 vtoprst toprst_s 0 {vdd}
@@ -26,7 +26,7 @@ rcode code_s code 50
 vclkc clkc_s 0 0
 rclkc clkc_s clkc 50
 
-* amplifier output step of 100 mV around VREFA
+* Step the amplifier output by 100 mV around VREFA
 vvout vout_s 0 pwl(0 0.55 2u 0.55 2.001u 0.65)
 rvout vout_s vout 100
 
@@ -36,7 +36,7 @@ save v(vout) v(top) v(vrefa) i(vvout) @m.x1.xmrtop.msky130_fd_pr__nfet_01v8[id]
 echo "sampling: 100 mV step on VOUT, array tracking"
 tran 1n 4u
 
-* step charge taken from VOUT and through the TOP reset
+* Measure the charge from VOUT and through the TOP reset
 meas tran v_before find v(vout) at=1.9u
 meas tran v_after find v(vout) at=3.9u
 meas tran q_vout integ i(vvout) from=1.9u to=3.9u
@@ -44,11 +44,11 @@ meas tran q_top integ @m.x1.xmrtop.msky130_fd_pr__nfet_01v8[id] from=1.9u to=3.9
 let c_sampled_ff = -1e15 * q_vout / (v_after - v_before)
 let c_top_ff = 1e15 * q_top / (v_after - v_before)
 
-* rail check on the tracked nodes
+* Check that TOP stays within the rails and settles
 meas tran top_max_v max v(top)
 meas tran top_min_v min v(top)
-meas tran top_settled_mv find v(top) at=3.9u
-let top_error_mv = 1e3 * (top_settled_mv - v(vrefa)[length(v(vrefa)) - 1])
+meas tran top_settled_v find v(top) at=3.9u
+let top_error_mv = 1e3 * (top_settled_v - v(vrefa)[length(v(vrefa)) - 1])
 
 print c_sampled_ff c_top_ff top_max_v top_min_v top_error_mv
 .endc

@@ -1,0 +1,78 @@
+Cayro wake-up
+
+* Two copies of the analog path wake together, one with the sensor stepped up to
+* 80 kOhm (+250 nA) and one down to 133.3 kOhm (-250 nA) at the release of PD.
+* RSTSW opens 6.5 us after release, as the logic opens it at cycle 4.
+.param t_release=5u t_reset_open=6.5u t_stop={t_release + 60u}
+.csparam t_release={t_release}
+.csparam t_reset_open={t_reset_open}
+.csparam t_stop={t_stop}
+
+.subckt wake_path VDD PD RSTSW TRACK VREFA REFP REFN VISET SBIAS SENSE CTRL_LOW ZA_HIGH vout
+xbias VDD 0 PD ib_tia ib_vi cayro_bias
+xtia VDD 0 PD RSTSW 0 VREFA SBIAS SENSE sum vout vout VISET iset ib_tia cayro_tia
+xidac VDD 0 PD RSTSW VREFA iset iset sum ib_vi ZA_HIGH CTRL_LOW CTRL_LOW CTRL_LOW
++ CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW cayro_idac
+xcapdac VDD 0 TRACK TRACK vout REFP REFN VREFA top
++ CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW CTRL_LOW cayro_capdac
+C_wsum sum 0 20f
+C_wvout vout 0 30f
+C_wiset iset 0 10f
+.ends wake_path
+
+* Supply and bench references, one set for each copy
+vsup vdd_source 0 {vdd}
+rsup vdd_source VDD 1
+vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)
+rpd pd_source PD 50
+vrstsw rstsw_source 0 pwl(0 {vdd} {t_release + t_reset_open} {vdd} {t_release + t_reset_open + 1n} 0)
+rrstsw rstsw_source RSTSW 50
+vtrack track_source 0 {vdd}
+rtrack track_source TRACK 50
+vlow low_source 0 0
+rlow low_source CTRL_LOW 50
+vhigh high_source 0 {vdd}
+rhigh high_source ZA_HIGH 50
+vrefp refp_source 0 0.85
+rrefp refp_source REFP 100
+vrefn refn_source 0 0.35
+rrefn refn_source REFN 100
+vviset viset_source 0 1.1
+rviset viset_source VISET 100
+vvrefa_up vrefa_up_source 0 0.6
+rvrefa_up vrefa_up_source VREFA_UP 100
+vvrefa_down vrefa_down_source 0 0.6
+rvrefa_down vrefa_down_source VREFA_DOWN 100
+vsbias_up sbias_up_source 0 0.7
+rsbias_up sbias_up_source SBIAS_UP 100
+vsbias_down sbias_down_source 0 0.7
+rsbias_down sbias_down_source SBIAS_DOWN 100
+
+* Sensors, stepped at release
+vstep step_control 0 pwl(0 0 {t_release} 0 {t_release + 1n} 1)
+vstep_n step_control_n 0 pwl(0 1 {t_release} 1 {t_release + 1n} 0)
+.model sensor_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
+rsensor_up SBIAS_UP SENSE_UP 100k
+csensor_up SBIAS_UP SENSE_UP 10p
+rstep_up SBIAS_UP step_up 400k
+sstep_up step_up SENSE_UP step_control 0 sensor_switch
+rsensor_down SBIAS_DOWN sensor_down 100k
+csensor_down SBIAS_DOWN SENSE_DOWN 10p
+rstep_down sensor_down SENSE_DOWN 33.333k
+sstep_down sensor_down SENSE_DOWN step_control_n 0 sensor_switch
+
+xdut_up VDD PD RSTSW TRACK VREFA_UP REFP REFN VISET SBIAS_UP SENSE_UP CTRL_LOW ZA_HIGH vout_up wake_path
+xdut_down VDD PD RSTSW TRACK VREFA_DOWN REFP REFN VISET SBIAS_DOWN SENSE_DOWN CTRL_LOW ZA_HIGH vout_down wake_path
+
+.save v(PD) v(vout_up) v(vout_down) i(vvrefa_up) i(vvrefa_down)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 20n $&t_stop
+wrdata wake.txt v(pd) v(vout_up) v(vout_down) i(vvrefa_up) i(vvrefa_down)
+echo stimulus t_release $&t_release
+echo stimulus t_reset_open $&t_reset_open
+.endc
+.end

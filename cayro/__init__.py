@@ -1,0 +1,1 @@
+"""Cayro readout channel: measurements and model."""

@@ -1,0 +1,123 @@
+"""Channel measurements
+
+Figures taken from simulated waveforms: settling time, codes read from logic
+outputs, the ideal code of an amplifier voltage, and the validity of a code.
+"""
+import numpy as np
+
+FULL_SCALE_CODES = 1024
+MID_CODE = 512
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise ValueError("time and value must be equal 1-D arrays of two or more samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time must not decrease")
+    return t, v
+
+
+def settling_time(t, v, tolerance, start, final=None):
+    """Time from start until v enters final +/- tolerance for good.
+
+    final defaults to the last sample. The answer is measured on linear
+    interpolation between samples.
+    """
+    t, v = _checked(t, v)
+    if tolerance <= 0:
+        raise ValueError("tolerance must be positive")
+    if not t[0] <= start < t[-1]:
+        raise ValueError("start lies outside the waveform")
+    if final is None:
+        final = v[-1]
+    error = np.abs(v - final) - tolerance
+    if error[-1] > 0:
+        raise ValueError("waveform has not settled by its end")
+
+    # Find the last sample outside the band
+    outside = np.nonzero((error > 0) & (t >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+
+    # Interpolate the crossing into the band
+    t0, t1, e0, e1 = t[k], t[k + 1], error[k], error[k + 1]
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1)
+    return crossing - start
+
+
+def first_crossing(t, v, level, rising=True, after=None):
+    """Time of the first crossing of level in the given direction."""
+    t, v = _checked(t, v)
+    above = v > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    for k in edges:
+        if above[k + 1] != rising:
+            continue
+        crossing = t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k])
+        if after is None or crossing >= after:
+            return crossing
+    raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level}")
+
+
+def value_at(t, v, when):
+    """Linearly interpolated value at one instant."""
+    t, v = _checked(t, v)
+    if not t[0] <= when <= t[-1]:
+        raise ValueError("instant lies outside the waveform")
+    return float(np.interp(when, t, v))
+
+
+def code_from_bits(levels, vdd):
+    """Code of logic output voltages, most significant bit first.
+
+    A level between 30 % and 70 % of the supply is no logic level and fails.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size == 0 or not np.all(np.isfinite(levels)):
+        raise ValueError("bit levels must be a non-empty list of numbers")
+    if vdd <= 0:
+        raise ValueError("supply must be positive")
+    share = levels / vdd
+    if np.any((share > 0.3) & (share < 0.7)):
+        raise ValueError("a bit level lies between logic levels")
+    if np.any((share < -0.1) | (share > 1.1)):
+        raise ValueError("a bit level lies outside the rails")
+    code = 0
+    for high in share >= 0.5:
+        code = 2 * code + int(high)
+    return code
+
+
+def ideal_code(vout, vrefa, refp, refn):
+    """Code that an ideal converter gives for an amplifier voltage, unrounded."""
+    span = refp - refn
+    if span <= 0:
+        raise ValueError("REFP must lie above REFN")
+    return MID_CODE + FULL_SCALE_CODES * (vout - vrefa) / span
+
+
+def channel_code(sensor_current, zero_adjust, unit_current, feedback_resistance,
+                 vrefa, refp, refn):
+    """Ideal channel code for a sensor current and a ZeroAdj setting."""
+    if not 0 <= zero_adjust <= 255:
+        raise ValueError("ZeroAdj is an 8-bit code")
+    vout = vrefa - (sensor_current - zero_adjust * unit_current) * feedback_resistance
+    return ideal_code(vout, vrefa, refp, refn)
+
+
+def code_is_valid(code, vout_sampled, vrefa, refp, refn, window=8):
+    """A code is valid within window LSB of the sampled amplifier voltage."""
+    return abs(code - ideal_code(vout_sampled, vrefa, refp, refn)) <= window
+
+
+def worst(values, larger_is_worse=True):
+    """Worst of several figures; a missing one fails."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise ValueError("every figure must be a finite number")
+    return max(values) if larger_is_worse else min(values)

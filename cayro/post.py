@@ -1,0 +1,153 @@
+"""Figures of the channel-level benches
+
+Run by signoff after each run of a deck, in the project's root, with the run's
+folder in SIGNOFF_DIR. Prints 'name = value' lines; exits non-zero when the
+waveforms do not give a figure.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cayro import design
+from cayro.measure import (channel_code, code_from_bits, code_is_valid, first_crossing,
+                           ideal_code, settling_time, value_at, worst)
+from cayro.waveform import Waveforms, stimulus
+
+BITS = [f"v(d{k})" for k in range(9, -1, -1)]
+
+
+def results(wave, vdd, release):
+    """Every conversion after release: hold instant, sampled VOUT, code and its time."""
+    toprst, done = wave["v(xdut.xsar.toprst)"], wave["v(done)"]
+    t = wave.t
+    found = []
+    after = release
+    while True:
+        try:
+            hold = first_crossing(t, toprst, vdd / 2, rising=False, after=after)
+        except ValueError:
+            break
+        ready = hold + design.RESULT_CYCLES_AFTER_HOLD * design.CLOCK_PERIOD
+        read = ready + 0.5 * design.CLOCK_PERIOD
+        if read > t[-1]:
+            break
+        if value_at(t, done, read) < vdd / 2:
+            raise ValueError(f"DONE is low {read * 1e6:.2f} us after a conversion")
+        code = code_from_bits([value_at(t, wave[bit], read) for bit in BITS], vdd)
+        vout = value_at(t, wave["v(xdut.vout)"], hold)
+        refs = [value_at(t, wave[name], hold) for name in ("v(vrefa)", "v(refp)", "v(refn)")]
+        found.append({"hold": hold, "ready": ready, "code": code, "vout": vout, "refs": refs})
+        after = hold + design.CLOCK_PERIOD
+    if not found:
+        raise ValueError("no conversion finished after release")
+    return found
+
+
+def rails(wave, vdd, names):
+    for name in names:
+        v = wave[name]
+        if v.min() < -0.1 or v.max() > vdd + 0.1:
+            raise ValueError(f"{name} leaves the rails ({v.min():.3f} V to {v.max():.3f} V)")
+
+
+def channel(folder, vdd):
+    wave = Waveforms(folder / "channel.txt")
+    given = stimulus(folder / "run.log")
+    rails(wave, vdd, ["v(xdut.vout)"])
+    release = first_crossing(wave.t, wave["v(pd)"], vdd / 2, rising=False)
+    first = results(wave, vdd, release)[0]
+    vrefa, refp, refn = first["refs"]
+
+    # Compare with the nominal channel
+    sensor_current = (design.SBIAS - design.VREFA) / given["r_sensor_final"]
+    expected = channel_code(sensor_current, int(given["za"]), design.UNIT_CURRENT,
+                            design.FEEDBACK_RESISTANCE, design.VREFA, design.REFP, design.REFN)
+    print(f"code = {first['code']}")
+    print(f"code_ideal = {expected:.2f}")
+    print(f"code_error_lsb = {abs(first['code'] - expected):.2f}")
+    print(f"vout_sampled_mv = {first['vout'] * 1e3:.3f}")
+    print(f"code_of_sampled_vout = {ideal_code(first['vout'], vrefa, refp, refn):.2f}")
+
+    # Time to the first valid code
+    if not code_is_valid(first["code"], first["vout"], vrefa, refp, refn):
+        raise ValueError("the first code is not within 8 LSB of the sampled amplifier output")
+    print(f"t_valid_us = {(first['ready'] - release) * 1e6:.3f}")
+
+    # Average supply current while awake and converting
+    window = (wave.t >= release) & (wave.t <= first["ready"])
+    current = -np.trapezoid(wave["i(vsup)"][window], wave.t[window]) / (first["ready"] - release)
+    print(f"iactive_ua = {current * 1e6:.3f}")
+
+
+def testmode(folder, vdd):
+    wave = Waveforms(folder / "testmode.txt")
+    given = stimulus(folder / "run.log")
+    rails(wave, vdd, ["v(xdut.vout)"])
+    release = first_crossing(wave.t, wave["v(pd)"], vdd / 2, rising=False)
+    found = results(wave, vdd, release)
+
+    # Take the first result before the ZeroAdj change and the second one after it
+    before = [r for r in found if r["ready"] < given["t_change"]]
+    after = [r for r in found if r["hold"] > given["t_change"]]
+    if not before or len(after) < 2:
+        raise ValueError("the run does not hold one result before the change and two after it")
+    low, high = before[0], after[1]
+    for name, result in (("low", low), ("high", high)):
+        vrefa, refp, refn = result["refs"]
+        print(f"code_{name} = {result['code']}")
+        print(f"vout_{name}_mv = {result['vout'] * 1e3:.3f}")
+        if not code_is_valid(result["code"], result["vout"], vrefa, refp, refn):
+            raise ValueError(f"the {name} code is not within 8 LSB of the sampled amplifier output")
+    print(f"code_discarded = {after[0]['code']}")
+    print(f"code_diff = {high['code'] - low['code']}")
+    print(f"vout_diff_mv = {(high['vout'] - low['vout']) * 1e3:.3f}")
+
+
+def wake(folder, vdd):
+    wave = Waveforms(folder / "wake.txt")
+    given = stimulus(folder / "run.log")
+    release = first_crossing(wave.t, wave["v(pd)"], vdd / 2, rising=False)
+    times = {}
+    for step in ("up", "down"):
+        name = f"v(vout_{step})"
+        rails(wave, vdd, [name])
+        times[step] = settling_time(wave.t, wave[name], 0.25e-3, release)
+        print(f"t_settle_{step}_us = {times[step] * 1e6:.3f}")
+    print(f"t_settle_us = {worst(times.values()) * 1e6:.3f}")
+
+    # Peak reference current while the follower holds SUM
+    window = (wave.t >= release) & (wave.t <= release + given["t_reset_open"])
+    peak = max(np.abs(wave[f"i(vvrefa_{step})"][window]).max() for step in ("up", "down"))
+    print(f"ivrefa_peak_ua = {peak * 1e6:.3f}")
+
+
+def powerdown(folder, vdd):
+    wave = Waveforms(folder / "powerdown.txt")
+    given = stimulus(folder / "run.log")
+    window = (wave.t >= given["t_from"]) & (wave.t <= given["t_to"])
+    if window.sum() < 10:
+        raise ValueError("too few samples in the averaging window")
+    current = -np.trapezoid(wave["i(vsup)"][window], wave.t[window]) / (given["t_to"] - given["t_from"])
+    print(f"ipd_ua = {current * 1e6:.4f}")
+
+
+BENCHES = {"channel": channel, "testmode": testmode, "wake": wake, "powerdown": powerdown}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m cayro.post {{{','.join(BENCHES)}}}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+    if vdd is None:
+        sys.exit("SIGNOFF_VDD is not set")
+    try:
+        BENCHES[argv[1]](folder, vdd)
+    except (ValueError, KeyError, OSError) as error:
+        sys.exit(f"{argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each finding below was worked as a concrete failing case, and the plan was changed to remove it. The last column names the bench or run that now covers the case. Rows marked *pending* name a bench that is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss_cold with the 80 kOhm sensor and ZA = 144, Iin Rf is 1.44 V against 1.125 V of DAC current, so VOUT falls below REFN and the code clips at 0.
+     - serious
+     - ZA = 156 in the channel bench, giving ideal codes 448, 64 and 832 at tt, ss_cold and ff_hot.
+     - ``channel`` bench at every corner (``function`` row).
+   * - 2
+     - Output noise reached 460 to 500 uV because 7.8 nA sinks sit in weak inversion and the V-to-I loop copies a 64-unit reference's noise onto 128 output units.
+     - serious
+     - 125 nA strong-inversion units, a 1 uA reference of eight units, Cf = 1.5 pF.
+     - ``noise`` bench, with each poly resistor's thermal noise added and printed.
+   * - 3
+     - With 31 Cu on the LSB node, an LSB unit weighs 1/31.03 of an MSB unit, so each of the 31 carries steps by 0.03 LSB (-0.97 LSB DNL with perfect capacitors).
+     - serious
+     - A terminating unit on the LSB node (32 Cu), sampled with the array and held at REFN during conversion.
+     - ``model_dnl`` at zero mismatch (*pending*, the model is not built yet). The whole channel converts through the transistor CAPDAC in ``channel`` and ``testmode``.
+   * - 4
+     - A binary MSB half gave 0.725 LSB of DNL at 12 um2 before the worst over all codes and 4 fF of LSB-node wiring (0.9 LSB).
+     - serious
+     - Thermometer-coded MSB half, LSB-node wiring under 5 fF.
+     - ``dnl`` row from ``model_dnl`` (*pending*).
+   * - 5
+     - At ss_cold the TIA took 16 to 17 us on top of 25 us for the DAC gate line, so wake-up missed 40 us.
+     - serious
+     - DAC and TIA settle together, Cf = 1.5 pF, a gate line of about 10 pF with a slew boost.
+     - ``wake`` bench at every corner (``wake_time`` row).
+   * - 6
+     - Matching 7.8 nA units needed 356 pF of gate and 40 us of slewing, and a smaller line broke the test-mode window.
+     - serious
+     - 125 nA units for bits 4 to 7 and the reference, bits 0 to 3 split from one more unit, slew boost during wake.
+     - ``testmode`` bench with 16 mismatch samples, ``vi_loop`` and ``wake`` benches.
+   * - 7
+     - At release the op-amp ran open-loop into the VOUT clamp (about 250 uA) and sagged VREFA by 25 mV.
+     - moderate
+     - A reset switch across Cf makes the op-amp a unity follower during wake, and only VOUT is clamped in power-down.
+     - ``wake`` bench prints the peak VREFA current during wake (``ivrefa_peak_ua``).
+   * - 8
+     - D could not both be held through power-down and be cleared by PD.
+     - moderate
+     - RST_N clears D and DONE, and PD resets only the sequencer through a two-flop synchroniser.
+     - Logic reset test and logic bench cases (*pending*). The channel benches run the logic through d_cosim.
+   * - 9
+     - StrongARM kickback moved only the floating top plate, an offset of about 5.5 LSB that changes with the lvt threshold.
+     - moderate
+     - The comparator's reference input sits on a matched floating capacitor, reset to VREFA and released with the top plate.
+     - Channel validity check (code within 8 LSB of the sampled VOUT) in ``channel`` at every corner.
+   * - 10
+     - Two wakes per testmode run made 108 conversions, over 40 minutes on 8 cores.
+     - serious
+     - One wake per testmode run with a repeat conversion, and at most 2 core-minutes for one conversion at ss_cold.
+     - CPU time of one ``channel`` run at ss_cold, recorded in the README.
+   * - 11
+     - With the reset switch closed, the feedback factor is 1 and the sensor's 10 pF joins the output, so an amplifier with 70 degrees as a TIA can have about 16 degrees as a follower, and the wake bench would not show it.
+     - serious
+     - ``loop.pm_deg`` is the worse of the TIA state (80, 100 and 133 kOhm sensors) and the follower state, with the real reset switch, sensor and CAPDAC load.
+     - ``loop`` bench at every corner (``phase_margin`` row).
+   * - 12
+     - A ZeroAdj change late in tracking gives a half-settled result while DONE stays high, so a tester reading the next update can fail a good part.
+     - moderate
+     - The first D update after a ZA or TEST change is discarded. The tester waits for the second update (at least 64 cycles) or restarts through PD.
+     - ``testmode`` bench changes ZA just after DONE, discards the next update and reads the one after.

@@ -1,0 +1,182 @@
+"""Measurement code against signals with known answers"""
+import math
+
+import numpy as np
+import pytest
+
+from cayro import design
+from cayro.measure import (channel_code, code_from_bits, code_is_valid, first_crossing,
+                           ideal_code, settling_time, value_at, worst)
+from cayro.waveform import Waveforms, stimulus
+
+
+def exponential(tau, step, start=1e-6, stop=40e-6, points=40001):
+    t = np.linspace(0, stop, points)
+    v = np.where(t < start, 0.0, step * (1 - np.exp(-(t - start) / tau)))
+    return t, v
+
+
+@pytest.mark.parametrize("tau", [1.5e-6, 3e-6])
+def test_settling_of_an_exponential(tau):
+    t, v = exponential(tau, 0.44)
+    expected = tau * math.log(0.44 / 0.25e-3)
+    assert settling_time(t, v, 0.25e-3, 1e-6, final=0.44) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_tells_a_doubled_time_constant():
+    fast = settling_time(*exponential(1.5e-6, 0.44), 0.25e-3, 1e-6, final=0.44)
+    slow = settling_time(*exponential(3e-6, 0.44), 0.25e-3, 1e-6, final=0.44)
+    assert slow / fast == pytest.approx(2.0, rel=1e-3)
+
+
+def test_settling_of_a_falling_step():
+    t, v = exponential(2e-6, -0.3)
+    expected = 2e-6 * math.log(0.3 / 0.25e-3)
+    assert settling_time(t, v, 0.25e-3, 1e-6, final=-0.3) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_counts_from_start():
+    t, v = exponential(1.5e-6, 0.44, start=5e-6)
+    assert settling_time(t, v, 0.25e-3, 5e-6, final=0.44) == pytest.approx(
+        1.5e-6 * math.log(0.44 / 0.25e-3), rel=1e-3)
+
+
+def test_settling_of_a_ramp_is_its_length():
+    t = np.linspace(0, 10e-6, 10001)
+    v = np.clip((t - 1e-6) / 4e-6, 0, 1) * 0.5
+    # The band is entered 0.25 mV before the ramp's end
+    expected = 4e-6 * (1 - 0.25e-3 / 0.5)
+    assert settling_time(t, v, 0.25e-3, 1e-6) == pytest.approx(expected, rel=1e-4)
+
+
+def test_settling_sees_late_ringing():
+    t, v = exponential(1e-6, 0.2)
+    v = v + np.where((t > 20e-6) & (t < 21e-6), 1e-3, 0.0)
+    assert settling_time(t, v, 0.25e-3, 1e-6, final=0.2) == pytest.approx(20e-6, abs=2e-9)
+
+
+def test_unsettled_waveform_fails():
+    t, v = exponential(30e-6, 0.44)
+    with pytest.raises(ValueError):
+        settling_time(t, v, 0.25e-3, 1e-6, final=0.44)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "backwards", "mismatch"])
+def test_garbled_waveform_fails(broken):
+    t, v = exponential(1e-6, 0.1)
+    if broken == "nan":
+        v[100] = np.nan
+    elif broken == "short":
+        t, v = t[:1], v[:1]
+    elif broken == "backwards":
+        t = t[::-1]
+    else:
+        v = v[:-5]
+    with pytest.raises(ValueError):
+        settling_time(t, v, 0.25e-3, 1e-6)
+
+
+def test_crossing_directions_differ():
+    t = np.linspace(0, 4, 4001)
+    v = np.where(t < 1, 0.0, np.where(t < 3, 1.8, 0.0))
+    assert first_crossing(t, v, 0.9, rising=True) == pytest.approx(1.0, abs=2e-3)
+    assert first_crossing(t, v, 0.9, rising=False) == pytest.approx(3.0, abs=2e-3)
+    with pytest.raises(ValueError):
+        first_crossing(t, v, 0.9, rising=True, after=1.5)
+
+
+def test_value_at_interpolates_a_ramp():
+    t = np.linspace(0, 1, 11)
+    assert value_at(t, 2 * t, 0.55) == pytest.approx(1.1)
+    with pytest.raises(ValueError):
+        value_at(t, 2 * t, 1.5)
+
+
+def test_code_from_bits_msb_first():
+    vdd = 1.8
+    assert code_from_bits([vdd, 0, 0, 0, 0, 0, 0, 0, 0, 0], vdd) == 512
+    assert code_from_bits([0, 0, 0, 0, 0, 0, 0, 0, 0, vdd], vdd) == 1
+    assert code_from_bits([0, vdd, vdd, vdd, 0, 0, 0, 0, 0, 0], vdd) == 448
+
+
+@pytest.mark.parametrize("levels", [[1.8, 0.9, 0], [], [1.8, float("nan")], [2.5, 0]])
+def test_garbled_bits_fail(levels):
+    with pytest.raises(ValueError):
+        code_from_bits(levels, 1.8)
+
+
+def test_ideal_code_ends_and_sign():
+    assert ideal_code(0.6, 0.6, 0.85, 0.35) == pytest.approx(512)
+    assert ideal_code(0.85, 0.6, 0.85, 0.35) == pytest.approx(1024)
+    assert ideal_code(0.35, 0.6, 0.85, 0.35) == pytest.approx(0)
+    assert ideal_code(0.6 - 31.25e-3, 0.6, 0.85, 0.35) == pytest.approx(448)
+    with pytest.raises(ValueError):
+        ideal_code(0.6, 0.6, 0.35, 0.85)
+
+
+def test_channel_codes_of_the_benches():
+    ideal = lambda current, za: channel_code(current, za, design.UNIT_CURRENT,
+                                             design.FEEDBACK_RESISTANCE, 0.6, 0.85, 0.35)
+    assert design.UNIT_CURRENT == pytest.approx(7.8125e-9)
+    assert ideal(0.1 / 80e3, 156) == pytest.approx(448)
+    assert ideal(1e-6, 128) == pytest.approx(512)
+    assert ideal(1e-6, 144) - ideal(1e-6, 128) == pytest.approx(256)
+    with pytest.raises(ValueError):
+        ideal(1e-6, 256)
+
+
+def test_validity_window_both_sides():
+    vout = 0.6 - 31.25e-3
+    assert code_is_valid(448, vout, 0.6, 0.85, 0.35)
+    assert code_is_valid(456, vout, 0.6, 0.85, 0.35)
+    assert code_is_valid(440, vout, 0.6, 0.85, 0.35)
+    assert not code_is_valid(457, vout, 0.6, 0.85, 0.35)
+    assert not code_is_valid(439, vout, 0.6, 0.85, 0.35)
+    assert not code_is_valid(576, vout, 0.6, 0.85, 0.35)
+
+
+@pytest.mark.parametrize("values", [[12.5, 17.0], [17.0, 12.5]])
+def test_worst_in_either_order(values):
+    assert worst(values) == 17.0
+    assert worst(values, larger_is_worse=False) == 12.5
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [1.0, None]])
+def test_worst_of_missing_fails(values):
+    with pytest.raises((ValueError, TypeError)):
+        worst(values)
+
+
+def test_waveform_file(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) i(vsup)\n 0 1 -2e-6\n 1e-6 2 -3e-6\n 2e-6 3 -4e-6\n")
+    wave = Waveforms(path)
+    assert list(wave["V(A)"]) == [1, 2, 3]
+    assert list(wave.t) == [0, 1e-6, 2e-6]
+    with pytest.raises(KeyError):
+        wave["v(b)"]
+
+
+@pytest.mark.parametrize("text", [
+    " time v(a)\n 0 1\n 1e-6 2 3\n 2e-6 3\n",
+    " time v(a)\n 0 1\n 1e-6 two\n 2e-6 3\n",
+    " time v(a)\n 0 1\n",
+    " time v(a)\n 0 1\n 1e-6 nan\n 2e-6 3\n",
+])
+def test_garbled_waveform_file_fails(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        Waveforms(path)
+
+
+def test_stimulus_lines(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("ngspice\nstimulus za 156\nstimulus t_release 5e-06\n")
+    assert stimulus(path) == {"za": 156.0, "t_release": 5e-6}
+    path.write_text("stimulus za\n")
+    with pytest.raises(ValueError):
+        stimulus(path)
+    path.write_text("nothing here\n")
+    with pytest.raises(ValueError):
+        stimulus(path)
