@@ -16,26 +16,35 @@ rtest test_dc test 50
 rsensor sbias sense {rsens}
 csensor sbias sense 10p
 
-* bias sink stand-in until cayro_bias is netlisted
-iib ib_sink vss 1u
-rib ib ib_sink 1Meg
+* bias cell and current DAC at ZA = 128, ISENSE joined to ISET
+vhigh high_dc vss {vdd}
+rhigh high_dc high 50
+xbias vdd vss pd ib ib_vi cayro_bias
+xidac vdd vss pd rstsw vrefa iset iset sum ib_vi high low low low low low low low cayro_idac
 
-* IDAC stand-in at ZA = 128: 1 uA out of SUM, its drain capacitance, ISET held at VREFA
-iidac sum vss 1u
-xcidac sum vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 MF=1
-riset iset vrefa 100
+* tracking CAPDAC on VOUT, every code bit low
+vtrack track_dc vss {vdd}
+rtrack track_dc track 50
+vtoprst toprst_dc vss {vdd}
+rtoprst toprst_dc toprst 50
+vlow low_dc vss 0
+rlow low_dc low 50
+vrefp refp_dc vss 0.85
+rrefp refp_dc refp 100
+vrefn refn_dc vss 0.35
+rrefn refn_dc refn 100
+xcdac vdd vss track toprst vout refp refn vrefa top
++ low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low low cayro_capdac
 
-* CAPDAC stand-in: 1.6 pF of bottom plates through a tracking switch
-xmtrack vout vdd bottom vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1
-xcdac vrefa bottom sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3 MF=1
-
-x1 vdd vss pd rstsw test vrefa sbias sense sum vout fb viset iset ib cayro_tia
+vtia_supply vdd vdd_tia 0
+x1 vdd_tia vss pd rstsw test vrefa sbias sense sum vout fb viset iset ib cayro_tia
 
 * break the loop between VOUT and FB
 vz fb vout dc 0 ac {vinj}
 iz vss fb dc 0 ac {iinj}
 .ends
 
+* supply and references
 vdd vdd 0 {vdd}
 vss vss 0 0
 vrefa vrefa_dc 0 0.6
@@ -54,7 +63,15 @@ xi_follower vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens=100k rstsw_on=1 i
 
 .control
 set num_threads=1
-save all
+
+* keep the probed nodes only
+save v(vdd) i(v.xv_tia_100k.vtia_supply)
+foreach case tia_80k tia_100k tia_133k follower
+  save i(v.xi_{$case}.vz)
+  foreach node vout sum fb ib iset sense x1.n1 x1.d1 x1.tail x1.nz x1.rf10 x1.rs5 x1.testr
+    save v(xv_{$case}.{$node})
+  end
+end
 
 * check the operating point against the rails
 op
@@ -76,8 +93,8 @@ let op_vmin_v = vmin
 let op_in_rails = (vmax lt v(vdd) + 0.01) * (vmin gt -0.01)
 let vout_op_v = v(xv_tia_100k.vout)
 let vout_follower_op_v = v(xv_follower.vout)
-let idd_ua = -i(vdd) / 8 * 1e6
-print op_vmax_v op_vmin_v op_in_rails vout_op_v vout_follower_op_v idd_ua
+let idd_tia_ua = i(v.xv_tia_100k.vtia_supply) * 1e6
+print op_vmax_v op_vmin_v op_in_rails vout_op_v vout_follower_op_v idd_tia_ua
 
 * sweep the loop gain
 ac dec 40 10 100meg

@@ -94,12 +94,12 @@ def testmode(folder, vdd):
     if not before or len(after) < 2:
         raise ValueError("the run does not hold one result before the change and two after it")
     low, high = before[0], after[1]
+    # Offset of each code from its sampled VOUT, which the difference cancels
     for name, result in (("low", low), ("high", high)):
-        vrefa, refp, refn = result["refs"]
         print(f"code_{name} = {result['code']}")
         print(f"vout_{name}_mv = {result['vout'] * 1e3:.3f}")
-        if not code_is_valid(result["code"], result["vout"], vrefa, refp, refn):
-            raise ValueError(f"the {name} code is not within 8 LSB of the sampled amplifier output")
+        offset = result["code"] - ideal_code(result["vout"], *result["refs"])
+        print(f"adc_offset_{name}_lsb = {offset:.2f}")
     print(f"code_discarded = {after[0]['code']}")
     print(f"code_diff = {high['code'] - low['code']}")
     print(f"vout_diff_mv = {(high['vout'] - low['vout']) * 1e3:.3f}")

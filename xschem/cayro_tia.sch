@@ -9,14 +9,14 @@ T {invert the logic inputs} 0 -220 0 0 0.25 0.25 {}
 T {combine reset and power-down} 0 -200 0 0 0.25 0.25 {}
 T {mirror the bias current} 0 -180 0 0 0.25 0.25 {}
 T {amplify the error} 0 -160 0 0 0.25 0.25 {}
-T {compensate} 0 -140 0 0 0.25 0.25 {}
+T {compensate the second stage} 0 -140 0 0 0.25 0.25 {}
 T {shut down in power-down} 0 -120 0 0 0.25 0.25 {}
 T {close the feedback} 0 -100 0 0 0.25 0.25 {}
 T {select sensor or test resistor} 0 -80 0 0 0.25 0.25 {}
-T {feedback resistor} 0 -60 0 0 0.25 0.25 {}
-T {current reference resistor} 0 -40 0 0 0.25 0.25 {}
-T {test resistor} 0 -20 0 0 0.25 0.25 {}
-T {wire loads} 0 0 0 0 0.25 0.25 {}
+T {feed back through Rf, 20 segments} 0 -60 0 0 0.25 0.25 {}
+T {set the reference current through Rset, 10 segments} 0 -40 0 0 0.25 0.25 {}
+T {add the test resistor, 2 segments} 0 -20 0 0 0.25 0.25 {}
+T {add wire loads} 0 0 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 280 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 310 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 340 0 0 {name=p3 lab=PD}
@@ -121,18 +121,18 @@ C {devices/lab_pin.sym} 1020 800 0 0 {name=l58 lab=IB}
 C {devices/lab_pin.sym} 1060 770 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 1060 800 0 1 {name=l60 lab=VDD}
 T {diode for the 1 uA sink, long L for matching} 1110 760 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 800 0 0 {name=MT W=16 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 800 0 0 {name=MT W=32 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 830 0 1 {name=l61 lab=TAIL}
 C {devices/lab_pin.sym} 1440 800 0 0 {name=l62 lab=IB}
 C {devices/lab_pin.sym} 1480 770 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1480 800 0 1 {name=l64 lab=VDD}
-T {tail 4 uA, 4x the diode} 1530 760 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 800 0 0 {name=MOUTP W=40 L=2 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail 8 uA, 8x the diode, high gm1 for noise} 1530 760 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 800 0 0 {name=MOUTP W=32 L=2 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 830 0 1 {name=l65 lab=VOUT}
 C {devices/lab_pin.sym} 1860 800 0 0 {name=l66 lab=IB}
 C {devices/lab_pin.sym} 1900 770 0 1 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 1900 800 0 1 {name=l68 lab=VDD}
-T {output stage source 10 uA, 10x the diode} 1950 760 0 0 0.18 0.18 {}
+T {output stage source 8 uA, 8x the diode} 1950 760 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 800 0 0 {name=M1 W=60 L=3 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 830 0 1 {name=l69 lab=D1}
 C {devices/lab_pin.sym} 2280 800 0 0 {name=l70 lab=SUM}
@@ -145,33 +145,33 @@ C {devices/lab_pin.sym} 180 1000 0 0 {name=l74 lab=VREFA}
 C {devices/lab_pin.sym} 220 970 0 1 {name=l75 lab=TAIL}
 C {devices/lab_pin.sym} 220 1000 0 1 {name=l76 lab=TAIL}
 T {non-inverting input, matched to XM1} 270 960 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1000 0 0 {name=M3 W=12 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 1000 0 0 {name=M3 W=12 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 640 970 0 1 {name=l77 lab=D1}
 C {devices/lab_pin.sym} 600 1000 0 0 {name=l78 lab=D1}
 C {devices/lab_pin.sym} 640 1030 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 640 1000 0 1 {name=l80 lab=VSS}
-T {mirror load, same density as the output device} 690 960 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=M4 W=12 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror load, lvt in strong inversion: low gm for noise, VGS equal to the output device} 690 960 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1000 0 0 {name=M4 W=12 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 970 0 1 {name=l81 lab=N1}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l82 lab=D1}
 C {devices/lab_pin.sym} 1060 1030 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 1060 1000 0 1 {name=l84 lab=VSS}
-T {mirror load, matched to XM3} 1110 960 0 0 0.18 0.18 {}
+T {mirror load, matched to XM3, large area for flicker} 1110 960 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1000 0 0 {name=MOUTN W=60 L=1 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 970 0 1 {name=l85 lab=VOUT}
 C {devices/lab_pin.sym} 1440 1000 0 0 {name=l86 lab=N1}
 C {devices/lab_pin.sym} 1480 1030 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 1480 1000 0 1 {name=l88 lab=VSS}
-T {output stage, near weak inversion for gm2 about 200 uS} 1530 960 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1880 1000 0 0 {name=RZ L=6 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+T {output stage, near weak inversion for gm2 about 180 uS} 1530 960 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1880 1000 0 0 {name=RZ L=8 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1880 1030 0 0 {name=l89 lab=N1}
 C {devices/lab_pin.sym} 1880 970 0 0 {name=l90 lab=NZ}
 C {devices/lab_pin.sym} 1860 1000 0 0 {name=l91 lab=VSS}
 T {nulling resistor, zero near the follower output pole} 1950 960 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1000 0 0 {name=CC model=cap_mim_m3_1 W=54.8 L=54.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1000 0 0 {name=CC model=cap_mim_m3_1 W=48.5 L=48.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2300 970 0 0 {name=l92 lab=NZ}
 C {devices/lab_pin.sym} 2300 1030 0 0 {name=l93 lab=VOUT}
-T {Cc 6 pF for GBW about 1.2 MHz, bottom plate on VOUT} 2370 960 0 0 0.18 0.18 {}
+T {Cc 4.7 pF for GBW about 1.9 MHz, bottom plate on VOUT} 2370 960 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MPU W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1230 0 1 {name=l94 lab=IB}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l95 lab=PDB}
