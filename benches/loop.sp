@@ -51,71 +51,194 @@ vrefa vrefa_dc 0 0.6
 vsbias sbias_dc 0 0.7
 vviset viset_dc 0 1.1
 
-* voltage and current injection copy of each case
-xv_tia_80k vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens=80k vinj=1
-xi_tia_80k vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens=80k iinj=1
-xv_tia_100k vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens=100k vinj=1
-xi_tia_100k vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens=100k iinj=1
-xv_tia_133k vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens=133.3k vinj=1
-xi_tia_133k vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens=133.3k iinj=1
-xv_follower vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens=100k rstsw_on=1 vinj=1
-xi_follower vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens=100k rstsw_on=1 iinj=1
+* One voltage and one current injection copy; the cases run one after the other
+* so that only two copies of the channel's analog blocks are in memory
+.param rsens=100k rstsw_on=0
+xv vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens={rsens} rstsw_on={rstsw_on} vinj=1
+xi vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens={rsens} rstsw_on={rstsw_on} iinj=1
 
 .control
 set num_threads=1
 
 * keep the probed nodes only
-save v(vdd) i(v.xv_tia_100k.vtia_supply)
-foreach case tia_80k tia_100k tia_133k follower
-  save i(v.xi_{$case}.vz)
-  foreach node vout sum fb ib iset sense x1.n1 x1.d1 x1.tail x1.nz x1.rf10 x1.rs5 x1.testr
-    save v(xv_{$case}.{$node})
-  end
+save v(vdd) i(v.xv.vtia_supply) i(v.xi.vz)
+foreach node vout sum fb ib iset sense x1.n1 x1.d1 x1.tail x1.nz x1.rf10 x1.rs5 x1.testr
+  save v(xv.{$node})
 end
 
-* check the operating point against the rails
+set pm_worst = 180
+set vmax = 0
+set vmin = 0
+
+* tia 80k
+alterparam rsens=80k
+alterparam rstsw_on=0
+reset
 op
-let vmax = 0
-let vmin = 0
-foreach case tia_80k tia_100k tia_133k follower
-  foreach node vout sum fb ib iset sense x1.n1 x1.d1 x1.tail x1.nz x1.rf10 x1.rs5 x1.testr
-    let v_node = v(xv_{$case}.{$node})
-    if v_node gt vmax
-      let vmax = v_node
-    end
-    if v_node lt vmin
-      let vmin = v_node
-    end
+let vmax = $vmax
+let vmin = $vmin
+foreach node vout sum fb ib iset sense x1.n1 x1.d1 x1.tail x1.nz x1.rf10 x1.rs5 x1.testr
+  let v_node = v(xv.{$node})
+  if v_node gt vmax
+    let vmax = v_node
+  end
+  if v_node lt vmin
+    let vmin = v_node
   end
 end
-let op_vmax_v = vmax
-let op_vmin_v = vmin
-let op_in_rails = (vmax lt v(vdd) + 0.01) * (vmin gt -0.01)
-let vout_op_v = v(xv_tia_100k.vout)
-let vout_follower_op_v = v(xv_follower.vout)
-let idd_tia_ua = i(v.xv_tia_100k.vtia_supply) * 1e6
-print op_vmax_v op_vmin_v op_in_rails vout_op_v vout_follower_op_v idd_tia_ua
-
-* sweep the loop gain
+set vmax = $&vmax
+set vmin = $&vmin
+let vdd_now = v(vdd)
+set vdd_op = $&vdd_now
+let idd_now = i(v.xv.vtia_supply) * 1e6
+set idd_op = $&idd_now
+let vout_tia_80k_op_v = v(xv.vout)
+print vout_tia_80k_op_v
 ac dec 40 10 100meg
-let pm_deg = 180
-foreach case tia_80k tia_100k tia_133k follower
-  let tv = -v(xv_{$case}.vout) / v(xv_{$case}.fb)
-  let ir = i(v.xi_{$case}.vz)
-  let ti = ir / (1 - ir)
-  let tloop = (tv * ti - 1) / (tv + ti + 2)
-  let tloop_db = db(tloop)
-  let tloop_deg = cph(tloop) * 180 / pi
-  meas ac fc_{$case}_hz when tloop_db=0 fall=1
-  meas ac phase_{$case} find tloop_deg at=fc_{$case}_hz
-  let pm_{$case}_deg = 180 + phase_{$case}
-  let dc_gain_{$case}_db = tloop_db[0]
-  print pm_{$case}_deg fc_{$case}_hz dc_gain_{$case}_db
-  let pm_case = pm_{$case}_deg
-  if pm_case lt pm_deg
-    let pm_deg = pm_case
+let tv = -v(xv.vout) / v(xv.fb)
+let ir = i(v.xi.vz)
+let ti = ir / (1 - ir)
+let tloop = (tv * ti - 1) / (tv + ti + 2)
+let tloop_db = db(tloop)
+let tloop_deg = cph(tloop) * 180 / pi
+meas ac fc_tia_80k_hz when tloop_db=0 fall=1
+meas ac phase_tia_80k find tloop_deg at=fc_tia_80k_hz
+let pm_tia_80k_deg = 180 + phase_tia_80k
+let dc_gain_tia_80k_db = tloop_db[0]
+print pm_tia_80k_deg fc_tia_80k_hz dc_gain_tia_80k_db
+if pm_tia_80k_deg lt $pm_worst
+  set pm_worst = $&pm_tia_80k_deg
+end
+
+* tia 100k
+alterparam rsens=100k
+alterparam rstsw_on=0
+reset
+op
+let vmax = $vmax
+let vmin = $vmin
+foreach node vout sum fb ib iset sense x1.n1 x1.d1 x1.tail x1.nz x1.rf10 x1.rs5 x1.testr
+  let v_node = v(xv.{$node})
+  if v_node gt vmax
+    let vmax = v_node
+  end
+  if v_node lt vmin
+    let vmin = v_node
   end
 end
+set vmax = $&vmax
+set vmin = $&vmin
+let vdd_now = v(vdd)
+set vdd_op = $&vdd_now
+let idd_now = i(v.xv.vtia_supply) * 1e6
+set idd_op = $&idd_now
+let vout_tia_100k_op_v = v(xv.vout)
+print vout_tia_100k_op_v
+ac dec 40 10 100meg
+let tv = -v(xv.vout) / v(xv.fb)
+let ir = i(v.xi.vz)
+let ti = ir / (1 - ir)
+let tloop = (tv * ti - 1) / (tv + ti + 2)
+let tloop_db = db(tloop)
+let tloop_deg = cph(tloop) * 180 / pi
+meas ac fc_tia_100k_hz when tloop_db=0 fall=1
+meas ac phase_tia_100k find tloop_deg at=fc_tia_100k_hz
+let pm_tia_100k_deg = 180 + phase_tia_100k
+let dc_gain_tia_100k_db = tloop_db[0]
+print pm_tia_100k_deg fc_tia_100k_hz dc_gain_tia_100k_db
+if pm_tia_100k_deg lt $pm_worst
+  set pm_worst = $&pm_tia_100k_deg
+end
+
+* tia 133k
+alterparam rsens=133.3k
+alterparam rstsw_on=0
+reset
+op
+let vmax = $vmax
+let vmin = $vmin
+foreach node vout sum fb ib iset sense x1.n1 x1.d1 x1.tail x1.nz x1.rf10 x1.rs5 x1.testr
+  let v_node = v(xv.{$node})
+  if v_node gt vmax
+    let vmax = v_node
+  end
+  if v_node lt vmin
+    let vmin = v_node
+  end
+end
+set vmax = $&vmax
+set vmin = $&vmin
+let vdd_now = v(vdd)
+set vdd_op = $&vdd_now
+let idd_now = i(v.xv.vtia_supply) * 1e6
+set idd_op = $&idd_now
+let vout_tia_133k_op_v = v(xv.vout)
+print vout_tia_133k_op_v
+ac dec 40 10 100meg
+let tv = -v(xv.vout) / v(xv.fb)
+let ir = i(v.xi.vz)
+let ti = ir / (1 - ir)
+let tloop = (tv * ti - 1) / (tv + ti + 2)
+let tloop_db = db(tloop)
+let tloop_deg = cph(tloop) * 180 / pi
+meas ac fc_tia_133k_hz when tloop_db=0 fall=1
+meas ac phase_tia_133k find tloop_deg at=fc_tia_133k_hz
+let pm_tia_133k_deg = 180 + phase_tia_133k
+let dc_gain_tia_133k_db = tloop_db[0]
+print pm_tia_133k_deg fc_tia_133k_hz dc_gain_tia_133k_db
+if pm_tia_133k_deg lt $pm_worst
+  set pm_worst = $&pm_tia_133k_deg
+end
+
+* follower
+alterparam rsens=100k
+alterparam rstsw_on=1
+reset
+op
+let vmax = $vmax
+let vmin = $vmin
+foreach node vout sum fb ib iset sense x1.n1 x1.d1 x1.tail x1.nz x1.rf10 x1.rs5 x1.testr
+  let v_node = v(xv.{$node})
+  if v_node gt vmax
+    let vmax = v_node
+  end
+  if v_node lt vmin
+    let vmin = v_node
+  end
+end
+set vmax = $&vmax
+set vmin = $&vmin
+let vdd_now = v(vdd)
+set vdd_op = $&vdd_now
+let idd_now = i(v.xv.vtia_supply) * 1e6
+set idd_op = $&idd_now
+let vout_follower_op_v = v(xv.vout)
+print vout_follower_op_v
+ac dec 40 10 100meg
+let tv = -v(xv.vout) / v(xv.fb)
+let ir = i(v.xi.vz)
+let ti = ir / (1 - ir)
+let tloop = (tv * ti - 1) / (tv + ti + 2)
+let tloop_db = db(tloop)
+let tloop_deg = cph(tloop) * 180 / pi
+meas ac fc_follower_hz when tloop_db=0 fall=1
+meas ac phase_follower find tloop_deg at=fc_follower_hz
+let pm_follower_deg = 180 + phase_follower
+let dc_gain_follower_db = tloop_db[0]
+print pm_follower_deg fc_follower_hz dc_gain_follower_db
+if pm_follower_deg lt $pm_worst
+  set pm_worst = $&pm_follower_deg
+end
+
+* check every operating point against the rails
+let op_vmax_v = $vmax
+let op_vmin_v = $vmin
+let op_in_rails = (op_vmax_v lt $vdd_op + 0.01) * (op_vmin_v gt -0.01)
+let idd_tia_ua = $idd_op
+print op_vmax_v op_vmin_v op_in_rails idd_tia_ua
+
+* worst margin of the four cases
+let pm_deg = $pm_worst
 print pm_deg
 .endc
 .end
