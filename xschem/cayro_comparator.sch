@@ -61,42 +61,42 @@ C {devices/lab_pin.sym} 180 500 0 0 {name=l26 lab=CKB}
 C {devices/lab_pin.sym} 220 470 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 220 500 0 1 {name=l28 lab=VDD}
 T {weak tail ramps the common-mode kick slowly, so TOP and INN, whose series resistance differs, still kick alike} 270 460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 500 0 0 {name=Minp W=12 L=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 500 0 0 {name=Minp W=8 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 640 530 0 1 {name=l29 lab=XP}
 C {devices/lab_pin.sym} 600 500 0 0 {name=l30 lab=INP}
 C {devices/lab_pin.sym} 640 470 0 1 {name=l31 lab=TAIL}
 C {devices/lab_pin.sym} 640 500 0 1 {name=l32 lab=VDD}
-T {input pair, 36 um2 for about 1.8 mV offset sigma, lvt for 0.6 V inputs} 690 460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 500 0 0 {name=Minn W=12 L=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair, 144 um2 for 0.9 mV Vth sigma per device, narrow so little drain swing couples back onto the floating inputs, lvt for 0.6 V inputs} 690 460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 500 0 0 {name=Minn W=8 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 530 0 1 {name=l33 lab=XN}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l34 lab=INN}
 C {devices/lab_pin.sym} 1060 470 0 1 {name=l35 lab=TAIL}
 C {devices/lab_pin.sym} 1060 500 0 1 {name=l36 lab=VDD}
-T {input pair, 36 um2 for about 1.8 mV offset sigma, lvt for 0.6 V inputs} 1110 460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 500 0 0 {name=Mcpp W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input pair, 144 um2 for 0.9 mV Vth sigma per device, narrow so little drain swing couples back onto the floating inputs, lvt for 0.6 V inputs} 1110 460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 500 0 0 {name=Mcpp W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 530 0 1 {name=l37 lab=OUTM}
 C {devices/lab_pin.sym} 1440 500 0 0 {name=l38 lab=OUTP}
 C {devices/lab_pin.sym} 1480 470 0 1 {name=l39 lab=XP}
 C {devices/lab_pin.sym} 1480 500 0 1 {name=l40 lab=VDD}
-T {cross-coupled PMOS, L 0.35 for matching and leakage} 1530 460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 500 0 0 {name=Mcpn W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cross-coupled PMOS, 1 um2 for 5.9 mV Vth sigma, small once divided by the integration gain} 1530 460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 500 0 0 {name=Mcpn W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 530 0 1 {name=l41 lab=OUTP}
 C {devices/lab_pin.sym} 1860 500 0 0 {name=l42 lab=OUTM}
 C {devices/lab_pin.sym} 1900 470 0 1 {name=l43 lab=XN}
 C {devices/lab_pin.sym} 1900 500 0 1 {name=l44 lab=VDD}
-T {cross-coupled PMOS, L 0.35 for matching and leakage} 1950 460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 500 0 0 {name=Mcnp W=1 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cross-coupled PMOS, 1 um2 for 5.9 mV Vth sigma, small once divided by the integration gain} 1950 460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 500 0 0 {name=Mcnp W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 470 0 1 {name=l45 lab=OUTM}
 C {devices/lab_pin.sym} 2280 500 0 0 {name=l46 lab=OUTP}
 C {devices/lab_pin.sym} 2320 530 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 2320 500 0 1 {name=l48 lab=VSS}
-T {cross-coupled NMOS, L 0.3 for matching} 2370 460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=Mcnn W=1 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cross-coupled NMOS, 1 um2 for 3.4 mV Vth sigma} 2370 460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=Mcnn W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 670 0 1 {name=l49 lab=OUTP}
 C {devices/lab_pin.sym} 180 700 0 0 {name=l50 lab=OUTM}
 C {devices/lab_pin.sym} 220 730 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 220 700 0 1 {name=l52 lab=VSS}
-T {cross-coupled NMOS, L 0.3 for matching} 270 660 0 0 0.18 0.18 {}
+T {cross-coupled NMOS, 1 um2 for 3.4 mV Vth sigma} 270 660 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 700 0 0 {name=Mrop W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 670 0 1 {name=l53 lab=OUTM}
 C {devices/lab_pin.sym} 600 700 0 0 {name=l54 lab=CKB}

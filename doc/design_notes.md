@@ -9,3 +9,37 @@ Each entry is a failure met while building the channel, with its cause and the f
 **vlnggen wrote a library named `.so`.** The script takes its output name from the first argument ending in `.v`, so a `.sv` file gives an empty name. The build concatenates the RTL into `build/cosim/cayro_sar_cosim.v` and passes `-sv` to Verilator.
 
 **Verilator stopped on a comment.** A `//` comment whose first word is "Verilator" is read as a `/*verilator ...*/` pragma and fails as an unknown one. The comment was reworded.
+
+## Transimpedance amplifier
+
+**Follower settling too slow with Cc = 6 pF.** The first cut settled in 19 us after the reset switch opened at tt. The 80 kOhm sensor's conductance over the op-amp's GBW adds to Cf, so a slow amplifier stretches the RfCf tail. Cc was cut to 4.7 pF, raising the GBW from 1.2 to 1.9 MHz, which still leaves 80 degrees in the follower state at ff_hot.
+
+**Output noise of 0.53 mV.** The standard-Vt NMOS mirror load dominated with its flicker and thermal noise. The load became an nfet_01v8_lvt of W 12 L 8 in strong inversion (low gm), the tail rose to 8 uA and Cc to 4.7 pF. The noise bench gives 0.364 mV at 125 C at tt.
+
+**Systematic offset.** The mirror load's VGS was matched to the output device's by its width (W 9 to 12 as the tail current changed), leaving about 0.1 mV at VOUT at tt and 3.6 mV at ss_cold.
+
+**Noise run aborted.** The deck's input source had no AC value and a `save` list dropped the noise vectors. The deck now uses its own AC source and saves every vector for `.noise`.
+
+**Loop bench at 4 GB.** The first loop deck held eight copies of the analog path (four cases, each with voltage and current injection), which took 4 GB and 3.5 minutes. The cases now run one after another with `alterparam` and `reset` on one injection pair. The figures are unchanged (85.256 against 85.254 degrees at tt) at 1 GB and 34 s.
+
+## Current DAC and bias
+
+**Slow tail after the boost.** The cascode gates (1.3 pF) were charged by 62 nA. The cascodes became L 0.5 and their bias 0.25 uA.
+
+**Unit drains in triode at ss_cold.** The drains sat at 0.14 V. Lengthening the cascode replica's lower device to L 18 lifted them to about 0.32 V.
+
+**Boost loop near instability.** A large input pair (W 10 L 4) put a pole at ISET near 0.9 MHz. The pair became W 8 L 2.
+
+**ISET 2 to 3.6 mV above VREFA.** The 5-transistor amplifier's mirror diode sat at 0.61 V while the gate line sat at 0.77 V, so the load and input pairs ran at unequal Vds. This made the DAC 0.42 % low and the tt code 10 LSB below ideal. The mirror load became W 1.2 L 16, so that its VGS at half the tail current lies near the gate line, with a switched load three times larger for the boost tail. The offset is now +0.31, +0.52 and -0.45 mV at tt, ss_cold and ff_hot, and the tt code error is 1 LSB.
+
+**Boost broke at ff_hot with only the diode lengthened.** At 4 uA the diode VGS pushed the mirror node against the tail and the lvt pair left saturation. The switched boost half of the load fixed it.
+
+**Start-up reading rang.** Trapezoidal integration made the series current readings alternate every step, so the start-up bench uses `method=gear`.
+
+## CAPDAC and comparator
+
+**Kickback offset.** With a W 2 L 0.35 tail, a code 0.57 mV below the threshold still read high. TOP reaches its capacitors through switches and the 100 Ohm reference sources while INN is a plain capacitor, so a fast common-mode kick turns differential. A weak L 8 tail slows the kick and brings the systematic offset at tt to +0.06 mV.
+
+**Comparator drew 29 uA in power-down at ff_hot.** A latch that never saw a strobe sat at its symmetric point. The SR latch is now cleared while TOPRST is high, and the power-down current fell to 0.6 nA.
+
+**Top-plate reset switches.** lvt reset switches leak about 0.7 nA at ff 125 C, several mV off TOP during a conversion, so both top-plate resets are standard-Vt nfet_01v8.
