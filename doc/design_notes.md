@@ -43,3 +43,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 **Comparator drew 29 uA in power-down at ff_hot.** A latch that never saw a strobe sat at its symmetric point. The SR latch is now cleared while TOPRST is high, and the power-down current fell to 0.6 nA.
 
 **Top-plate reset switches.** lvt reset switches leak about 0.7 nA at ff 125 C, several mV off TOP during a conversion, so both top-plate resets are standard-Vt nfet_01v8.
+
+**Comparator erratic at ff_hot.** With the first comparator, the third conversion of the test-mode run at ff_hot kept bit 4 with TOP 5.9 mV above INN, while the conversion before it decided the same input correctly, so the difference read 269. The small input pair (W 12 L 3) and latch pairs (W 1 L 0.3 to 0.35) also gave an ADC offset of up to 13 LSB in mismatch. The input pair became W 8 L 18 and both latch pairs W 2 L 0.5. The difference is now 256, 257 and 255 at tt, ss_cold and ff_hot, and decisions take 284 ns at ss_cold within the 500 ns strobe. The larger gates load TOP, which lowers the DAC-to-TOP gain from about 0.92 to 0.76.
+
+**Time step and the comparator threshold.** A 10 ns maximum step moved the comparator's threshold by millivolts in an offset bench. The channel benches cap the step at 20 ns (`tran 20n`). Against a 5 ns cap, the codes move by about 1 LSB (ss_cold channel code 76 against 77, with 77.64 from the sampled VOUT), but a 5 ns cap takes 144 s of one core at ss_cold, over the 2-minute bound for one conversion. The 20 ns cap is kept. The remaining nominal ADC offset at ff_hot (about -4.5 LSB) is the same under both caps.
