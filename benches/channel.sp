@@ -10,7 +10,8 @@ Cayro channel, stepped sensor
 .include spice/cayro_sar.spice
 .include spice/cayro_channel.spice
 .include benches/bench_sources.spice
-.model cayro_sar_logic d_cosim simulation="$ROOT/build/cosim/cayro_sar_cosim.so"
+* The logic library sits in the build; its outputs change 1 ns after an input
+.model cayro_sar_logic d_cosim simulation="$ROOT/build/cosim/cayro_sar_cosim.so" delay=1n
 
 * Sensor: 100 kOhm || 10 pF, with a second leg switched in at release
 rsensor SBIAS SENSE {r_sensor}

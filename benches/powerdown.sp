@@ -8,7 +8,8 @@ Cayro channel, power-down current
 .include spice/cayro_sar.spice
 .include spice/cayro_channel.spice
 .include benches/bench_sources.spice
-.model cayro_sar_logic d_cosim simulation="$ROOT/build/cosim/cayro_sar_cosim.so"
+* The logic library sits in the build; its outputs change 1 ns after an input
+.model cayro_sar_logic d_cosim simulation="$ROOT/build/cosim/cayro_sar_cosim.so" delay=1n
 
 rsensor SBIAS SENSE 100k
 csensor SBIAS SENSE 10p

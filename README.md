@@ -22,7 +22,43 @@ VOUT = VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, and code = 512 + 1024 (VOUT - VR
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/cayro.toml` on the schematic netlists (no layout is drawn yet), at the commit that added this table. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Stepped-sensor code error, whole channel (`function_typ`) | at most 12 LSB | 3 (code 451 for 448) | | | met |
+| PD release to a valid code, whole channel (`function`) | at most 60 us | 51.5 | 51.5 | 51.5 | met |
+| Active supply current (`active_current`) | at most 30 uA | 19.0 | | | met |
+| Wake-up to 0.25 mV, 250 nA step (`wake_time`) | at most 40 us | 20.8 | 29.8 | 17.0 | met |
+| Wake-up, stretch | at most 20 us | 20.8 | 29.8 | 17.0 | missed (stretch) |
+| Test-mode code difference (`test_code_diff`) | 248 to 264 LSB | 256 | 257 | 255 | met, also in the 252 to 260 stretch window |
+| Test-mode difference in mismatch | 248 to 264 LSB | 250 to 261 | | | met, stretch window missed (3 of 16 outside 252 to 260) |
+| TIA phase margin, worst of TIA and follower states (`phase_margin`) | at least 55 deg | 85.3 | 88.4 | 80.4 | met |
+| V-to-I loop phase margin (`vi_phase_margin`) | at least 55 deg | 63.5 | 64.1 | 63.8 | met |
+| Bias start-up to 1 % (`bias_startup`) | at most 5 us | 1.16 | 1.47 | 0.95 | met |
+| Output noise at 125 C, 10 Hz to 1 MHz (`noise`) | at most 0.4 mV | 0.349 | 0.340 | 0.360 | met |
+| Power-down current at 125 C, ff (`powerdown_current`) | at most 0.5 uA | | | 0.0087 | met |
+| Sampled capacitance (`sampled_cap`) | at least 276 fF | 1710 | 1997 | 1472 | met |
+| DNL in mismatch, model (`dnl`) | at most 0.8 LSB | | | | not built |
+| Model agreement (`model_agreement`) | at most 2 LSB | | | | not built |
+| Logic bench, reset test, flow slack and violations | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | not built |
+
+The planted fault (the TIA's Miller capacitor drawn a decade short) drops the follower state's margin to 9.8 degrees at tt while the TIA states keep 68 to 71 degrees, and the run reports it caught.
+
+Codes found in the same run:
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Channel, 80 kOhm sensor, ZA 156 (code, and the ideal code of the sampled VOUT) | 451 (448.4) | 76 (77.6) | 815 (818.9) |
+| Test mode, ZA 128 then 144 | 512, 768 | 517, 774 | 496, 751 |
+
+One whole-channel conversion at ss_cold (`signoff sim signoff/cayro.toml channel --corner ss_cold`, 56 us of simulated time) takes 75 s of one core, and the whole `signoff run` takes about 12 minutes on 8 cores (82 core-minutes).
+
+![Whole channel at three corners](doc/channel_corners.png)
+
+![Wake-up error against the 0.25 mV band](doc/wake_corners.png)
+
+The plots are drawn by `tools/plot_results.py` from the run folders of the same run.
 
 ## Use
 
