@@ -1,5 +1,9 @@
 # Cayro channel build
 
+# The kit's xschemrc reads these too
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
 CELLS := cayro_tia cayro_idac cayro_bias cayro_comparator cayro_capdac
 XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
