@@ -2,6 +2,9 @@ Cayro TIA output noise
 
 * The figure is a .noise estimate. The kit's res_xhigh_po body is silent in .noise, so the thermal
 * noise of Rf and Rset is added by hand from a unit current injected across each resistor.
+* The nulling resistor (about 25 kOhm) and the bias cell's resistor are not added, because
+* no bench node reaches them. A hand estimate puts each at about 10 uV at VOUT or less, which
+* changes the total by under 1 uV when added in power.
 
 .param inject_rf=0 inject_rset=0
 .options itl1=500

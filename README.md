@@ -62,7 +62,7 @@ The plots are drawn by `tools/plot_results.py` from the run folders of the same 
 
 ## Use
 
-You need the tools of the `chip` machine (ngspice 45, xschem, Verilator, the SKY130 kit in `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which `make test` prints.
+You need ngspice 45 with XSPICE, xschem, Verilator, GNU make, Python 3 with numpy and pytest, the SKY130 PDK in `$PDK_ROOT`, and `signoff`, the sign-off command that the project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which `make test` prints.
 
 | Command | What it does |
 |---|---|
@@ -126,4 +126,4 @@ Set TEST high and ZA to 128, release PD and read D when DONE rises (near code 51
 ## Notes on tools
 
 - The logic runs in ngspice through d_cosim with a Verilator library built by `ngspice vlnggen`. Its shim reads no output bit above 31, so the wrapper packs the outputs into two 32-bit vectors and the build checks their order.
-- The kit's res_xhigh_po body is silent in `.noise`, so the noise bench adds each poly resistor's thermal noise itself and prints each term.
+- The kit's res_xhigh_po body is silent in `.noise`, so the noise bench adds the thermal noise of Rf and Rset itself and prints each term (`noise_rf_uv`, `noise_rset_uv`, `noise_spice_uv`). The TIA's nulling resistor and the bias cell's resistor are not reached by the bench. A hand estimate, not a simulation, puts each below about 10 uV at VOUT.
