@@ -140,9 +140,9 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         sys.exit(f"usage: python3 -m cayro.post {{{','.join(BENCHES)}}}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
-    if vdd is None:
+    if "SIGNOFF_VDD" not in os.environ:
         sys.exit("SIGNOFF_VDD is not set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         BENCHES[argv[1]](folder, vdd)
     except (ValueError, KeyError, OSError) as error:
