@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
 CELLS := cayro_tia cayro_idac cayro_bias cayro_comparator cayro_capdac
-XSCHEM_RC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/cayro_sar_cosim.so
 PYTHON ?= python3

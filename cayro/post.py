@@ -52,6 +52,14 @@ def rails(wave, vdd, names):
             raise ValueError(f"{name} leaves the rails ({v.min():.3f} V to {v.max():.3f} V)")
 
 
+def mean_supply_current(wave, start, stop):
+    """Average current drawn from the supply source vsup between two instants."""
+    window = (wave.t >= start) & (wave.t <= stop)
+    if window.sum() < 10:
+        raise ValueError("too few samples in the averaging window")
+    return -np.trapezoid(wave["i(vsup)"][window], wave.t[window]) / (stop - start)
+
+
 def channel(folder, vdd):
     wave = Waveforms(folder / "channel.txt")
     given = stimulus(folder / "run.log")
@@ -76,8 +84,7 @@ def channel(folder, vdd):
     print(f"t_valid_us = {(first['ready'] - release) * 1e6:.3f}")
 
     # Average supply current while awake and converting
-    window = (wave.t >= release) & (wave.t <= first["ready"])
-    current = -np.trapezoid(wave["i(vsup)"][window], wave.t[window]) / (first["ready"] - release)
+    current = mean_supply_current(wave, release, first["ready"])
     print(f"iactive_ua = {current * 1e6:.3f}")
 
 
@@ -126,10 +133,7 @@ def wake(folder, vdd):
 def powerdown(folder, vdd):
     wave = Waveforms(folder / "powerdown.txt")
     given = stimulus(folder / "run.log")
-    window = (wave.t >= given["t_from"]) & (wave.t <= given["t_to"])
-    if window.sum() < 10:
-        raise ValueError("too few samples in the averaging window")
-    current = -np.trapezoid(wave["i(vsup)"][window], wave.t[window]) / (given["t_to"] - given["t_from"])
+    current = mean_supply_current(wave, given["t_from"], given["t_to"])
     print(f"ipd_ua = {current * 1e6:.4f}")
 
 
