@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/cayro_sar_cosim.so
 PYTHON ?= python3
 
-.PHONY: all netlist cosim sim test clean
+.PHONY: all netlist cosim sim test clean layout
 
 all: netlist cosim
 
@@ -51,3 +51,12 @@ $(COSIM): rtl/cayro_sar_ctrl.sv rtl/cayro_sar_cosim.sv
 	  grep -q 'VL_DATA(,out_hi,31,0)VL_DATA(,out_lo,31,0)'
 
 cosim: $(COSIM)
+
+# Draw the amplifier in Magic from its script
+layout: build/layout/cayro_tia.gds
+
+build/layout/cayro_tia.gds: layout/cayro_tia.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
+	test -f build/layout/cayro_tia.mag
+	test -f $@

@@ -1,0 +1,345 @@
+# cayro_tia layout
+
+set out [file normalize build/layout]
+file mkdir $out
+cd $out
+load cayro_tia -force
+snap internal
+
+# Drawing helpers, all figures in um
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
+    paint $layer
+}
+
+proc hbar {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
+proc vbar {layer x y1 y2 w} { rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+
+# via1 pads are tall on diffusion strips and wide on gate contacts
+proc via1 {x y {shape tall}} {
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    if {$shape eq "tall"} { set dx 0.13; set dy 0.16 } else { set dx 0.16; set dy 0.13 }
+    foreach layer {m1 m2} { rect $layer [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}] }
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    rect m2 [expr {$x-0.185}] [expr {$y-0.225}] [expr {$x+0.185}] [expr {$y+0.225}]
+    rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    foreach layer {m3 m4} { rect $layer [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}] }
+}
+
+# Tap bar: diffusion, contacts, li and metal1, tied to one net by a stub
+proc tap {diff x1 y1 x2 y2} {
+    set cont [expr {$diff eq "psd" ? "psc" : "nsc"}]
+    rect $diff $x1 $y1 $x2 $y2
+    rect $cont [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
+    rect li $x1 $y1 $x2 $y2
+    rect mcon [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+proc ring {diff x1 y1 x2 y2 w} {
+    tap $diff $x1 $y1 $x2 [expr {$y1+$w}]
+    tap $diff $x1 [expr {$y2-$w}] $x2 $y2
+    tap $diff $x1 $y1 [expr {$x1+$w}] $y2
+    tap $diff [expr {$x2-$w}] $y1 $x2 $y2
+}
+
+# Place a generated cell with its bounding box centred on cx, cy
+proc place {name cx cy} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$cx - ($x1+$x2)/400.0}]
+    set dy [expr {$cy - ($y1+$y2)/400.0}]
+    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
+    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
+    select clear
+}
+
+proc gen {device name cx cy args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    place $name $cx $cy
+}
+
+# Channel tracks: the lower channel (gates of short devices and the lower
+# pair row) and the upper channel (drains, sources and the top row)
+
+array set track {}
+array set span {}
+set pitch 0.9
+set y 15.5
+foreach net {IB TAIL D1 N1 PDB PDON TESTB TESTON RSTB rstp RSTON VREFA SENSE VDD
+             VOUT NZ FB SUM TESTR VSS SBIAS VISET ISET} {
+    set track(up,$net) $y
+    set y [expr {$y + $pitch}]
+}
+set y -15.5
+foreach net {SUM VREFA TAIL D1 N1 PDB PDON TESTB TESTON RSTB RSTSW TEST PD} {
+    set track(dn,$net) $y
+    set y [expr {$y - $pitch}]
+}
+
+proc reach {ch net x} {
+    global span
+    if {![info exists span($ch,$net)]} { set span($ch,$net) [list $x $x]; return }
+    lassign $span($ch,$net) a b
+    set span($ch,$net) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+}
+
+# A terminal at x, y dropped by a metal2 stub onto its channel track
+proc stub {ch net x y {shape tall}} {
+    global track
+    set ty $track($ch,$net)
+    via1 $x $y $shape
+    vbar m2 $x $y $ty 0.2
+    via2 $x $ty
+    reach $ch $net $x
+}
+
+# Metal2 column joining a net's two tracks through a gap in the device row
+proc hop {net x} {
+    global track
+    vbar m2 $x $track(dn,$net) $track(up,$net) 0.2
+    via2 $x $track(dn,$net)
+    via2 $x $track(up,$net)
+    reach dn $net $x
+    reach up $net $x
+}
+
+# MOS from the kit's generator. Even strips take net s, odd strips net d.
+# Sources and drains leave upward; the gate leaves by gdir (up or dn).
+proc mos {device name w l nf cx cy s d g {gdir up} {sddir up}} {
+    gen $device $name $cx $cy w $w l $l nf $nf guard 0
+    set p [expr {$l + 0.29}]
+    set off [expr {[string match pfet* $device] ? 0.32 : 0.275}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx + ($k - $nf/2.0)*$p}]
+        stub $sddir [expr {$k % 2 ? $d : $s}] $x $cy
+    }
+    set gy [expr {$gdir eq "up" ? $cy + $w/2.0 + $off : $cy - $w/2.0 - $off}]
+    for {set j 0} {$j < $nf} {incr j} {
+        stub $gdir $g [expr {$cx + ($j + 0.5 - $nf/2.0)*$p}] $gy wide
+    }
+}
+
+proc pin {net layer x y {port 0}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $net c $layer
+    if {$port} { port make }
+}
+
+# Logic: PD, TEST and the reset NOR, p-devices in one well
+set x 1.0
+foreach {name w s d g} {
+    MPDP 0.84 VDD PDB PD    MPBP 0.84 VDD PDON PDB  MTP 0.84 VDD TESTB TEST
+    MTBP 0.84 VDD TESTON TESTB  MRPA 1.68 VDD rstp RSTSW  MRPB 1.68 rstp RSTB PD
+    MRIP 1.68 VDD RSTON RSTB  MPU 1 VDD IB PDB} {
+    mos pfet_01v8 $name $w 0.35 1 $x 0 $s $d $g dn
+    set x [expr {$x + 2.5}]
+}
+rect nwell -0.6 -2.0 20.0 3.6
+tap nsd -0.2 2.4 19.6 2.9
+stub up VDD 19.2 2.65
+
+set x 23.5
+foreach {name w s d g} {
+    MPDN 0.42 VSS PDB PD    MPBN 0.42 VSS PDON PDB  MTN 0.42 VSS TESTB TEST
+    MTBN 0.42 VSS TESTON TESTB  MRNA 0.42 VSS RSTB RSTSW  MRNB 0.42 VSS RSTB PD
+    MRIN 0.84 VSS RSTON RSTB} {
+    mos nfet_01v8 $name $w 0.15 1 $x 0 $s $d $g dn
+    set x [expr {$x + 2.5}]
+}
+foreach {net x} {PDB 20.7 PDON 21.3 TESTB 21.9 TESTON 22.5 RSTB 39.7} { hop $net $x }
+
+# Sensor and test switches, then the reset switch across Cf
+set x 41.5
+foreach name {MSNS1 MSNS2 MSNS3 MSNS4} {
+    mos nfet_01v8 $name 5 0.15 1 $x 0 SENSE SUM TESTB dn
+    set x [expr {$x + 2.0}]
+}
+foreach name {MTST1 MTST2} {
+    mos nfet_01v8 $name 5 0.15 1 $x 0 TESTR SUM TESTON dn
+    set x [expr {$x + 2.0}]
+}
+mos nfet_01v8 MRST 5 0.5 2 $x 0 SUM FB RSTON
+tap psd 21.8 3.5 56.5 4.0
+stub up VSS 40.5 3.75
+
+# Input pair, ABBA over BAAB, a dummy at each row end. The upper row
+# leaves through the upper channel and the lower row through the lower one.
+set pairx {62.97 69.055 76.785 84.515 92.245 98.33}
+foreach {row cy dir pattern} {t 5.0 up {D A B B A D} b -5.0 dn {D B A A B D}} {
+    foreach cx $pairx kind $pattern i {1 2 3 4 5 6} {
+        set name XM${row}$i
+        switch $kind {
+            D { mos pfet_01v8_lvt $name 7.5 3 1 $cx $cy TAIL TAIL TAIL $dir $dir }
+            A { mos pfet_01v8_lvt $name 7.5 3 2 $cx $cy TAIL D1 SUM $dir $dir }
+            B { mos pfet_01v8_lvt $name 7.5 3 2 $cx $cy TAIL N1 VREFA $dir $dir }
+        }
+    }
+}
+rect nwell 59.4 -11.3 101.9 11.3
+ring nsd 59.8 -10.9 101.5 10.9 0.5
+ring psd 58.2 -12.5 103.1 12.5 0.5
+stub up TAIL 101.25 8.0
+stub up VSS 102.85 10.0
+foreach {net x} {SUM 56.6 VREFA 57.1 TAIL 57.6} { hop $net $x }
+foreach {net x} {D1 103.7 N1 104.2} { hop $net $x }
+
+# Mirror load, ABBA with a dummy at each end
+set x 109.29
+foreach {name s d g} {XMD1 VSS VSS VSS  XM3a VSS D1 D1  XM4a VSS N1 D1
+                      XM4b N1 VSS D1  XM3b D1 VSS D1  XMD2 VSS VSS VSS} {
+    mos nfet_01v8_lvt $name 6 8 1 $x 0 $s $d $g
+    set x [expr {$x + 9.18}]
+}
+tap psd 104.8 4.2 159.8 4.7
+stub up VSS 159.4 4.45
+
+# Bias mirror and output source, one well on VDD
+mos pfet_01v8 MB 4 2 1 163.47 0 VDD IB IB
+mos pfet_01v8 MT 4 2 8 175.425 0 VDD TAIL IB
+mos pfet_01v8 MOUTP 4 2 8 195.395 0 VDD VOUT IB
+rect nwell 161.4 -3.0 205.5 4.3
+tap nsd 161.8 3.3 205.1 3.8
+stub up VDD 204.7 3.55
+
+# Output sink, power-down pull-down, VOUT clamp and nulling resistor
+mos nfet_01v8 MOUTN 6 1 10 214.1 0 VSS VOUT N1
+mos nfet_01v8 MPN 1 1 1 222.6 0 VSS N1 PDON
+mos nfet_01v8 MCL 2 0.15 1 225.0 0 VREFA VOUT PDON dn
+hop PDON 223.8
+gen res_xhigh_po_0p69 RZ 0 0 l 8 guard 0
+select cell RZ
+rotate 90
+place RZ 233.0 0
+stub up N1 228.0 0
+stub up NZ 238.0 0
+tap psd 206.5 4.2 240.0 4.7
+stub up VSS 239.6 4.45
+
+# Resistor array: Rf (F), Rset (S) and Rtest (T) in one row of 32 with two
+# dummies at each end, F F S F F S F F S F F S F F S T and its mirror image
+set rx 36.0
+set ry 58.0
+gen res_xhigh_po_1p41 RA $rx $ry l 33.82 nx 36 guard 1
+proc rpos {i} { global rx; return [expr {$rx + ($i - 17.5)*1.89}] }
+set ptop [expr {$ry + 17.91}]
+set pbot [expr {$ry - 17.91}]
+
+# Adjacent pads joined on metal1
+proc jump {y a b} { hbar m1 $y [rpos $a] [rpos $b] 0.5 }
+foreach {a b} {0 1  34 35} { jump $ptop $a $b; jump $pbot $a $b }
+foreach {a b} {2 3  5 6  8 9  11 12  14 15  17 18  20 21  23 24  26 27  29 30  32 33} {
+    jump $ptop $a $b
+}
+
+# Rf skips each Rset segment on metal2 at the lower pads
+foreach {a b} {3 5  6 8  9 11  12 14  15 20  21 23  24 26  27 29  30 32} {
+    via1 [rpos $a] $pbot; via1 [rpos $b] $pbot
+    hbar m2 $pbot [rpos $a] [rpos $b] 0.3
+}
+
+# Rset links on metal2 just outside the pads
+proc slink {side a b} {
+    global ry
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set y [expr {$ry + $sign*20.1}]
+    foreach i [list $a $b] {
+        vbar m1 [rpos $i] [expr {$ry + $sign*18.5}] [expr {$y + $sign*0.2}] 0.5
+        via1 [rpos $i] $y
+    }
+    hbar m2 $y [rpos $a] [rpos $b] 0.3
+}
+foreach {a b} {4 7  10 13  16 19  22 25  28 31} { slink top $a $b }
+foreach {a b} {7 10  13 16  19 22  25 28} { slink bot $a $b }
+
+# Array ends run down to the upper channel
+foreach {net i} {FB 2 VISET 4 SBIAS 17 TESTR 18 ISET 31 SUM 33 VSS 1 VSS 34} {
+    set x [rpos $i]
+    vbar m1 $x [expr {$ry - 18.5}] [expr {$ry - 21.7}] 0.5
+    stub up $net $x [expr {$ry - 21.4}]
+}
+
+# Dummy tops tied to their grounded bottoms
+foreach i {1 34} {
+    via1 [rpos $i] $ptop
+    vbar m2 [rpos $i] $ptop [expr {$ry - 21.4}] 0.3
+}
+
+# Cf: top plate on SUM, bottom plate on FB
+set cfx 89.0
+set cfy 53.5
+gen cap_mim_m3_1 CF $cfx $cfy w 27.4 l 27.4 bconnect 0
+proc topdrop {net x ytop} {
+    global track
+    set ty $track(up,$net)
+    vbar m4 $x $ytop $ty 1.0
+    via3 $x $ty
+    reach up $net $x
+}
+topdrop SUM 86.0 [expr {$cfy - 10.0}]
+stub up FB 99.0 [expr {$cfy - 13.5}]
+vbar m2 99.0 [expr {$cfy - 13.5}] [expr {$cfy - 12.0}] 0.3
+via2 99.0 [expr {$cfy - 12.2}]
+
+# Cc: four 24.25 um units in a square, tops on NZ, bottoms on VOUT
+set ccx {120.0 147.0}
+set ccy {51.5 78.5}
+set unit 0
+foreach cx $ccx {
+    foreach cy $ccy {
+        gen cap_mim_m3_1 CC[incr unit] $cx $cy w 24.25 l 24.25 bconnect 0
+    }
+}
+vbar m4 118.0 [lindex $ccy 0] [lindex $ccy 1] 2.0
+vbar m4 145.0 [lindex $ccy 0] [lindex $ccy 1] 2.0
+hbar m4 [lindex $ccy 0] 118.0 145.0 2.0
+hbar m3 [lindex $ccy 0] 130.0 137.0 2.0
+vbar m3 [lindex $ccx 0] 62.0 68.0 2.0
+vbar m3 [lindex $ccx 1] 62.0 68.0 2.0
+topdrop NZ 118.0 [expr {[lindex $ccy 0] - 9.0}]
+stub up VOUT 135.0 [expr {[lindex $ccy 0] - 12.0}]
+vbar m2 135.0 [expr {[lindex $ccy 0] - 12.0}] [expr {[lindex $ccy 0] - 10.5}] 0.3
+via2 135.0 [expr {[lindex $ccy 0] - 10.7}]
+
+# Ports reach the cell edge; SUM leaves downward under the pair and VOUT to the right
+set left -3.0
+set right 242.0
+set bottom -28.0
+foreach net {IB VREFA SENSE VDD FB VSS SBIAS VISET ISET} { reach up $net [expr {$left + 0.3}] }
+foreach net {PD TEST RSTSW} { reach dn $net [expr {$left + 0.3}] }
+reach up VOUT [expr {$right - 0.3}]
+vbar m2 78.0 $track(dn,SUM) $bottom 0.3
+via2 78.0 $track(dn,SUM)
+reach dn SUM 78.0
+
+# Tracks
+foreach key [array names span] {
+    lassign [split $key ,] ch net
+    lassign $span($key) a b
+    hbar m3 $track($ch,$net) [expr {$a - 0.25}] [expr {$b + 0.25}] 0.4
+}
+
+# Port and probe labels
+foreach net {IB VREFA SENSE VDD FB VSS SBIAS VISET ISET} { pin $net m3 [expr {$left + 0.3}] $track(up,$net) 1 }
+foreach net {PD TEST RSTSW} { pin $net m3 [expr {$left + 0.3}] $track(dn,$net) 1 }
+pin VOUT m3 [expr {$right - 0.3}] $track(up,VOUT) 1
+pin SUM m2 78.0 [expr {$bottom + 0.2}] 1
+foreach net {TAIL D1 N1 NZ TESTR} { pin $net m3 [expr {[lindex $span(up,$net) 0] + 0.1}] $track(up,$net) }
+pin rf10 m2 [expr {([rpos 15] + [rpos 20])/2}] $pbot
+pin rs5 m2 [expr {([rpos 16] + [rpos 19])/2}] [expr {$ry + 20.1}]
+pin rt1 m1 [expr {([rpos 17] + [rpos 18])/2}] $ptop
+
+# Write
+select top cell
+writeall force
+gds write cayro_tia.gds
+quit -noprompt
