@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/cayro_sar_cosim.so
 PYTHON ?= python3
 
-.PHONY: all netlist cosim sim test clean
+.PHONY: all netlist cosim sim test crossings clean
 
 all: netlist cosim
 
@@ -18,12 +18,26 @@ all: netlist cosim
 sim: all
 	signoff sim signoff/cayro.toml channel --corner tt
 
-# Check the measurement code, then sign off every row and show what is still open
+# Check the measurement code, then sign off both configurations and show what is still open
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/cayro.toml
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; \
+	signoff run signoff/cayro.toml || status=1; \
+	signoff run signoff/cayro_tia.toml || status=1; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
+
+# Run each block's shortest bench at the five corner crossings and tabulate them
+CROSSING_CORNERS := ff_lv_hot_rclow,ss_lv_cold_rclow,ff_hv_hot_rchigh,ss_lv_hot_rchigh,ff_hv_cold_rclow
+CROSSING_BENCHES := startup vi_loop loop wake noise powerdown testmode adc
+crossings: all
+	rm -rf build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	    -j 5 --out build/crossings/$$bench > build/crossings.$$bench.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
 
 netlist: $(NETLISTS)
 
