@@ -277,7 +277,7 @@ foreach i {1 34} {
 # Cf: top plate on SUM, bottom plate on FB
 set cfx 89.0
 set cfy 53.5
-gen cap_mim_m3_1 CF $cfx $cfy w 27.4 l 27.4 bconnect 0
+gen cap_mim_m3_1 CF $cfx $cfy w 27.4 l 27.4
 proc topdrop {net x ytop} {
     global track
     set ty $track(up,$net)
@@ -293,10 +293,18 @@ via2 99.0 [expr {$cfy - 12.2}]
 # Cc: four 24.25 um units in a square, tops on NZ, bottoms on VOUT
 set ccx {120.0 147.0}
 set ccy {51.5 78.5}
+# The generator brings each bottom plate up to a metal4 strip on its right
+# side. The left column is mirrored so that no top-plate strap crosses one.
 set unit 0
 foreach cx $ccx {
     foreach cy $ccy {
-        gen cap_mim_m3_1 CC[incr unit] $cx $cy w 24.25 l 24.25 bconnect 0
+        set name CC[incr unit]
+        gen cap_mim_m3_1 $name $cx $cy w 24.25 l 24.25
+        if {$cx == [lindex $ccx 0]} {
+            select cell $name
+            sideways
+            place $name $cx $cy
+        }
     }
 }
 vbar m4 118.0 [lindex $ccy 0] [lindex $ccy 1] 2.0
