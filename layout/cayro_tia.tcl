@@ -19,7 +19,7 @@ proc vbar {layer x y1 y2 w} { rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/
 # via1 pads are tall on diffusion strips and wide on gate contacts
 proc via1 {x y {shape tall}} {
     rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    if {$shape eq "tall"} { set dx 0.13; set dy 0.16 } else { set dx 0.16; set dy 0.13 }
+    if {$shape eq "tall"} { set dx 0.13; set dy 0.16 } else { set dx 0.18; set dy 0.13 }
     foreach layer {m1 m2} { rect $layer [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}] }
 }
 
@@ -81,7 +81,7 @@ foreach net {IB TAIL D1 N1 PDB PDON TESTB TESTON RSTB rstp RSTON VREFA SENSE VDD
     set y [expr {$y + $pitch}]
 }
 set y -15.5
-foreach net {SUM VREFA TAIL D1 N1 PDB PDON TESTB TESTON RSTB RSTSW TEST PD} {
+foreach net {SUM VREFA TAIL D1 N1 PDB PDON TESTB TESTON RSTB RSTON RSTSW TEST PD} {
     set track(dn,$net) $y
     set y [expr {$y - $pitch}]
 }
@@ -124,8 +124,12 @@ proc mos {device name w l nf cx cy s d g {gdir up} {sddir up}} {
         stub $sddir [expr {$k % 2 ? $d : $s}] $x $cy
     }
     set gy [expr {$gdir eq "up" ? $cy + $w/2.0 + $off : $cy - $w/2.0 - $off}]
+    set free [expr {2*$cy - $gy}]
     for {set j 0} {$j < $nf} {incr j} {
-        stub $gdir $g [expr {$cx + ($j + 0.5 - $nf/2.0)*$p}] $gy wide
+        set x [expr {$cx + ($j + 0.5 - $nf/2.0)*$p}]
+        stub $gdir $g $x $gy wide
+        # The generator's own contact on the unused side is under minimum area
+        rect m1 [expr {$x-0.18}] [expr {$free-0.13}] [expr {$x+0.18}] [expr {$free+0.13}]
     }
 }
 
@@ -146,7 +150,7 @@ foreach {name w s d g} {
 }
 rect nwell -0.6 -2.0 20.0 3.6
 tap nsd -0.2 2.4 19.6 2.9
-stub up VDD 19.2 2.65
+stub up VDD 19.45 2.65
 
 set x 23.5
 foreach {name w s d g} {
@@ -156,7 +160,7 @@ foreach {name w s d g} {
     mos nfet_01v8 $name $w 0.15 1 $x 0 $s $d $g dn
     set x [expr {$x + 2.5}]
 }
-foreach {net x} {PDB 20.7 PDON 21.3 TESTB 21.9 TESTON 22.5 RSTB 39.7} { hop $net $x }
+foreach {net x} {PDB 20.7 PDON 21.3 TESTB 21.9 TESTON 22.5 RSTB 39.6 RSTON 40.2} { hop $net $x }
 
 # Sensor and test switches, then the reset switch across Cf
 set x 41.5
@@ -168,9 +172,9 @@ foreach name {MTST1 MTST2} {
     mos nfet_01v8 $name 5 0.15 1 $x 0 TESTR SUM TESTON dn
     set x [expr {$x + 2.0}]
 }
-mos nfet_01v8 MRST 5 0.5 2 $x 0 SUM FB RSTON
+mos nfet_01v8 MRST 5 0.5 2 $x 0 SUM FB RSTON dn
 tap psd 21.8 3.5 56.5 4.0
-stub up VSS 40.5 3.75
+stub up VSS 55.6 3.75
 
 # Input pair, ABBA over BAAB, a dummy at each row end. The upper row
 # leaves through the upper channel and the lower row through the lower one.
@@ -189,7 +193,7 @@ rect nwell 59.4 -11.3 101.9 11.3
 ring nsd 59.8 -10.9 101.5 10.9 0.5
 ring psd 58.2 -12.5 103.1 12.5 0.5
 stub up TAIL 101.25 8.0
-stub up VSS 102.85 10.0
+stub up VSS 58.45 10.0
 foreach {net x} {SUM 56.6 VREFA 57.1 TAIL 57.6} { hop $net $x }
 foreach {net x} {D1 103.7 N1 104.2} { hop $net $x }
 
@@ -278,23 +282,23 @@ foreach i {1 34} {
 set cfx 89.0
 set cfy 53.5
 gen cap_mim_m3_1 CF $cfx $cfy w 27.4 l 27.4
-proc topdrop {net x ytop} {
+proc topdrop {net x ytop {w 1.0}} {
     global track
     set ty $track(up,$net)
-    vbar m4 $x $ytop $ty 1.0
+    vbar m4 $x $ytop $ty $w
     via3 $x $ty
     reach up $net $x
 }
 topdrop SUM 86.0 [expr {$cfy - 10.0}]
-stub up FB 99.0 [expr {$cfy - 13.5}]
-vbar m2 99.0 [expr {$cfy - 13.5}] [expr {$cfy - 12.0}] 0.3
-via2 99.0 [expr {$cfy - 12.2}]
+
+# The generator brings the bottom plate up to a metal4 strip at the right edge
+topdrop FB [expr {$cfx + 14.37}] [expr {$cfy - 13.0}] 0.48
 
 # Cc: four 24.25 um units in a square, tops on NZ, bottoms on VOUT
-set ccx {120.0 147.0}
-set ccy {51.5 78.5}
-# The generator brings each bottom plate up to a metal4 strip on its right
-# side. The left column is mirrored so that no top-plate strap crosses one.
+set ccx {120.0 147.6}
+set ccy {51.5 79.2}
+# The left column is mirrored so that no top-plate strap crosses a
+# bottom-plate strip.
 set unit 0
 foreach cx $ccx {
     foreach cy $ccy {
@@ -307,16 +311,21 @@ foreach cx $ccx {
         }
     }
 }
-vbar m4 118.0 [lindex $ccy 0] [lindex $ccy 1] 2.0
-vbar m4 145.0 [lindex $ccy 0] [lindex $ccy 1] 2.0
-hbar m4 [lindex $ccy 0] 118.0 145.0 2.0
-hbar m3 [lindex $ccy 0] 130.0 137.0 2.0
-vbar m3 [lindex $ccx 0] 62.0 68.0 2.0
-vbar m3 [lindex $ccx 1] 62.0 68.0 2.0
-topdrop NZ 118.0 [expr {[lindex $ccy 0] - 9.0}]
-stub up VOUT 135.0 [expr {[lindex $ccy 0] - 12.0}]
-vbar m2 135.0 [expr {[lindex $ccy 0] - 12.0}] [expr {[lindex $ccy 0] - 10.5}] 0.3
-via2 135.0 [expr {[lindex $ccy 0] - 10.7}]
+lassign $ccx c1 c2
+lassign $ccy r1 r2
+vbar m4 118.0 $r1 $r2 2.0
+vbar m4 145.6 $r1 $r2 2.0
+hbar m4 $r1 118.0 145.6 2.0
+topdrop NZ 118.0 [expr {$r1 - 9.0}]
+
+# Bottom-plate strips joined around the top of the array
+set s1 [expr {$c1 - 12.795}]
+set s2 [expr {$c2 + 12.795}]
+set over [expr {$r2 + 13.5}]
+vbar m4 $s1 $r1 $over 0.48
+vbar m4 $s2 $r1 $over 0.48
+hbar m4 $over $s1 $s2 0.48
+topdrop VOUT $s1 $r1 0.48
 
 # Ports reach the cell edge; SUM leaves downward under the pair and VOUT to the right
 set left -3.0
@@ -325,22 +334,22 @@ set bottom -28.0
 foreach net {IB VREFA SENSE VDD FB VSS SBIAS VISET ISET} { reach up $net [expr {$left + 0.3}] }
 foreach net {PD TEST RSTSW} { reach dn $net [expr {$left + 0.3}] }
 reach up VOUT [expr {$right - 0.3}]
-vbar m2 78.0 $track(dn,SUM) $bottom 0.3
-via2 78.0 $track(dn,SUM)
-reach dn SUM 78.0
+vbar m2 78.43 $track(dn,SUM) $bottom 0.2
+via2 78.43 $track(dn,SUM)
+reach dn SUM 78.43
 
 # Tracks
 foreach key [array names span] {
     lassign [split $key ,] ch net
     lassign $span($key) a b
-    hbar m3 $track($ch,$net) [expr {$a - 0.25}] [expr {$b + 0.25}] 0.4
+    hbar m3 $track($ch,$net) [expr {$a - 0.25}] [expr {$b + 0.25}] 0.5
 }
 
 # Port and probe labels
 foreach net {IB VREFA SENSE VDD FB VSS SBIAS VISET ISET} { pin $net m3 [expr {$left + 0.3}] $track(up,$net) 1 }
 foreach net {PD TEST RSTSW} { pin $net m3 [expr {$left + 0.3}] $track(dn,$net) 1 }
 pin VOUT m3 [expr {$right - 0.3}] $track(up,VOUT) 1
-pin SUM m2 78.0 [expr {$bottom + 0.2}] 1
+pin SUM m2 78.43 [expr {$bottom + 0.2}] 1
 foreach net {TAIL D1 N1 NZ TESTR} { pin $net m3 [expr {[lindex $span(up,$net) 0] + 0.1}] $track(up,$net) }
 pin rf10 m2 [expr {([rpos 15] + [rpos 20])/2}] $pbot
 pin rs5 m2 [expr {([rpos 16] + [rpos 19])/2}] [expr {$ry + 20.1}]
