@@ -160,7 +160,7 @@ foreach {name w s d g} {
     mos nfet_01v8 $name $w 0.15 1 $x 0 $s $d $g dn
     set x [expr {$x + 2.5}]
 }
-foreach {net x} {PDB 20.7 PDON 21.3 TESTB 21.9 TESTON 22.5 RSTB 39.6 RSTON 40.2} { hop $net $x }
+foreach {net x} {PDB 20.8 TESTB 21.5 TESTON 22.2 RSTB 39.6 RSTON 40.2} { hop $net $x }
 
 # Sensor and test switches, then the reset switch across Cf
 set x 41.5
@@ -289,7 +289,7 @@ proc topdrop {net x ytop {w 1.0}} {
     via3 $x $ty
     reach up $net $x
 }
-topdrop SUM 86.0 [expr {$cfy - 10.0}]
+topdrop SUM 86.0 $cfy
 
 # The generator brings the bottom plate up to a metal4 strip at the right edge
 topdrop FB [expr {$cfx + 14.37}] [expr {$cfy - 13.0}] 0.48
@@ -316,7 +316,7 @@ lassign $ccy r1 r2
 vbar m4 118.0 $r1 $r2 2.0
 vbar m4 145.6 $r1 $r2 2.0
 hbar m4 $r1 118.0 145.6 2.0
-topdrop NZ 118.0 [expr {$r1 - 9.0}]
+topdrop NZ 118.0 $r1
 
 # Bottom-plate strips joined around the top of the array
 set s1 [expr {$c1 - 12.795}]

@@ -40,9 +40,8 @@ def main():
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    view.zoom_fit()
-
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    view.zoom_box(box)
     height = int(width * box.height() / box.width()) + 1
     print(f"Writing {png} ({width} x {height})")
     view.save_image(png, width, height)
