@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} -1000 -600 0 1 {name=l2 sig_type=std_logic lab=VSS}
 N -1060 -600 -1000 -600 {lab=}
 T {logic inputs} -1100 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -960 80 0 0 {name=MPDP W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {L 0.35 keeps power-down leakage low} -915 35 0 0 0.2 0.2 {}
+T {L 0.35 for leakage} -915 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -960 180 0 0 {name=MPDN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {minimum inverter} -915 220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -940 50 0 1 {name=l3 sig_type=std_logic lab=VDD}
@@ -26,23 +26,23 @@ N -1000 80 -1000 180 {lab=}
 N -1000 180 -980 180 {lab=}
 N -1000 130 -1040 130 {lab=}
 N -940 130 -880 130 {lab=}
-C {sky130_fd_pr/pfet_01v8.sym} -760 80 0 0 {name=MPBP W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {L 0.35 for leakage} -715 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -760 180 0 0 {name=MPBN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {buffered PD for clamp and pull-down} -715 220 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -740 50 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -740 80 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -740 210 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -740 180 0 1 {name=l10 sig_type=std_logic lab=VSS}
-N -740 110 -740 150 {lab=}
-N -780 80 -800 80 {lab=}
-N -800 80 -800 180 {lab=}
-N -800 180 -780 180 {lab=}
-N -800 130 -840 130 {lab=}
-N -740 130 -680 130 {lab=}
-N -880 130 -840 130 {lab=}
+C {sky130_fd_pr/pfet_01v8.sym} -700 80 0 0 {name=MPBP W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L 0.35 for leakage} -655 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 180 0 0 {name=MPBN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {buffered PD for clamp and pull-down} -655 220 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -680 50 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 80 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 210 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -680 180 0 1 {name=l10 sig_type=std_logic lab=VSS}
+N -680 110 -680 150 {lab=}
+N -720 80 -740 80 {lab=}
+N -740 80 -740 180 {lab=}
+N -740 180 -720 180 {lab=}
+N -740 130 -780 130 {lab=}
+N -680 130 -620 130 {lab=}
+N -880 130 -780 130 {lab=}
 C {devices/lab_pin.sym} -880 130 0 1 {name=l11 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} -680 130 0 1 {name=l12 sig_type=std_logic lab=PDON}
+C {devices/lab_pin.sym} -620 130 0 1 {name=l12 sig_type=std_logic lab=PDON}
 C {devices/ipin.sym} -1100 130 0 0 {name=p3 lab=PD}
 N -1100 130 -1040 130 {lab=}
 C {sky130_fd_pr/pfet_01v8.sym} -960 360 0 0 {name=MTP W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -59,23 +59,23 @@ N -1000 360 -1000 460 {lab=}
 N -1000 460 -980 460 {lab=}
 N -1000 410 -1040 410 {lab=}
 N -940 410 -880 410 {lab=}
-C {sky130_fd_pr/pfet_01v8.sym} -760 360 0 0 {name=MTBP W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {L 0.35 for leakage} -715 315 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -760 460 0 0 {name=MTBN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {buffered TEST for the Rtest switch} -715 500 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -740 330 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -740 360 0 1 {name=l18 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -740 490 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -740 460 0 1 {name=l20 sig_type=std_logic lab=VSS}
-N -740 390 -740 430 {lab=}
-N -780 360 -800 360 {lab=}
-N -800 360 -800 460 {lab=}
-N -800 460 -780 460 {lab=}
-N -800 410 -840 410 {lab=}
-N -740 410 -680 410 {lab=}
-N -880 410 -840 410 {lab=}
+C {sky130_fd_pr/pfet_01v8.sym} -700 360 0 0 {name=MTBP W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L 0.35 for leakage} -655 315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 460 0 0 {name=MTBN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {buffered TEST for the Rtest switch} -655 500 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -680 330 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 360 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -680 490 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -680 460 0 1 {name=l20 sig_type=std_logic lab=VSS}
+N -680 390 -680 430 {lab=}
+N -720 360 -740 360 {lab=}
+N -740 360 -740 460 {lab=}
+N -740 460 -720 460 {lab=}
+N -740 410 -780 410 {lab=}
+N -680 410 -620 410 {lab=}
+N -880 410 -780 410 {lab=}
 C {devices/lab_pin.sym} -880 410 0 1 {name=l21 sig_type=std_logic lab=TESTB}
-C {devices/lab_pin.sym} -680 410 0 1 {name=l22 sig_type=std_logic lab=TESTON}
+C {devices/lab_pin.sym} -620 410 0 1 {name=l22 sig_type=std_logic lab=TESTON}
 C {devices/ipin.sym} -1100 410 0 0 {name=p4 lab=TEST}
 N -1100 410 -1040 410 {lab=}
 C {sky130_fd_pr/pfet_01v8.sym} -960 640 0 0 {name=MRPA W=1.68 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -134,15 +134,15 @@ C {devices/lab_pin.sym} 100 200 0 0 {name=l41 sig_type=std_logic lab=TESTON}
 C {devices/lab_pin.sym} 100 160 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -120 0 2 0 {name=p6 lab=SENSE}
 N -120 0 70 0 {lab=}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} -100 160 1 0 {name=RT[1:2] L=33.82 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-T {Rtest, 2 segments of the 50k unit} -260 200 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -130 160 0 0 {name=l43 sig_type=std_logic lab=SBIAS,rt1}
-C {devices/lab_pin.sym} -70 160 0 1 {name=l44 sig_type=std_logic lab=rt1,TESTR}
-C {devices/lab_pin.sym} -100 140 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} -180 160 1 0 {name=RT[1:2] L=33.82 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+T {Rtest, 2 segments of the 50k unit} -330 200 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -210 160 0 0 {name=l43 sig_type=std_logic lab=SBIAS,rt1}
+C {devices/lab_pin.sym} -150 160 0 1 {name=l44 sig_type=std_logic lab=rt1,TESTR}
+C {devices/lab_pin.sym} -180 140 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 70 160 0 0 {name=l46 sig_type=std_logic lab=TESTR}
-C {devices/ipin.sym} -260 100 0 0 {name=p7 lab=SBIAS}
-N -260 100 -200 100 {lab=}
-C {devices/lab_pin.sym} -200 100 0 1 {name=l47 sig_type=std_logic lab=SBIAS}
+C {devices/ipin.sym} -340 100 0 0 {name=p7 lab=SBIAS}
+N -340 100 -280 100 {lab=}
+C {devices/lab_pin.sym} -280 100 0 1 {name=l47 sig_type=std_logic lab=SBIAS}
 T {Rset} -400 380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} -200 480 0 0 {name=RS[1:5] L=33.82 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 T {Rset, 10 segments of the 50k unit keep Rf/Rset = 2} -170 410 0 0 0.2 0.2 {}
@@ -168,15 +168,15 @@ N 200 -400 200 -460 {lab=}
 N 200 -460 200 -500 {lab=}
 C {devices/iopin.sym} 200 -500 2 0 {name=p10 lab=SUM}
 T {feedback} 240 -720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 320 -560 1 0 {name=RF[1:10] L=33.82 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 340 -560 1 0 {name=RF[1:10] L=33.82 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 T {Rf, 20 segments of the 50k unit} 300 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 640 -560 1 0 {name=RF[11:20] L=33.82 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 350 -560 0 1 {name=l56 sig_type=std_logic lab=rf[1:9],rf10}
-C {devices/lab_pin.sym} 610 -560 0 0 {name=l57 sig_type=std_logic lab=rf10,rf[11:19]}
-C {devices/lab_pin.sym} 290 -560 0 1 {name=l58 sig_type=std_logic lab=SUM,rf[1:9]}
-C {devices/lab_pin.sym} 670 -560 0 0 {name=l59 sig_type=std_logic lab=rf[11:19],FB}
-C {devices/lab_pin.sym} 320 -580 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 640 -580 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 700 -560 1 0 {name=RF[11:20] L=33.82 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 370 -560 0 1 {name=l56 sig_type=std_logic lab=rf[1:9],rf10}
+C {devices/lab_pin.sym} 670 -560 0 0 {name=l57 sig_type=std_logic lab=rf10,rf[11:19]}
+C {devices/lab_pin.sym} 310 -560 0 0 {name=l58 sig_type=std_logic lab=SUM,rf[1:9]}
+C {devices/lab_pin.sym} 730 -560 0 1 {name=l59 sig_type=std_logic lab=rf[11:19],FB}
+C {devices/lab_pin.sym} 340 -580 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 -580 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -460 3 0 {name=CF model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
 T {Cf 1.5 pF, bottom plate on FB, the low-impedance side} 470 -500 0 0 0.2 0.2 {}
 N 200 -460 370 -460 {lab=}
