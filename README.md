@@ -22,7 +22,7 @@ VOUT = VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, and code = 512 + 1024 (VOUT - VR
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/cayro.toml` on the schematic netlists (no layout is drawn yet), at the commit that added this table. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt.
+Every figure below comes from one whole `signoff run signoff/cayro.toml` on the schematic netlists (the amplifier's layout is not yet used there), at the commit that added this table. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -109,6 +109,27 @@ The first D update after a change of ZA or TEST must be discarded, because the c
 
 Set TEST high and ZA to 128, release PD and read D when DONE rises (near code 512). Change ZA to 144 within a few cycles, discard the next update and read the one after it (near code 768). The difference must lie within 8 LSB of 256. The absolute codes found are recorded in the datasheet.
 
+## Amplifier layout
+
+The amplifier core is drawn by `layout/cayro_tia.tcl`, a Magic script that places the kit's device generators and wires them with explicit metal. `make layout` runs it in batch and writes `build/layout/cayro_tia.mag` and `build/layout/cayro_tia.gds`.
+
+![cayro_tia layout](doc/cayro_tia_layout.png)
+
+The devices sit in one row along the bottom. From the left they are the PD, TEST and reset logic (p-devices in one well, n-devices beside them), the sensor, test and reset switches, the input pair, the mirror load, the bias mirror with the tail and output sources, and the output sink with the power-down pull-down, the VOUT clamp and the nulling resistor. The input pair is split into 7.5 um fingers, common centroid over two rows (ABBA over BAAB) with a dummy at each row end, in a well of its own on TAIL inside a substrate guard ring. The mirror load is interdigitated ABBA with end dummies. Above the row, the 32 resistor segments of Rf, Rset and Rtest lie in one row with two dummies at each end, in the order F F S F F S F F S F F S F F S T and its mirror image, with Cf and the 2 x 2 array of Cc units beside them.
+
+Every net runs on a metal3 track in one of two channels, above and below the device row, and each terminal reaches its track on a metal2 stub. Short devices take their gates to the lower channel, where PD, TEST and RSTSW run at the far edge from SUM. Every port is labelled on metal at the cell edge (SUM at the bottom under the input pair, VOUT on the right, the others on the left), and N1, D1, TAIL, NZ, TESTR, rf10, rs5 and rt1 are labelled inside.
+
+| Check (`signoff run signoff/cayro_tia.toml --only drc,lvs,pex`) | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS against `build/xschem/cayro_tia.spice` | match |
+| Area (`cayro_tia.area_um2`) | 29,618 um2 |
+| Extracted wiring capacitance (`cayro_tia.wiring_fF`) | 1,223 fF |
+
+The wiring figure includes about 290 fF that Magic reports across the MIM capacitors' plate edges (FB to SUM and NZ to VOUT), beside the capacitor devices themselves.
+
+The phase margin of the drawn cell in the tia_loop bench (`signoff sim signoff/cayro_tia.toml tia_loop --corner CORNER -j 2`, extracted netlist) is 78.3 degrees at tt and 63.2 degrees at ff_hot, against at least 55. At ss_cold one of the 54 cases (follower state, 1 uA, 80 kOhm, SBIAS at VREFA) lands on a false operating point with VOUT at -0.08 V and the row is not measured. With `.nodeset` of VOUT and SUM at 0.6 V added to a copy of the generated deck, every case converges and the worst margin is 65.6 degrees, against 74.6 degrees for the schematic netlist in the same deck.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -120,6 +141,8 @@ Set TEST high and ZA to 128, release PD and read D when DONE rises (near code 51
 | `cayro/` | Python measurement code that the channel-level benches call after each run |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
+| `layout/` | Magic script that draws the amplifier core |
+| `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
 | `tools/spice2sch.py` | Imports a sized .subckt into an xschem schematic and symbol. The schematics were first drawn with it and are the source since |
 | `doc/` | Design review table and design notes |
 

@@ -22,6 +22,22 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **Loop bench at 4 GB.** The first loop deck held eight copies of the analog path (four cases, each with voltage and current injection), which took 4 GB and 3.5 minutes. The cases now run one after another with `alterparam` and `reset` on one injection pair. The figures are unchanged (85.256 against 85.254 degrees at tt) at 1 GB and 34 s.
 
+**Cc shorted to its own top plate in the first layout.** LVS merged NZ into VOUT. The kit's cap_mim_m3_1 generator brings the bottom plate up to a metal4 strip along its right edge even with `bconnect 0`, and the metal4 strap that joins the four top plates crossed that strip. The left column of Cc units is now mirrored so that both columns face each other with their top plates, and the bottom plates are joined through the strips around the top of the array.
+
+**MIM rules around the Cc array.** The units first sat 0.88 um apart, which breaks the 1.2 um spacing between bottom plates and the 1.34 um between a top plate and a foreign metal3. The second try reached the bottom plates with via2 just outside the top plate, which fails too: the generator leaves only 0.2 um of plate beyond the top plate in y, and via2 is not allowed under it. The units are now 1.5 um apart, and every bottom plate (Cf's too) is reached through the generator's metal4 strip.
+
+**Minimum metal1 area on short devices.** The generator's gate contact of an L 0.15 or L 0.35 device is under 0.083 um2 on its own. Every gate contact that carries no via now gets a small metal1 pad.
+
+**Via pads too close on the reset switch.** MRST (L 0.5, two fingers) has a finger pitch of 0.79 um, so its two gate vias on the upper track left a metal3 notch and crowded the FB drain stub. Its gate now leaves through the lower channel, and the channel tracks are as wide as the via pads. A device whose finger pitch is under 0.85 um (L under 0.56 um) takes its gate downward for the same reason.
+
+**FB shorted to the substrate.** Cf's FB drop ran at the same x as the VSS tie of the input pair's guard ring. The guard ring is now tied on its left side.
+
+**Extracted MIM fringe.** Magic reports about 73 fF from FB to SUM and 55 fF per Cc unit from NZ to VOUT as wiring capacitance beside the capacitor devices, about 5 % on top of Cf and Cc. It comes from the extraction of the plates' edges, not from any wire.
+
+**False operating point of the drawn cell at ss_cold.** In the tia_loop bench on the extracted netlist, one of the 54 cases (follower state, 1 uA, 80 kOhm, SBIAS at VREFA) settles at VOUT = -0.08 V, so the loop measures fail and the ss_cold row gives no value. The schematic netlist converges in the same deck. The bench starts each case from `reset` and `op` with no initial guess, and the extracted netlist's element order leads Newton to a different solution. Adding `.nodeset v(xv.vout)=0.6 v(xv.sum)=0.6` to a copy of the generated deck makes every case converge, with a worst margin of 65.6 degrees (74.6 degrees on the schematic netlist, 71.3 degrees on the extracted netlist with its wiring capacitors removed). The nodeset belongs in the bench.
+
+**Schematic fault no longer applied.** The redrawn schematic enters Cc as four units, so the planted fault on the schematic was rewritten to shorten all four units.
+
 ## Current DAC and bias
 
 **Slow tail after the boost.** The cascode gates (1.3 pF) were charged by 62 nA. The cascodes became L 0.5 and their bias 0.25 uA.
