@@ -52,6 +52,10 @@ xv vdd vss vrefa_dc sbias_dc viset_dc tia_case ibias={ibias} rsens={rsens}
 xi vdd vss vrefa_dc sbias_dc viset_dc tia_case ibias={ibias} rsens={rsens}
 + rstsw_on={rstsw_on} iinj=1
 
+* Start every case near mid-range. Without it the extracted cell settles at
+* VOUT = -0.08 V in one follower case at ss_cold, a false operating point.
+.nodeset v(xv.vout)=0.6 v(xv.sum)=0.6 v(xi.vout)=0.6 v(xi.sum)=0.6
+
 .control
 set num_threads=1
 save v(vdd) v(xv.vout) v(xv.fb) v(xv.sum) v(xv.ib) v(xv.sense) i(v.xv.vtia_supply) i(v.xi.vz)

@@ -128,7 +128,7 @@ Every net runs on a metal3 track in one of two channels, above and below the dev
 
 The wiring figure includes about 290 fF that Magic reports across the MIM capacitors' plate edges (FB to SUM and NZ to VOUT), beside the capacitor devices themselves.
 
-The phase margin of the drawn cell in the tia_loop bench (`signoff sim signoff/cayro_tia.toml tia_loop --corner CORNER -j 2`, extracted netlist) is 78.3 degrees at tt and 63.2 degrees at ff_hot, against at least 55. At ss_cold one of the 54 cases (follower state, 1 uA, 80 kOhm, SBIAS at VREFA) lands on a false operating point with VOUT at -0.08 V and the row is not measured. With `.nodeset` of VOUT and SUM at 0.6 V added to a copy of the generated deck, every case converges and the worst margin is 65.6 degrees, against 74.6 degrees for the schematic netlist in the same deck.
+The phase margin of the drawn cell in the tia_loop bench (`signoff sim signoff/cayro_tia.toml tia_loop --corner CORNER -j 2`, extracted netlist, worst of 54 cases) is 78.6 degrees at tt, 65.5 degrees at ss_cold and 63.3 degrees at ff_hot, against at least 55.
 
 ## Layout of the repository
 

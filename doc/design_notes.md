@@ -34,7 +34,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **Extracted MIM fringe.** Magic reports about 73 fF from FB to SUM and 55 fF per Cc unit from NZ to VOUT as wiring capacitance beside the capacitor devices, about 5 % on top of Cf and Cc. It comes from the extraction of the plates' edges, not from any wire.
 
-**False operating point of the drawn cell at ss_cold.** In the tia_loop bench on the extracted netlist, one of the 54 cases (follower state, 1 uA, 80 kOhm, SBIAS at VREFA) settles at VOUT = -0.08 V, so the loop measures fail and the ss_cold row gives no value. The schematic netlist converges in the same deck. The bench starts each case from `reset` and `op` with no initial guess, and the extracted netlist's element order leads Newton to a different solution. Adding `.nodeset v(xv.vout)=0.6 v(xv.sum)=0.6` to a copy of the generated deck makes every case converge, with a worst margin of 65.6 degrees (74.6 degrees on the schematic netlist, 71.3 degrees on the extracted netlist with its wiring capacitors removed). The nodeset belongs in the bench.
+**False operating point of the drawn cell at ss_cold.** In the tia_loop bench on the extracted netlist, one of the 54 cases (follower state, 1 uA, 80 kOhm, SBIAS at VREFA) settled at VOUT = -0.08 V, so the loop measures failed and the ss_cold row gave no value. The schematic netlist converged in the same deck. The bench starts each case from `reset` and `op` with no initial guess, and the extracted netlist's element order leads Newton to another solution. The bench now sets `.nodeset` of VOUT and SUM at 0.6 V in both copies of the cell, and every case converges. The worst margin at ss_cold is then 65.5 degrees, against 74.6 degrees for the schematic netlist in the same deck and 71.3 degrees for the extracted netlist with its wiring capacitors removed.
 
 **Schematic fault no longer applied.** The redrawn schematic enters Cc as four units, so the planted fault on the schematic was rewritten to shorten all four units.
 
