@@ -4,10 +4,8 @@ set out [file normalize build/layout]
 file mkdir $out
 cd $out
 load cayro_tia -force
-snap internal
 
-# Drawing helpers, all figures in um
-
+# Paint a box or a bar, all figures in um
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
     paint $layer
@@ -16,7 +14,7 @@ proc rect {layer x1 y1 x2 y2} {
 proc hbar {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
 proc vbar {layer x y1 y2 w} { rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
 
-# via1 pads are tall on diffusion strips and wide on gate contacts
+# Stack vias. A via1 pad is tall on a diffusion strip and wide on a gate contact.
 proc via1 {x y {shape tall}} {
     rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
     if {$shape eq "tall"} { set dx 0.13; set dy 0.16 } else { set dx 0.18; set dy 0.13 }
@@ -34,7 +32,7 @@ proc via3 {x y} {
     foreach layer {m3 m4} { rect $layer [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}] }
 }
 
-# Tap bar: diffusion, contacts, li and metal1, tied to one net by a stub
+# Draw a tap bar from diffusion up to metal1, and a ring of four bars
 proc tap {diff x1 y1 x2 y2} {
     set cont [expr {$diff eq "psd" ? "psc" : "nsc"}]
     rect $diff $x1 $y1 $x2 $y2
@@ -51,7 +49,7 @@ proc ring {diff x1 y1 x2 y2 w} {
     tap $diff [expr {$x2-$w}] $y1 $x2 $y2
 }
 
-# Place a generated cell with its bounding box centred on cx, cy
+# Centre a generated cell's bounding box on cx, cy
 proc place {name cx cy} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -68,8 +66,8 @@ proc gen {device name cx cy args} {
     place $name $cx $cy
 }
 
-# Channel tracks: the lower channel (gates of short devices and the lower
-# pair row) and the upper channel (drains, sources and the top row)
+# Assign tracks in the upper channel (drains, sources and the top row) and
+# in the lower one (gates of short devices and the lower pair row)
 
 array set track {}
 array set span {}
@@ -93,7 +91,7 @@ proc reach {ch net x} {
     set span($ch,$net) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
 }
 
-# A terminal at x, y dropped by a metal2 stub onto its channel track
+# Drop a terminal at x, y onto its channel track by a metal2 stub
 proc stub {ch net x y {shape tall}} {
     global track
     set ty $track($ch,$net)
@@ -103,7 +101,7 @@ proc stub {ch net x y {shape tall}} {
     reach $ch $net $x
 }
 
-# Metal2 column joining a net's two tracks through a gap in the device row
+# Join a net's two tracks by a metal2 column through a gap in the device row
 proc hop {net x} {
     global track
     vbar m2 $x $track(dn,$net) $track(up,$net) 0.2
@@ -113,8 +111,9 @@ proc hop {net x} {
     reach up $net $x
 }
 
-# MOS from the kit's generator. Even strips take net s, odd strips net d.
-# Sources and drains leave upward; the gate leaves by gdir (up or dn).
+# Place a MOS from the kit's generator and drop its terminals. Even strips
+# take net s and odd strips net d. A gate pitch under 0.85 um leaves no room
+# for a gate via2 between the strip stubs, so such gates go down (gdir dn).
 proc mos {device name w l nf cx cy s d g {gdir up} {sddir up}} {
     gen $device $name $cx $cy w $w l $l nf $nf guard 0
     set p [expr {$l + 0.29}]
@@ -133,13 +132,14 @@ proc mos {device name w l nf cx cy s d g {gdir up} {sddir up}} {
     }
 }
 
+# Label a net, as a port when asked
 proc pin {net layer x y {port 0}} {
     box ${x}um ${y}um ${x}um ${y}um
     label $net c $layer
     if {$port} { port make }
 }
 
-# Logic: PD, TEST and the reset NOR, p-devices in one well
+# Draw the PD, TEST and reset logic, p-devices in one well
 set x 1.0
 foreach {name w s d g} {
     MPDP 0.84 VDD PDB PD    MPBP 0.84 VDD PDON PDB  MTP 0.84 VDD TESTB TEST
@@ -162,7 +162,7 @@ foreach {name w s d g} {
 }
 foreach {net x} {PDB 20.8 TESTB 21.5 TESTON 22.2 RSTB 39.6 RSTON 40.2} { hop $net $x }
 
-# Sensor and test switches, then the reset switch across Cf
+# Draw the sensor and test switches, then the reset switch across Cf
 set x 41.5
 foreach name {MSNS1 MSNS2 MSNS3 MSNS4} {
     mos nfet_01v8 $name 5 0.15 1 $x 0 SENSE SUM TESTB dn
@@ -176,8 +176,8 @@ mos nfet_01v8 MRST 5 0.5 2 $x 0 SUM FB RSTON dn
 tap psd 21.8 3.5 56.5 4.0
 stub up VSS 55.6 3.75
 
-# Input pair, ABBA over BAAB, a dummy at each row end. The upper row
-# leaves through the upper channel and the lower row through the lower one.
+# Draw the input pair, ABBA over BAAB with a dummy at each row end. The upper
+# row leaves through the upper channel and the lower row through the lower one.
 set pairx {62.97 69.055 76.785 84.515 92.245 98.33}
 foreach {row cy dir pattern} {t 5.0 up {D A B B A D} b -5.0 dn {D B A A B D}} {
     foreach cx $pairx kind $pattern i {1 2 3 4 5 6} {
@@ -197,7 +197,7 @@ stub up VSS 58.45 10.0
 foreach {net x} {SUM 56.6 VREFA 57.1 TAIL 57.6} { hop $net $x }
 foreach {net x} {D1 103.7 N1 104.2} { hop $net $x }
 
-# Mirror load, ABBA with a dummy at each end
+# Draw the mirror load, ABBA with a dummy at each end
 set x 109.29
 foreach {name s d g} {XMD1 VSS VSS VSS  XM3a VSS D1 D1  XM4a VSS N1 D1
                       XM4b N1 VSS D1  XM3b D1 VSS D1  XMD2 VSS VSS VSS} {
@@ -207,7 +207,7 @@ foreach {name s d g} {XMD1 VSS VSS VSS  XM3a VSS D1 D1  XM4a VSS N1 D1
 tap psd 104.8 4.2 159.8 4.7
 stub up VSS 159.4 4.45
 
-# Bias mirror and output source, one well on VDD
+# Draw the bias mirror and the output source in one well on VDD
 mos pfet_01v8 MB 4 2 1 163.47 0 VDD IB IB
 mos pfet_01v8 MT 4 2 8 175.425 0 VDD TAIL IB
 mos pfet_01v8 MOUTP 4 2 8 195.395 0 VDD VOUT IB
@@ -215,7 +215,7 @@ rect nwell 161.4 -3.0 205.5 4.3
 tap nsd 161.8 3.3 205.1 3.8
 stub up VDD 204.7 3.55
 
-# Output sink, power-down pull-down, VOUT clamp and nulling resistor
+# Draw the output sink, the power-down pull-down, the VOUT clamp and the nulling resistor
 mos nfet_01v8 MOUTN 6 1 10 214.1 0 VSS VOUT N1
 mos nfet_01v8 MPN 1 1 1 222.6 0 VSS N1 PDON
 mos nfet_01v8 MCL 2 0.15 1 225.0 0 VREFA VOUT PDON dn
@@ -229,8 +229,8 @@ stub up NZ 238.0 0
 tap psd 206.5 4.2 240.0 4.7
 stub up VSS 239.6 4.45
 
-# Resistor array: Rf (F), Rset (S) and Rtest (T) in one row of 32 with two
-# dummies at each end, F F S F F S F F S F F S F F S T and its mirror image
+# Place Rf (F), Rset (S) and Rtest (T) in one row of 32 with two dummies at
+# each end, F F S F F S F F S F F S F F S T and its mirror image
 set rx 36.0
 set ry 58.0
 gen res_xhigh_po_1p41 RA $rx $ry l 33.82 nx 36 guard 1
@@ -238,20 +238,20 @@ proc rpos {i} { global rx; return [expr {$rx + ($i - 17.5)*1.89}] }
 set ptop [expr {$ry + 17.91}]
 set pbot [expr {$ry - 17.91}]
 
-# Adjacent pads joined on metal1
+# Join adjacent pads on metal1
 proc jump {y a b} { hbar m1 $y [rpos $a] [rpos $b] 0.5 }
 foreach {a b} {0 1  34 35} { jump $ptop $a $b; jump $pbot $a $b }
 foreach {a b} {2 3  5 6  8 9  11 12  14 15  17 18  20 21  23 24  26 27  29 30  32 33} {
     jump $ptop $a $b
 }
 
-# Rf skips each Rset segment on metal2 at the lower pads
+# Skip each Rset segment of Rf on metal2 at the lower pads
 foreach {a b} {3 5  6 8  9 11  12 14  15 20  21 23  24 26  27 29  30 32} {
     via1 [rpos $a] $pbot; via1 [rpos $b] $pbot
     hbar m2 $pbot [rpos $a] [rpos $b] 0.3
 }
 
-# Rset links on metal2 just outside the pads
+# Link the Rset segments on metal2 just outside the pads
 proc slink {side a b} {
     global ry
     set sign [expr {$side eq "top" ? 1 : -1}]
@@ -265,20 +265,20 @@ proc slink {side a b} {
 foreach {a b} {4 7  10 13  16 19  22 25  28 31} { slink top $a $b }
 foreach {a b} {7 10  13 16  19 22  25 28} { slink bot $a $b }
 
-# Array ends run down to the upper channel
+# Run the array's ends down to the upper channel
 foreach {net i} {FB 2 VISET 4 SBIAS 17 TESTR 18 ISET 31 SUM 33 VSS 1 VSS 34} {
     set x [rpos $i]
     vbar m1 $x [expr {$ry - 18.5}] [expr {$ry - 21.7}] 0.5
     stub up $net $x [expr {$ry - 21.4}]
 }
 
-# Dummy tops tied to their grounded bottoms
+# Tie the dummies' tops to their grounded bottoms
 foreach i {1 34} {
     via1 [rpos $i] $ptop
     vbar m2 [rpos $i] $ptop [expr {$ry - 21.4}] 0.3
 }
 
-# Cf: top plate on SUM, bottom plate on FB
+# Place Cf with its top plate on SUM and its bottom plate on FB
 set cfx 89.0
 set cfy 53.5
 gen cap_mim_m3_1 CF $cfx $cfy w 27.4 l 27.4
@@ -291,10 +291,11 @@ proc topdrop {net x ytop {w 1.0}} {
 }
 topdrop SUM 86.0 $cfy
 
-# The generator brings the bottom plate up to a metal4 strip at the right edge
+# Reach the bottom plate through the metal4 strip that the generator draws at
+# its right edge, because via2 is not allowed under the top plate
 topdrop FB [expr {$cfx + 14.37}] [expr {$cfy - 13.0}] 0.48
 
-# Cc: four 24.25 um units in a square, tops on NZ, bottoms on VOUT
+# Place Cc as four 24.25 um units in a square, tops on NZ and bottoms on VOUT
 set ccx {120.0 147.6}
 set ccy {51.5 79.2}
 # The left column is mirrored so that no top-plate strap crosses a
@@ -318,7 +319,7 @@ vbar m4 145.6 $r1 $r2 2.0
 hbar m4 $r1 118.0 145.6 2.0
 topdrop NZ 118.0 $r1
 
-# Bottom-plate strips joined around the top of the array
+# Join the bottom-plate strips around the top of the array
 set s1 [expr {$c1 - 12.795}]
 set s2 [expr {$c2 + 12.795}]
 set over [expr {$r2 + 13.5}]
@@ -327,7 +328,7 @@ vbar m4 $s2 $r1 $over 0.48
 hbar m4 $over $s1 $s2 0.48
 topdrop VOUT $s1 $r1 0.48
 
-# Ports reach the cell edge; SUM leaves downward under the pair and VOUT to the right
+# Extend the ports to the cell edge, SUM downward under the pair and VOUT to the right
 set left -3.0
 set right 242.0
 set bottom -28.0
@@ -338,14 +339,14 @@ vbar m2 78.43 $track(dn,SUM) $bottom 0.2
 via2 78.43 $track(dn,SUM)
 reach dn SUM 78.43
 
-# Tracks
+# Draw the tracks
 foreach key [array names span] {
     lassign [split $key ,] ch net
     lassign $span($key) a b
     hbar m3 $track($ch,$net) [expr {$a - 0.25}] [expr {$b + 0.25}] 0.5
 }
 
-# Port and probe labels
+# Label the ports and the probed nets
 foreach net {IB VREFA SENSE VDD FB VSS SBIAS VISET ISET} { pin $net m3 [expr {$left + 0.3}] $track(up,$net) 1 }
 foreach net {PD TEST RSTSW} { pin $net m3 [expr {$left + 0.3}] $track(dn,$net) 1 }
 pin VOUT m3 [expr {$right - 0.3}] $track(up,VOUT) 1
@@ -355,8 +356,9 @@ pin rf10 m2 [expr {([rpos 15] + [rpos 20])/2}] $pbot
 pin rs5 m2 [expr {([rpos 16] + [rpos 19])/2}] [expr {$ry + 20.1}]
 pin rt1 m1 [expr {([rpos 17] + [rpos 18])/2}] $ptop
 
-# Write
+# Write the views
 select top cell
+catch {cellname delete (UNNAMED)}
 writeall force
 gds write cayro_tia.gds
 quit -noprompt
