@@ -130,6 +130,8 @@ The wiring figure includes about 290 fF that Magic reports across the MIM capaci
 
 The phase margin of the drawn cell in the tia_loop bench (`signoff sim signoff/cayro_tia.toml tia_loop --corner CORNER -j 2`, extracted netlist, worst of 54 cases) is 78.6 degrees at tt, 65.5 degrees at ss_cold and 63.3 degrees at ff_hot, against at least 55.
 
+The layout fault `tests/faults/tia_cc_layout_short.patch` draws each Cc unit 2.425 um by 24.25 um. `make layout` still builds, DRC still passes, and LVS fails on the capacitor's size (235.71 um2 in the layout against 2352.2 um2 in the schematic, the four units merged). `signoff extract` then writes no netlist, but `signoff sim` still extracts the faulty cell, and tia_loop gives 6.8 degrees at tt.
+
 ## Layout of the repository
 
 | Folder | Contents |
