@@ -130,6 +130,15 @@ The wiring figure includes about 290 fF that Magic reports across the MIM capaci
 
 The phase margin of the drawn cell in the tia_loop bench (`signoff sim signoff/cayro_tia.toml tia_loop --corner CORNER -j 2`, extracted netlist, worst of 54 cases) is 78.6 degrees at tt, 65.5 degrees at ss_cold and 63.3 degrees at ff_hot, against at least 55.
 
+The channel benches that probe the amplifier's inner nets also run on the drawn cell. With a `[[cell]]` entry for cayro_tia (`layout = "build/layout/cayro_tia.gds"`, `parasitics = "c"`) added to a copy of `signoff/cayro.toml`, `signoff sim COPY BENCH --corner tt -j 2 --samples 0` gives:
+
+| Bench figure at tt | Schematic | Drawn cell |
+|---|---|---|
+| `loop.pm_deg` | 85.6 deg | 84.6 deg |
+| `noise.vout_rms_mv` (125 C) | 0.348 mV | 0.341 mV |
+| `vi_loop.pm_deg` | 63.5 deg | 62.5 deg |
+| `vi_loop.pm_boost_deg` | 32.7 deg | 30.7 deg |
+
 The layout fault `tests/faults/tia_cc_layout_short.patch` draws each Cc unit 2.425 um by 24.25 um. `make layout` still builds, DRC still passes, and LVS fails on the capacitor's size (235.71 um2 in the layout against 2352.2 um2 in the schematic, the four units merged). `signoff extract` then writes no netlist, but `signoff sim` still extracts the faulty cell, and tia_loop gives 6.8 degrees at tt.
 
 ## Layout of the repository
