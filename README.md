@@ -132,7 +132,7 @@ The phase margin of the drawn cell in the tia_loop bench (`signoff sim signoff/c
 
 The channel benches that probe the amplifier's inner nets also run on the drawn cell. With a `[[cell]]` entry for cayro_tia (`layout = "build/layout/cayro_tia.gds"`, `parasitics = "c"`) added to a copy of `signoff/cayro.toml`, `signoff sim COPY BENCH --corner tt -j 2 --samples 0` gives:
 
-| Bench figure at tt | Schematic | Drawn cell |
+| Bench figure at tt | Schematic, no wire estimates | Drawn cell |
 |---|---|---|
 | `loop.pm_deg` | 85.6 deg | 84.6 deg |
 | `noise.vout_rms_mv` (125 C) | 0.348 mV | 0.341 mV |
