@@ -70,7 +70,7 @@ cosim: $(COSIM)
 layout: build/layout/cayro_tia.gds
 
 build/layout/cayro_tia.gds: layout/cayro_tia.tcl
-	rm -rf build/layout
+	rm -rf build/layout && mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
 	test -f build/layout/cayro_tia.mag
 	test -f $@
