@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 .PHONY: all netlist cosim sim test crossings clean layout
 
-all: netlist cosim
+all: netlist cosim layout
 
 # Run the whole channel at typical and print its code
 sim: all
