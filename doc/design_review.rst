@@ -72,3 +72,68 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
      - moderate
      - The first D update after a ZA or TEST change is discarded. The tester waits for the second update (at least 64 cycles) or restarts through PD.
      - ``testmode`` bench changes ZA just after DONE, discards the next update and reads the one after.
+
+Second review
+-------------
+
+The first transistor circuit was run at the three corners, at five crossings of the supply, temperature and passive ranges, and in mismatch, and the plan for the drawn amplifier was read against the specification. Each finding below was shown by a run or checked against the netlists and the kit's files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With the supply ramped from 0 to VDD in 10 us while PD is already low, the bias bank stays at zero current (IB_TIA under 1 pA 30 us later at tt and ss_cold), because its start-up node was precharged only in power-down.
+     - serious
+     - A start-up that senses the zero-current state whatever PD did before, and whose path is off once the bank runs.
+     - ``startup`` bench with the supply-ramp case beside the PD release, ``t_start_us`` the worse of the two (``bias_startup`` row).
+   * - 14
+     - The V-to-I loop's boost state, active at every wake, had 30 to 37 degrees of phase margin over the corners, and no row read it.
+     - serious
+     - The boost state is compensated, and ``vi_loop.pm_deg`` is the worse of the normal and boost states.
+     - ``vi_loop`` bench at every corner (``vi_phase_margin`` row); the planted fault ``idac_boost_comp_missing``.
+   * - 15
+     - The ADC's error against its sampled VOUT changed with the code (2.8 LSB rms between codes 512 and 768 over 16 mismatch samples), and one sampled VOUT converted to 448, 450 or 451 after different wake histories.
+     - serious
+     - Cause found on an ADC-alone bench and removed, so that the error is one offset per corner plus at most 0.5 LSB.
+     - ``adc`` bench at every corner (``adc_linearity`` row); each testmode code within 8 LSB of its sampled VOUT in 16 mismatch samples (``adc_validity_mismatch`` row).
+   * - 16
+     - The test-mode difference in mismatch had a 3.1 LSB standard deviation, so mean plus and minus 3 sigma was 247.4 to 266.1 against 248 to 264.
+     - moderate
+     - The ADC repair, then larger DAC units, sized before the boost compensation and the reset-switch release cycle.
+     - ``testmode`` with 16 mismatch samples, mean and 3 sigma recorded in the README.
+   * - 17
+     - The leaf schematics were grids of devices joined by net labels, so no reader could follow the circuit.
+     - moderate
+     - The amplifier is redrawn by function with its resistor segments as vector instances; its netlist was compared with the one before by netgen.
+     - netgen comparison recorded in ``doc/design_notes.md``. The other leaf cells are still to be redrawn (``signoff/pending``).
+   * - 18
+     - A tia_loop bench with SBIAS at VREFA + 100 mV and no DAC current pushes up to 1.25 uA into SUM and drives VOUT below ground, and signoff fails a kind-analog row whose bench holds a cell with no layout.
+     - serious
+     - The drawn cell alone, with SBIAS at VREFA and 25 mV either side, ISET held at VREFA by a bench source and a bench bias current of 0.8, 1.0 and 1.6 uA.
+     - ``tia_loop`` bench (``tia_phase_margin`` row of ``signoff/cayro_tia.toml``), which also checks every operating point against the rails.
+   * - 19
+     - Once extracted, inner nets that the benches probe or preset need not keep their names.
+     - serious
+     - N1, D1, TAIL, NZ, rf10, rs5, rt1 and TESTR are labelled on metal in the layout.
+     - ``loop``, ``vi_loop`` and ``noise`` run on the extracted amplifier in every ``signoff run``.
+   * - 20
+     - The planted short Cc edited only the schematic, so it would stop acting once the benches simulate the drawn cell.
+     - serious
+     - The short Cc moved into the layout script, and the circuit fault moved to the V-to-I amplifier, which stays schematic.
+     - ``tia_cc_layout_short`` (caught by ``lvs`` in ``signoff/cayro_tia.toml`` and by ``phase_margin`` in ``signoff/cayro.toml``) and ``idac_boost_comp_missing`` (caught by ``vi_phase_margin``).
+   * - 21
+     - Cc of 48.5 um a side is larger than the kit's MIM generator draws, which clamps it with only a message.
+     - moderate
+     - Cc is a 2 x 2 array of 24.25 um units, four repeated instances in the schematic.
+     - LVS of the drawn cell.
+   * - 22
+     - With the ADC at 1 LSB per code and the analog path at 2.5 LSB rms, the test-mode band stays too wide even with a perfect mean.
+     - moderate
+     - Larger DAC units first, then the boost compensation and the reset-switch release cycle, with wake_time kept 4 us under its limit, and the ADC held to 0.5 LSB per code.
+     - ``testmode`` 3 sigma, ``vi_loop`` and ``wake`` at every corner.
