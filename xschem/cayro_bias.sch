@@ -92,12 +92,12 @@ C {devices/lab_pin.sym} 180 660 0 0 {name=l49 lab=PDB}
 C {devices/lab_pin.sym} 220 690 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 220 660 0 1 {name=l51 lab=VSS}
 T {keeps the kick off in power-down} 270 620 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 660 0 0 {name=MS3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 660 0 0 {name=MS3 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l52 lab=X}
 C {devices/lab_pin.sym} 600 660 0 0 {name=l53 lab=NG}
 C {devices/lab_pin.sym} 640 690 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 640 660 0 1 {name=l55 lab=VSS}
-T {discharges X once NG is up, ending the kick} 690 620 0 0 0.18 0.18 {}
+T {discharges X once NG is up, ending the kick, and outruns the X pull-up stack four times over} 690 620 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 660 0 0 {name=MPD W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 690 0 1 {name=l56 lab=PG}
 C {devices/lab_pin.sym} 1020 660 0 0 {name=l57 lab=PDB}
@@ -148,3 +148,25 @@ C {devices/capa.sym} 1880 860 0 0 {name=C_wpg value=5f m=1}
 C {devices/lab_pin.sym} 1880 830 0 0 {name=l86 lab=PG}
 C {devices/lab_pin.sym} 1880 890 0 0 {name=l87 lab=VSS}
 T {wire estimate} 1950 820 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1060 0 0 {name=MSU W=0.55 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1090 0 1 {name=l200 lab=X}
+C {devices/lab_pin.sym} 180 1060 0 0 {name=l201 lab=PD}
+C {devices/lab_pin.sym} 220 1030 0 1 {name=l202 lab=XU1}
+C {devices/lab_pin.sym} 220 1060 0 1 {name=l203 lab=VDD}
+T {pulls X up whenever the core carries no current, whatever PD did; about 0.2 uA at tt} 270 1020 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1060 0 0 {name=MSV W=0.55 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1090 0 1 {name=l204 lab=XU1}
+C {devices/lab_pin.sym} 600 1060 0 0 {name=l205 lab=PD}
+C {devices/lab_pin.sym} 640 1030 0 1 {name=l206 lab=XU2}
+C {devices/lab_pin.sym} 640 1060 0 1 {name=l207 lab=VDD}
+T {second of three, W 0.55 because the W 0.42 L 20 bin fails parameter checks at ss} 690 1020 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1060 0 0 {name=MSW W=0.55 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1090 0 1 {name=l208 lab=XU2}
+C {devices/lab_pin.sym} 1020 1060 0 0 {name=l209 lab=PD}
+C {devices/lab_pin.sym} 1060 1030 0 1 {name=l210 lab=VDD}
+C {devices/lab_pin.sym} 1060 1060 0 1 {name=l211 lab=VDD}
+T {third of three, gates at PD so the stack is dark in power-down} 1110 1020 0 0 0.18 0.18 {}
+C {devices/capa.sym} 1460 1060 0 0 {name=C_wx value=3f m=1}
+C {devices/lab_pin.sym} 1460 1030 0 0 {name=l212 lab=X}
+C {devices/lab_pin.sym} 1460 1090 0 0 {name=l213 lab=VSS}
+T {wire estimate} 1530 1020 0 0 0.18 0.18 {}

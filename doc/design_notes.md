@@ -34,6 +34,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **Boost broke at ff_hot with only the diode lengthened.** At 4 uA the diode VGS pushed the mirror node against the tail and the lvt pair left saturation. The switched boost half of the load fixed it.
 
+**Bias bank stuck at zero current after a supply ramp.** With VDD ramped from 0 over 10 us while PD was already low, IB_TIA stayed under 1 pA 30 us later at tt and ss_cold. The start-up node X was precharged only in power-down, so only a PD release ever started the core. A stack of three pfet_01v8 (W 0.55 L 20, gates at PD) now pulls X up whenever the core is off, whatever PD did, and XMS3 (widened to W 4) pulls it down once NG is up, so the kick path through XMS1 is off while the core runs. The stack is dark in power-down and costs 0.22 uA at tt (0.12 uA at ss_cold, 0.34 uA at ff_hot) while running. The startup bench runs both cases (`signoff sim signoff/cayro.toml startup --corner CORNER`, schematic) and the bank now starts 0.34, 0.62 and 0.18 us after the end of the ramp at tt, ss_cold and ff_hot.
+
 **Start-up reading rang.** Trapezoidal integration made the series current readings alternate every step, so the start-up bench uses `method=gear`.
 
 ## CAPDAC and comparator
