@@ -82,8 +82,14 @@ meas ac fc_hz when tn_db=0 fall=1
 meas ac ph_n find tn_ph when tn_db=0 fall=1
 meas ac fc_boost_hz when tb_db=0 fall=1
 meas ac ph_b find tb_ph when tb_db=0 fall=1
-let pm_deg = 180 + ph_n
+let pm_normal_deg = 180 + ph_n
 let pm_boost_deg = 180 + ph_b
-print a0_db fc_hz pm_deg fc_boost_hz pm_boost_deg
+
+* the boost state acts at every wake, so the worse state counts
+let pm_deg = pm_normal_deg
+if pm_boost_deg lt pm_deg
+  let pm_deg = pm_boost_deg
+end
+print a0_db fc_hz pm_normal_deg fc_boost_hz pm_boost_deg pm_deg
 .endc
 .end
