@@ -2,8 +2,8 @@ Cayro wake-up
 
 * Two copies of the analog path wake together, one with the sensor stepped up to
 * 80 kOhm (+250 nA) and one down to 133.3 kOhm (-250 nA) at the release of PD.
-* RSTSW opens 7.5 us after release, as the logic opens it at cycle 5.
-.param t_release=5u t_reset_open=7.5u t_stop={t_release + 60u}
+* RSTSW opens 8.5 us after release, as the logic opens it at cycle 6.
+.param t_release=5u t_reset_open=8.5u t_stop={t_release + 60u}
 .csparam t_release={t_release}
 .csparam t_reset_open={t_reset_open}
 .csparam t_stop={t_stop}

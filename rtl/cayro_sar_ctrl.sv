@@ -1,7 +1,7 @@
 // Cayro SAR control
 
 module cayro_sar_ctrl #(
-    parameter int RELEASE_CYCLE = 5,
+    parameter int RELEASE_CYCLE = 6,
     parameter int HOLD_CYCLE = 38,
     parameter int REPEAT_CYCLES = 32
 ) (
