@@ -96,8 +96,8 @@ Cycle 0 is the first rising CLK edge after the two-flop synchroniser has seen PD
 | Cycles | Action |
 |---|---|
 | PD high | Op-amp and bias off, reset switch across Cf closed, VOUT clamped to VREFA, CAPDAC tracking, sequencer in reset |
-| 0 to 3 | The op-amp runs as a unity follower through the reset switch while the DAC's gate line slews with its boost |
-| 4 to 37 | Reset switch open, the TIA settles with the tracking CAPDAC as its load |
+| 0 to 5 | The op-amp runs as a unity follower through the reset switch while the DAC's gate line slews with its boost |
+| 6 to 37 | Reset switch open, the TIA settles with the tracking CAPDAC as its load |
 | 38 | Top-plate resets open on the rising edge, bottom plates leave VOUT half a cycle later |
 | 39 to 48 | One bit a cycle, trial on the rising edge, comparator strobed while CLK is low |
 | 49 | D is latched and DONE rises, 51.5 us after release |
