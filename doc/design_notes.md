@@ -36,7 +36,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **Bias bank stuck at zero current after a supply ramp.** With VDD ramped from 0 over 10 us while PD was already low, IB_TIA stayed under 1 pA 30 us later at tt and ss_cold. The start-up node X was precharged only in power-down, so only a PD release ever started the core. A stack of three pfet_01v8 (W 0.55 L 20, gates at PD) now pulls X up whenever the core is off, whatever PD did, and XMS3 (widened to W 4) pulls it down once NG is up, so the kick path through XMS1 is off while the core runs. The stack is dark in power-down and costs 0.22 uA at tt (0.12 uA at ss_cold, 0.34 uA at ff_hot) while running. The startup bench runs both cases (`signoff sim signoff/cayro.toml startup --corner CORNER`, schematic) and the bank now starts 0.34, 0.62 and 0.18 us after the end of the ramp at tt, ss_cold and ff_hot.
 
-**Test-mode spread in mismatch.** Over the 16 fixed-seed samples at tt the test-mode difference spanned 250 to 261 LSB, and its analog part (the VOUT difference in LSB) had a standard deviation of 2.5 LSB, against about 2 LSB for a 3-sigma of 6 LSB. Each unit became four series devices of W 1.8 L 20 (144 um2 of gate, 1.78 times the old 81 um2 at the same W/L, because the kit's models end at L 20.2), which raises the gate line to about 19 pF. The analog sigma fell only to 2.2 LSB, so the rest of the spread is not in the units. The V-to-I amplifier's lvt input pair (W 8 L 2, 16 um2) was the next term, since its offset over the 0.5 V across Rset is a gain error of every unit. The pair became W 16 L 4, which the boost compensation below made possible without losing the ISET pole.
+**Test-mode spread in mismatch.** Over the 16 fixed-seed samples at tt the test-mode difference spanned 250 to 261 LSB, and its analog part (the VOUT difference in LSB) had a standard deviation of 2.5 LSB, against about 2 LSB for a 3-sigma of 6 LSB. Each unit became four series devices of W 1.8 L 20 (144 um2 of gate, 1.78 times the old 81 um2 at the same W/L, because the kit's models end at L 20.2), which raises the gate line to about 19 pF. The analog sigma fell only to 2.2 LSB, so the rest of the spread is not in the units. The V-to-I amplifier's lvt input pair (W 8 L 2, 16 um2) was the next term, since its offset over the 0.5 V across Rset is a gain error of every unit. The pair became W 16 L 4, which the boost compensation below made possible without losing the ISET pole. With both changes the analog part has a mean of 256.4 LSB and a standard deviation of 1.46 LSB, so mean plus and minus 3 sigma is 252.0 to 260.8 LSB (`signoff sim signoff/cayro.toml testmode --corner tt --samples 16`, schematic). The code difference in the same run spans 252 to 267 LSB (mean 257.1, sigma 3.97), because the ADC's error still changes with the code.
 
 **Boost-state margin of 30 to 37 degrees.** In the boost state, which acts at every wake, the V-to-I loop crossed near 0.5 MHz with 30 to 37 degrees of margin, and the vi_loop bench read only the normal state. The second pole is ISET, where Rset (500 kOhm) meets a few hundred fF, and the fourfold boost tail moved the crossing onto it. A switch (XSWB, closed while BST is high) now puts a 250 kOhm res_xhigh_po (XRB) from ISET to VREFA during the boost. That cuts the ISET impedance threefold, so the crossing falls back to about 0.2 MHz and the pole rises threefold. Both ends of XRB sit at VREFA once the loop settles, so it carries no current at the boost release, and its ratio to Rset holds over the resistor corners. The slew rate is set by the tail and is unchanged. vi_loop now prints both states and takes the worse (`signoff sim signoff/cayro.toml vi_loop --corner tt,ss_cold,ff_hot`, schematic): 68.5, 69.3 and 68.0 degrees normal, 71.9, 71.6 and 72.7 degrees boost at tt, ss_cold and ff_hot.
 
