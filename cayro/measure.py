@@ -121,3 +121,19 @@ def worst(values, larger_is_worse=True):
     if not values or not all(np.isfinite(values)):
         raise ValueError("every figure must be a finite number")
     return max(values) if larger_is_worse else min(values)
+
+
+def converter_error(codes, ideals):
+    """Mean error of a converter and its worst error about that mean, in LSB.
+
+    Each code is compared with the unrounded ideal code of its own input.
+    """
+    codes = np.asarray(codes, dtype=float)
+    ideals = np.asarray(ideals, dtype=float)
+    if codes.ndim != 1 or codes.shape != ideals.shape or codes.size < 2:
+        raise ValueError("codes and ideal codes must be equal lists of two or more")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(ideals))):
+        raise ValueError("every code and ideal code must be a finite number")
+    errors = codes - ideals
+    offset = float(errors.mean())
+    return offset, float(np.abs(errors - offset).max())

@@ -11,16 +11,16 @@ from pathlib import Path
 import numpy as np
 
 from cayro import design
-from cayro.measure import (channel_code, code_from_bits, code_is_valid, first_crossing,
-                           ideal_code, settling_time, value_at, worst)
+from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error,
+                           first_crossing, ideal_code, settling_time, value_at, worst)
 from cayro.waveform import Waveforms, stimulus
 
 BITS = [f"v(d{k})" for k in range(9, -1, -1)]
 
 
-def results(wave, vdd, release):
+def results(wave, vdd, release, toprst="v(xdut.xsar.toprst)", vout="v(xdut.vout)"):
     """Every conversion after release: hold instant, sampled VOUT, code and its time."""
-    toprst, done = wave["v(xdut.xsar.toprst)"], wave["v(done)"]
+    toprst, done = wave[toprst], wave["v(done)"]
     t = wave.t
     found = []
     after = release
@@ -36,9 +36,9 @@ def results(wave, vdd, release):
         if value_at(t, done, read) < vdd / 2:
             raise ValueError(f"DONE is low {read * 1e6:.2f} us after a conversion")
         code = code_from_bits([value_at(t, wave[bit], read) for bit in BITS], vdd)
-        vout = value_at(t, wave["v(xdut.vout)"], hold)
+        sampled = value_at(t, wave[vout], hold)
         refs = [value_at(t, wave[name], hold) for name in ("v(vrefa)", "v(refp)", "v(refn)")]
-        found.append({"hold": hold, "ready": ready, "code": code, "vout": vout, "refs": refs})
+        found.append({"hold": hold, "ready": ready, "code": code, "vout": sampled, "refs": refs})
         after = hold + design.CLOCK_PERIOD
     if not found:
         raise ValueError("no conversion finished after release")
@@ -102,14 +102,36 @@ def testmode(folder, vdd):
         raise ValueError("the run does not hold one result before the change and two after it")
     low, high = before[0], after[1]
     # Offset of each code from its sampled VOUT, which the difference cancels
+    offsets = []
     for name, result in (("low", low), ("high", high)):
         print(f"code_{name} = {result['code']}")
         print(f"vout_{name}_mv = {result['vout'] * 1e3:.3f}")
-        offset = result["code"] - ideal_code(result["vout"], *result["refs"])
-        print(f"adc_offset_{name}_lsb = {offset:.2f}")
+        offsets.append(result["code"] - ideal_code(result["vout"], *result["refs"]))
+        print(f"adc_offset_{name}_lsb = {offsets[-1]:.2f}")
+    print(f"adc_error_lsb = {worst(abs(offset) for offset in offsets):.2f}")
     print(f"code_discarded = {after[0]['code']}")
     print(f"code_diff = {high['code'] - low['code']}")
     print(f"vout_diff_mv = {(high['vout'] - low['vout']) * 1e3:.3f}")
+
+
+def adc(folder, vdd):
+    wave = Waveforms(folder / "adc.txt")
+    given = stimulus(folder / "run.log")
+    rails(wave, vdd, ["v(vout)", "v(xdut.top)", "v(xdut.xcomparator.inn)"])
+    release = first_crossing(wave.t, wave["v(pd)"], vdd / 2, rising=False)
+    found = results(wave, vdd, release, toprst="v(xdut.toprst)", vout="v(vout)")
+    if len(found) != int(given["inputs"]):
+        raise ValueError(f"{len(found)} conversions finished, the deck sets {int(given['inputs'])} inputs")
+
+    # Judge every code against its own sampled input
+    ideals = [ideal_code(r["vout"], *r["refs"]) for r in found]
+    offset, error = converter_error([r["code"] for r in found], ideals)
+    for number, (result, ideal) in enumerate(zip(found, ideals), start=1):
+        print(f"input {number:2d}: {result['vout'] * 1e3:8.3f} mV, code {result['code']:4d}, "
+              f"ideal {ideal:7.2f}, error {result['code'] - ideal:+6.2f}, "
+              f"less offset {result['code'] - ideal - offset:+6.2f}")
+    print(f"offset_lsb = {offset:.3f}")
+    print(f"error_lsb = {error:.3f}")
 
 
 def wake(folder, vdd):
@@ -137,7 +159,8 @@ def powerdown(folder, vdd):
     print(f"ipd_ua = {current * 1e6:.4f}")
 
 
-BENCHES = {"channel": channel, "testmode": testmode, "wake": wake, "powerdown": powerdown}
+BENCHES = {"channel": channel, "testmode": testmode, "adc": adc, "wake": wake,
+           "powerdown": powerdown}
 
 
 def main(argv):

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from cayro import design
-from cayro.measure import (channel_code, code_from_bits, code_is_valid, first_crossing,
-                           ideal_code, settling_time, value_at, worst)
+from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error,
+                           first_crossing, ideal_code, settling_time, value_at, worst)
 from cayro.waveform import Waveforms, stimulus
 
 
@@ -180,3 +180,30 @@ def test_stimulus_lines(tmp_path):
     path.write_text("nothing here\n")
     with pytest.raises(ValueError):
         stimulus(path)
+
+
+def test_converter_with_a_pure_offset():
+    ideals = [31.5, 32.5, 511.5, 512.5]
+    offset, error = converter_error([code + 0.25 for code in ideals], ideals)
+    assert offset == pytest.approx(0.25)
+    assert error == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_converter_worst_error_in_either_order(order):
+    ideals = [255.5, 256.5, 767.5, 768.5][::order]
+    codes = [255, 256, 768, 768][::order]
+    offset, error = converter_error(codes, ideals)
+    assert offset == pytest.approx(-0.25)
+    assert error == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("codes, ideals", [
+    ([512, 513], [512.5]),
+    ([512], [512.5]),
+    ([512, float("nan")], [512.5, 513.5]),
+    ([512, None], [512.5, 513.5]),
+])
+def test_converter_with_a_missing_or_garbled_input_fails(codes, ideals):
+    with pytest.raises((ValueError, TypeError)):
+        converter_error(codes, ideals)
