@@ -77,7 +77,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 20n $&t_stop
+* A 40 ns step cap gives the same codes as 20 ns and 5 ns caps here and keeps the
+* run within 10 minutes of one core at ss_cold
+tran 40n $&t_stop
 wrdata adc.txt v(pd) v(vout) v(xdut.toprst) v(xdut.top) v(xdut.xcomparator.inn) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vrefa) v(refp) v(refn)
 echo stimulus t_release $&t_release
 echo stimulus inputs $&inputs
