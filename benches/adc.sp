@@ -4,7 +4,7 @@ Cayro ADC alone, stepped input
 * 16 us before each hold, inside the tracking window, and visits both sides of
 * the major carries, the MSB-unit carries (31/32 and so on) and the carries
 * inside the LSB half. The last input repeats the first one.
-.param t_release=5u t_first_hold={t_release + 40.5u} inputs=33
+.param t_release=5u t_first_hold={t_release + 40.5u} inputs=32
 .param t_stop={t_first_hold + 32u*(inputs - 1) + 12u}
 .func t_step(k) {t_first_hold + 32u*k - 16u}
 .func level(code) {0.6 + (code + 0.5 - 512)*0.5/1024}
@@ -43,14 +43,13 @@ vinput input_source 0 pwl(
 + {t_step(22)} {level(833)} {t_step(22) + 100n} {level(511)}
 + {t_step(23)} {level(511)} {t_step(23) + 100n} {level(448)}
 + {t_step(24)} {level(448)} {t_step(24) + 100n} {level(271)}
-+ {t_step(25)} {level(271)} {t_step(25) + 100n} {level(77)}
-+ {t_step(26)} {level(77)} {t_step(26) + 100n} {level(992)}
-+ {t_step(27)} {level(992)} {t_step(27) + 100n} {level(160)}
-+ {t_step(28)} {level(160)} {t_step(28) + 100n} {level(767)}
-+ {t_step(29)} {level(767)} {t_step(29) + 100n} {level(896)}
-+ {t_step(30)} {level(896)} {t_step(30) + 100n} {level(991)}
-+ {t_step(31)} {level(991)} {t_step(31) + 100n} {level(640)}
-+ {t_step(32)} {level(640)} {t_step(32) + 100n} {level(64)}
++ {t_step(25)} {level(271)} {t_step(25) + 100n} {level(992)}
++ {t_step(26)} {level(992)} {t_step(26) + 100n} {level(160)}
++ {t_step(27)} {level(160)} {t_step(27) + 100n} {level(767)}
++ {t_step(28)} {level(767)} {t_step(28) + 100n} {level(896)}
++ {t_step(29)} {level(896)} {t_step(29) + 100n} {level(991)}
++ {t_step(30)} {level(991)} {t_step(30) + 100n} {level(640)}
++ {t_step(31)} {level(640)} {t_step(31) + 100n} {level(64)}
 + )
 * The resistor stands for the amplifier's closed-loop output impedance
 rinput input_source VOUT 1k
@@ -77,9 +76,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* A 40 ns step cap gives the same codes as 20 ns and 5 ns caps here and keeps the
-* run within 10 minutes of one core at ss_cold
-tran 40n $&t_stop
+* Cap the step at 20 ns as in the channel benches, since the codes move with the cap
+tran 20n $&t_stop
 wrdata adc.txt v(pd) v(vout) v(xdut.toprst) v(xdut.top) v(xdut.xcomparator.inn) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vrefa) v(refp) v(refn)
 echo stimulus t_release $&t_release
 echo stimulus inputs $&inputs

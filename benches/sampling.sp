@@ -5,7 +5,7 @@ x1 vdd 0 track toprst vout refp refn vrefa top
 + code code code code code code code code code code code code code code code code
 + code code code code code code code code code code code code code code code
 + code code code code code cayro_capdac
-x2 vdd 0 clkc top vrefa toprst pd out cayro_comparator
+x2 vdd 0 clkc top vrefa toprst out cayro_comparator
 
 * Drive supplies and references
 vdd vdd 0 {vdd}
@@ -25,8 +25,6 @@ vcode code_s 0 0
 rcode code_s code 50
 vclkc clkc_s 0 0
 rclkc clkc_s clkc 50
-vpd pd_s 0 0
-rpd pd_s pd 50
 
 * Step the amplifier output by 100 mV around VREFA
 vvout vout_s 0 pwl(0 0.55 2u 0.55 2.001u 0.65)

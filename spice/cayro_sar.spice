@@ -31,7 +31,7 @@ abridge_out
 xcapdac VDD VSS TRACK TOPRST VOUT REFP REFN VREFA TOP
 + T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9
 + T8 T7 T6 T5 T4 T3 T2 T1 T0 L4 L3 L2 L1 L0 cayro_capdac
-xcomparator VDD VSS CMPCLK TOP VREFA TOPRST PD CMPOUT cayro_comparator
+xcomparator VDD VSS CMPCLK TOP VREFA TOPRST CMPOUT cayro_comparator
 
 * Estimate the wiring between the logic and the array
 C_wtrack TRACK VSS 30f

@@ -18,8 +18,7 @@ C {devices/ipin.sym} -200 240 0 0 {name=p3 lab=CLKC}
 C {devices/ipin.sym} -200 270 0 0 {name=p4 lab=INP}
 C {devices/iopin.sym} -200 300 0 0 {name=p5 lab=VREFA}
 C {devices/ipin.sym} -200 330 0 0 {name=p6 lab=TOPRST}
-C {devices/ipin.sym} -200 360 0 0 {name=p8 lab=PD}
-C {devices/opin.sym} -200 390 0 0 {name=p7 lab=OUT}
+C {devices/opin.sym} -200 360 0 0 {name=p7 lab=OUT}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MPc1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l1 lab=CK1}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l2 lab=CLKC}
@@ -56,24 +55,24 @@ C {devices/lab_pin.sym} 2280 300 0 0 {name=l22 lab=CK2}
 C {devices/lab_pin.sym} 2320 330 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 2320 300 0 1 {name=l24 lab=VSS}
 T {drives tail and four reset gates} 2370 260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=Mtail W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=Mtail W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 530 0 1 {name=l25 lab=TAIL}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l26 lab=CKB}
 C {devices/lab_pin.sym} 220 470 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 220 500 0 1 {name=l28 lab=VDD}
-T {tail, L 2 so the latch decides a 0.1 LSB input well within the strobe at ss_cold} 270 460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 500 0 0 {name=Minp W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {weak tail ramps the common-mode kick slowly, so TOP and INN, whose series resistance differs, still kick alike} 270 460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 500 0 0 {name=Minp W=8 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 640 530 0 1 {name=l29 lab=XP}
-C {devices/lab_pin.sym} 600 500 0 0 {name=l30 lab=PB}
+C {devices/lab_pin.sym} 600 500 0 0 {name=l30 lab=INP}
 C {devices/lab_pin.sym} 640 470 0 1 {name=l31 lab=TAIL}
 C {devices/lab_pin.sym} 640 500 0 1 {name=l32 lab=VDD}
-T {latch input pair, 8 um2 for 3.9 mV Vth sigma per device, small once divided by the preamplifier gain} 690 460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 500 0 0 {name=Minn W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair, 144 um2 for 0.9 mV Vth sigma per device, narrow so little drain swing couples back onto the floating inputs, lvt for 0.6 V inputs} 690 460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 500 0 0 {name=Minn W=8 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1060 530 0 1 {name=l33 lab=XN}
-C {devices/lab_pin.sym} 1020 500 0 0 {name=l34 lab=PA}
+C {devices/lab_pin.sym} 1020 500 0 0 {name=l34 lab=INN}
 C {devices/lab_pin.sym} 1060 470 0 1 {name=l35 lab=TAIL}
 C {devices/lab_pin.sym} 1060 500 0 1 {name=l36 lab=VDD}
-T {latch input pair, 8 um2 for 3.9 mV Vth sigma per device, small once divided by the preamplifier gain} 1110 460 0 0 0.18 0.18 {}
+T {input pair, 144 um2 for 0.9 mV Vth sigma per device, narrow so little drain swing couples back onto the floating inputs, lvt for 0.6 V inputs} 1110 460 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 500 0 0 {name=Mcpp W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 530 0 1 {name=l37 lab=OUTM}
 C {devices/lab_pin.sym} 1440 500 0 0 {name=l38 lab=OUTP}
@@ -244,60 +243,3 @@ C {devices/capa.sym} 1040 1500 0 0 {name=C_woutm value=2f m=1}
 C {devices/lab_pin.sym} 1040 1470 0 0 {name=l145 lab=OUTM}
 C {devices/lab_pin.sym} 1040 1530 0 0 {name=l146 lab=VSS}
 T {wire estimate} 1110 1460 0 0 0.18 0.18 {}
-T {preamplifier} 0 1640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=Mpt W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1670 0 1 {name=l301 lab=VDD}
-C {devices/lab_pin.sym} 180 1700 0 0 {name=l302 lab=PD}
-C {devices/lab_pin.sym} 220 1730 0 1 {name=l303 lab=PT}
-C {devices/lab_pin.sym} 220 1700 0 1 {name=l304 lab=VDD}
-T {preamplifier tail, 1.2 to 5.7 uA over the corners so the outputs recover from a large trial within the half cycle, off in power-down} 270 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 1700 0 0 {name=Mpa W=8 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 640 1670 0 1 {name=l305 lab=PT}
-C {devices/lab_pin.sym} 600 1700 0 0 {name=l306 lab=INP}
-C {devices/lab_pin.sym} 640 1730 0 1 {name=l307 lab=PA}
-C {devices/lab_pin.sym} 640 1700 0 1 {name=l308 lab=VDD}
-T {preamplifier pair, 144 um2 for 0.9 mV Vth sigma per device, static so its gate charge holds no history} 690 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1700 0 0 {name=Mpb W=8 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1060 1670 0 1 {name=l309 lab=PT}
-C {devices/lab_pin.sym} 1020 1700 0 0 {name=l310 lab=INN}
-C {devices/lab_pin.sym} 1060 1730 0 1 {name=l311 lab=PB}
-C {devices/lab_pin.sym} 1060 1700 0 1 {name=l312 lab=VDD}
-T {preamplifier pair, 144 um2 for 0.9 mV Vth sigma per device, static so its gate charge holds no history} 1110 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 1700 0 0 {name=Mla W=0.55 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1480 1670 0 1 {name=l313 lab=PA}
-C {devices/lab_pin.sym} 1440 1700 0 0 {name=l314 lab=PA}
-C {devices/lab_pin.sym} 1480 1730 0 1 {name=l315 lab=VSS}
-C {devices/lab_pin.sym} 1480 1700 0 1 {name=l316 lab=VSS}
-T {diode load, short for little output capacitance} 1530 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1880 1700 0 0 {name=Mlb W=0.55 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1900 1670 0 1 {name=l317 lab=PB}
-C {devices/lab_pin.sym} 1860 1700 0 0 {name=l318 lab=PB}
-C {devices/lab_pin.sym} 1900 1730 0 1 {name=l319 lab=VSS}
-C {devices/lab_pin.sym} 1900 1700 0 1 {name=l320 lab=VSS}
-T {diode load, short for little output capacitance} 1950 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 1700 0 0 {name=Mxa W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2320 1670 0 1 {name=l321 lab=PA}
-C {devices/lab_pin.sym} 2280 1700 0 0 {name=l322 lab=PB}
-C {devices/lab_pin.sym} 2320 1730 0 1 {name=l323 lab=VSS}
-C {devices/lab_pin.sym} 2320 1700 0 1 {name=l324 lab=VSS}
-T {cross-coupled load, 0.76 of the diode for a gain near 3.3} 2370 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1900 0 0 {name=Mxb W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 220 1870 0 1 {name=l325 lab=PB}
-C {devices/lab_pin.sym} 180 1900 0 0 {name=l326 lab=PA}
-C {devices/lab_pin.sym} 220 1930 0 1 {name=l327 lab=VSS}
-C {devices/lab_pin.sym} 220 1900 0 1 {name=l328 lab=VSS}
-T {cross-coupled load, 0.76 of the diode for a gain near 3.3} 270 1860 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1900 0 0 {name=Mrtail W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 1870 0 1 {name=l329 lab=TAIL}
-C {devices/lab_pin.sym} 1440 1900 0 0 {name=l330 lab=CKB}
-C {devices/lab_pin.sym} 1480 1930 0 1 {name=l331 lab=VSS}
-C {devices/lab_pin.sym} 1480 1900 0 1 {name=l332 lab=VSS}
-T {returns the latch tail to VSS between strobes, minimum} 1530 1860 0 0 0.18 0.18 {}
-C {devices/capa.sym} 1880 1900 0 0 {name=C_wpa value=2f m=1}
-C {devices/lab_pin.sym} 1880 1870 0 0 {name=l333 lab=PA}
-C {devices/lab_pin.sym} 1880 1930 0 0 {name=l334 lab=VSS}
-T {wire estimate} 1950 1860 0 0 0.18 0.18 {}
-C {devices/capa.sym} 2300 1900 0 0 {name=C_wpb value=2f m=1}
-C {devices/lab_pin.sym} 2300 1870 0 0 {name=l335 lab=PB}
-C {devices/lab_pin.sym} 2300 1930 0 0 {name=l336 lab=VSS}
-T {wire estimate} 2370 1860 0 0 0.18 0.18 {}
