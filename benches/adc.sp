@@ -55,7 +55,13 @@ vinput input_source 0 pwl(
 rinput input_source VOUT 1k
 C_wvout VOUT 0 30f
 
-xdut VDD 0 VOUT REFP REFN VREFA CLK RST_N PD RSTSW
+* Bias the comparator's preamplifier from the bias bank, through kit diodes standing
+* for the amplifier's W 4 L 2 bias diode and the V-to-I amplifier's input
+xbias VDD 0 PD ibp ib_vi cayro_bias
+xdiode ibp ibp VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode_vi ib_vi ib_vi VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xdut VDD 0 VOUT REFP REFN VREFA ibp CLK RST_N PD RSTSW
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE cayro_sar
 C_wrstsw RSTSW 0 30f
 cload_d9 D9 0 20f

@@ -5,7 +5,11 @@ x1 vdd 0 track toprst vout refp refn vrefa top
 + code code code code code code code code code code code code code code code code
 + code code code code code code code code code code code code code code code
 + code code code code code cayro_capdac
-x2 vdd 0 clkc top vrefa toprst out cayro_comparator
+x2 vdd 0 clkc top vrefa toprst out ibp cayro_comparator
+
+* Bias the preamplifier through a kit diode, as the amplifier's W 4 L 2 diode does
+xdiode ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iib ibp 0 1u
 
 * Drive supplies and references
 vdd vdd 0 {vdd}

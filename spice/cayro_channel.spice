@@ -14,7 +14,8 @@ xidac VDD VSS PD rstsw VREFA iset iset sum ib_vi
 + ZA7 ZA6 ZA5 ZA4 ZA3 ZA2 ZA1 ZA0 cayro_idac
 
 * Convert
-xsar VDD VSS vout REFP REFN VREFA CLK RST_N PD rstsw
+* The comparator's preamplifier mirrors the amplifier's bias diode on ib_tia
+xsar VDD VSS vout REFP REFN VREFA ib_tia CLK RST_N PD rstsw
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE cayro_sar
 
 * Estimate the wiring between blocks

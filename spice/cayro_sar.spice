@@ -2,7 +2,7 @@
 
 * The logic is a d_cosim model, cayro_sar_logic, which the deck defines because only
 * the deck can name the library's path ($ROOT/build/cosim/cayro_sar_cosim.so).
-.subckt cayro_sar VDD VSS VOUT REFP REFN VREFA CLK RST_N PD RSTSW
+.subckt cayro_sar VDD VSS VOUT REFP REFN VREFA IBP CLK RST_N PD RSTSW
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE
 
 * Bridge the logic inputs
@@ -31,7 +31,7 @@ abridge_out
 xcapdac VDD VSS TRACK TOPRST VOUT REFP REFN VREFA TOP
 + T30 T29 T28 T27 T26 T25 T24 T23 T22 T21 T20 T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9
 + T8 T7 T6 T5 T4 T3 T2 T1 T0 L4 L3 L2 L1 L0 cayro_capdac
-xcomparator VDD VSS CMPCLK TOP VREFA TOPRST CMPOUT cayro_comparator
+xcomparator VDD VSS CMPCLK TOP VREFA TOPRST CMPOUT IBP cayro_comparator
 
 * Estimate the wiring between the logic and the array
 C_wtrack TRACK VSS 30f

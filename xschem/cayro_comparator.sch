@@ -19,6 +19,7 @@ C {devices/ipin.sym} -200 270 0 0 {name=p4 lab=INP}
 C {devices/iopin.sym} -200 300 0 0 {name=p5 lab=VREFA}
 C {devices/ipin.sym} -200 330 0 0 {name=p6 lab=TOPRST}
 C {devices/opin.sym} -200 360 0 0 {name=p7 lab=OUT}
+C {devices/ipin.sym} -200 390 0 0 {name=p8 lab=IBP}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MPc1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l1 lab=CK1}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l2 lab=CLKC}
@@ -60,19 +61,19 @@ C {devices/lab_pin.sym} 220 530 0 1 {name=l25 lab=TAIL}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l26 lab=CKB}
 C {devices/lab_pin.sym} 220 470 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 220 500 0 1 {name=l28 lab=VDD}
-T {weak tail ramps the common-mode kick slowly, so TOP and INN, whose series resistance differs, still kick alike} 270 460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 500 0 0 {name=Minp W=8 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 640 530 0 1 {name=l29 lab=XP}
+T {latch tail, weak so the latch kicks the preamplifier outputs gently} 270 460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 500 0 0 {name=Minp W=36 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 640 530 0 1 {name=l29 lab=PXP}
 C {devices/lab_pin.sym} 600 500 0 0 {name=l30 lab=INP}
-C {devices/lab_pin.sym} 640 470 0 1 {name=l31 lab=TAIL}
+C {devices/lab_pin.sym} 640 470 0 1 {name=l31 lab=PTAIL}
 C {devices/lab_pin.sym} 640 500 0 1 {name=l32 lab=VDD}
-T {input pair, 144 um2 for 0.9 mV Vth sigma per device, narrow so little drain swing couples back onto the floating inputs, lvt for 0.6 V inputs} 690 460 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 500 0 0 {name=Minn W=8 L=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1060 530 0 1 {name=l33 lab=XN}
+T {preamplifier pair, static, 144 um2 for 0.9 mV Vth sigma per device, W/L 9 for weak inversion and a gain near 5, lvt for 0.6 V inputs} 690 460 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 500 0 0 {name=Minn W=36 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 530 0 1 {name=l33 lab=PXN}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l34 lab=INN}
-C {devices/lab_pin.sym} 1060 470 0 1 {name=l35 lab=TAIL}
+C {devices/lab_pin.sym} 1060 470 0 1 {name=l35 lab=PTAIL}
 C {devices/lab_pin.sym} 1060 500 0 1 {name=l36 lab=VDD}
-T {input pair, 144 um2 for 0.9 mV Vth sigma per device, narrow so little drain swing couples back onto the floating inputs, lvt for 0.6 V inputs} 1110 460 0 0 0.18 0.18 {}
+T {preamplifier pair, static, 144 um2 for 0.9 mV Vth sigma per device, W/L 9 for weak inversion and a gain near 5, lvt for 0.6 V inputs} 1110 460 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 500 0 0 {name=Mcpp W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 530 0 1 {name=l37 lab=OUTM}
 C {devices/lab_pin.sym} 1440 500 0 0 {name=l38 lab=OUTP}
@@ -243,3 +244,32 @@ C {devices/capa.sym} 1040 1500 0 0 {name=C_woutm value=2f m=1}
 C {devices/lab_pin.sym} 1040 1470 0 0 {name=l145 lab=OUTM}
 C {devices/lab_pin.sym} 1040 1530 0 0 {name=l146 lab=VSS}
 T {wire estimate} 1110 1460 0 0 0.18 0.18 {}
+T {preamplifier: static pair with resistor loads, so TOP and INN see no strobe kick} 200 1640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=Mpt W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1730 0 1 {name=lp500 lab=PTAIL}
+C {devices/lab_pin.sym} 180 1700 0 0 {name=lp501 lab=IBP}
+C {devices/lab_pin.sym} 220 1670 0 1 {name=lp502 lab=VDD}
+C {devices/lab_pin.sym} 220 1700 0 1 {name=lp503 lab=VDD}
+T {preamplifier tail, twice the amplifier's W 4 L 2 bias diode, 2 uA; off in power-down with IBP} 270 1660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1900 0 0 {name=Mlp W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1930 0 1 {name=lp510 lab=XP}
+C {devices/lab_pin.sym} 600 1900 0 0 {name=lp511 lab=PXN}
+C {devices/lab_pin.sym} 640 1870 0 1 {name=lp512 lab=TAIL}
+C {devices/lab_pin.sym} 640 1900 0 1 {name=lp513 lab=VDD}
+T {latch input, 16 um2 for 1.5 mV Vth sigma, about 0.4 mV at the input after the preamplifier gain} 690 1860 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1900 0 0 {name=Mln W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 1930 0 1 {name=lp520 lab=XN}
+C {devices/lab_pin.sym} 1020 1900 0 0 {name=lp521 lab=PXP}
+C {devices/lab_pin.sym} 1060 1870 0 1 {name=lp522 lab=TAIL}
+C {devices/lab_pin.sym} 1060 1900 0 1 {name=lp523 lab=VDD}
+T {latch input, matched to Mlp} 1110 1860 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 620 1700 0 0 {name=RLP L=203 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 620 1670 0 0 {name=lp530 lab=PXP}
+C {devices/lab_pin.sym} 620 1730 0 0 {name=lp531 lab=VSS}
+C {devices/lab_pin.sym} 600 1700 0 0 {name=lp532 lab=VSS}
+T {load, about 290 kOhm for a gain near 5 and 0.3 V common mode into the latch pair, 286 um2 so its mismatch is small at the input} 670 1660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1040 1700 0 0 {name=RLN L=203 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 1670 0 0 {name=lp540 lab=PXN}
+C {devices/lab_pin.sym} 1040 1730 0 0 {name=lp541 lab=VSS}
+C {devices/lab_pin.sym} 1020 1700 0 0 {name=lp542 lab=VSS}
+T {load, about 290 kOhm for a gain near 5 and 0.3 V common mode into the latch pair, 286 um2 so its mismatch is small at the input} 1090 1660 0 0 0.18 0.18 {}

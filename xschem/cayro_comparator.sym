@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 120 100 120 {}
-L 4 -100 -20 -100 120 {}
-L 4 100 -20 100 120 {}
+L 4 -100 140 100 140 {}
+L 4 -100 -20 -100 140 {}
+L 4 100 -20 100 140 {}
 T {@symname} -90 -40 0 0 0.3 0.3 {}
 T {@name} 100 -40 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
@@ -34,3 +34,6 @@ T {TOPRST} -95 94 0 0 0.15 0.15 {}
 B 5 117.5 -2.5 122.5 2.5 {name=OUT dir=out}
 L 4 120 0 100 0 {}
 T {OUT} 95 -6 0 1 0.15 0.15 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=IBP dir=in}
+L 4 -120 120 -100 120 {}
+T {IBP} -95 114 0 0 0.15 0.15 {}
