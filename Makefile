@@ -32,11 +32,8 @@ test: all layout
 CROSSING_CORNERS := ff_lv_hot_rclow,ss_lv_cold_rclow,ff_hv_hot_rchigh,ss_lv_hot_rchigh,ff_hv_cold_rclow
 CROSSING_BENCHES := startup vi_loop loop wake noise powerdown testmode adc
 crossings: all
-	rm -rf build/crossings
-	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
-	    -j 5 --out build/crossings/$$bench > build/crossings.$$bench.log 2>&1 || exit 1; \
-	done
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 --out build/crossings | tee build/crossings.log
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
 
 netlist: $(NETLISTS)
