@@ -100,8 +100,8 @@ The first transistor circuit was run at the three corners, at five crossings of 
    * - 15
      - The ADC's error against its sampled VOUT changed with the code (2.8 LSB rms between codes 512 and 768 over 16 mismatch samples), and one sampled VOUT converted to 448, 450 or 451 after different wake histories.
      - serious
-     - Cause found on an ADC-alone bench and removed, so that the error is one offset per corner plus at most 0.5 LSB.
-     - ``adc`` bench at every corner (``adc_linearity`` row); each testmode code within 8 LSB of its sampled VOUT in 16 mismatch samples (``adc_validity_mismatch`` row).
+     - The kick of the dynamic input pair on the floating TOP and INN nodes, and the charge its floating tail carried between strobes, were found on an ADC-alone bench. A static preamplifier with resistor loads now isolates both nodes from the latch.
+     - ``adc`` bench at every corner (``adc_code_error`` row, still missed at ss_cold and ff_hot and listed in ``signoff/pending``); each testmode code within 8 LSB of its sampled VOUT in 16 mismatch samples (``adc_code_error_mismatch`` row).
    * - 16
      - The test-mode difference in mismatch had a 3.1 LSB standard deviation, so mean plus and minus 3 sigma was 247.4 to 266.1 against 248 to 264.
      - moderate

@@ -22,52 +22,62 @@ VOUT = VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, and code = 512 + 1024 (VOUT - VR
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/cayro.toml` on the schematic netlists (the amplifier's layout is not yet used there), at the commit that added this table. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt.
+Every figure below comes from one whole `signoff run signoff/cayro.toml` at commit acf7a7c's circuits, unless the row says otherwise. In that run the amplifier (cayro_tia) is the extracted layout, with wiring capacitance, and the bias bank, current DAC, CAPDAC and comparator are schematics with estimated wire loads. signoff labels every row "met on the schematic" because some blocks in each bench are still schematics. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Stepped-sensor code error, whole channel (`function_typ`) | at most 12 LSB | 3 (code 451 for 448) | | | met |
+| Stepped-sensor code error, whole channel (`function_typ`) | at most 12 LSB | 1 (code 449 for 448) | | | met |
 | PD release to a valid code, whole channel (`function`) | at most 60 us | 51.5 | 51.5 | 51.5 | met |
-| Active supply current (`active_current`) | at most 30 uA | 19.0 | | | met |
-| Wake-up to 0.25 mV, 250 nA step (`wake_time`) | at most 40 us | 20.8 | 29.8 | 17.0 | met |
-| Wake-up, stretch | at most 20 us | 20.8 | 29.8 | 17.0 | missed (stretch) |
-| Test-mode code difference (`test_code_diff`) | 248 to 264 LSB | 256 | 257 | 255 | met, also in the 252 to 260 stretch window |
-| Test-mode difference in mismatch | 248 to 264 LSB | 250 to 261 | | | met, stretch window missed (3 of 16 outside 252 to 260) |
-| TIA phase margin, worst of TIA and follower states (`phase_margin`) | at least 55 deg | 85.3 | 88.4 | 80.4 | met |
-| V-to-I loop phase margin (`vi_phase_margin`) | at least 55 deg | 63.5 | 64.1 | 63.8 | met |
-| Bias start-up to 1 % (`bias_startup`) | at most 5 us | 1.16 | 1.47 | 0.95 | met |
-| Output noise at 125 C, 10 Hz to 1 MHz (`noise`) | at most 0.4 mV | 0.349 | 0.340 | 0.360 | met |
-| Power-down current at 125 C, ff (`powerdown_current`) | at most 0.5 uA | | | 0.0087 | met |
-| Sampled capacitance (`sampled_cap`) | at least 276 fF | 1710 | 1997 | 1472 | met |
+| Active supply current (`active_current`) | at most 30 uA | 20.9 | | | met |
+| Wake-up to 0.25 mV, 250 nA step (`wake_time`) | at most 40 us | 23.7 | 32.6 | 20.0 | met, 7.4 us of margin at worst |
+| Wake-up, stretch | at most 20 us | 23.7 | 32.6 | 20.0 | missed (stretch) |
+| Test-mode code difference (`test_code_diff`) | 248 to 264 LSB | 256 | 256 | 255 | met, also in the 252 to 260 stretch window |
+| Test-mode difference in mismatch | 248 to 264 LSB | 252 to 259 | | | met, also in the stretch window |
+| TIA phase margin, worst of TIA and follower states (`phase_margin`) | at least 55 deg | 84.6 | 87.8 | 79.7 | met |
+| V-to-I loop phase margin, worse of normal and boost states (`vi_phase_margin`) | at least 55 deg | 67.9 | 68.8 | 67.5 | met |
+| Bias start-up to 1 %, worse of PD release and supply ramp (`bias_startup`) | at most 5 us | 1.17 | 1.42 | 0.97 | met |
+| Output noise at 125 C, 10 Hz to 1 MHz (`noise`) | at most 0.4 mV | 0.334 | 0.327 | 0.343 | met |
+| Power-down current at 125 C, ff (`powerdown_current`) | at most 0.5 uA | | | 0.0091 | met |
+| Sampled capacitance (`sampled_cap`) | at least 276 fF | | 1997 | 1472 | met |
+| ADC alone, worst error about its offset (`adc_code_error`, own row) | at most 0.5 LSB | 0.09 | 2.00 | 0.97 | missed, in `signoff/pending` |
+| Test-mode codes against their sampled VOUT in mismatch (`adc_code_error_mismatch`, own row) | at most 8 LSB | 7.84 | | | met |
 | DNL in mismatch, model (`dnl`) | at most 0.8 LSB | | | | not built |
 | Model agreement (`model_agreement`) | at most 2 LSB | | | | not built |
 | Logic bench, reset test, flow slack and violations | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | not built |
 
-The planted fault (the TIA's Miller capacitor drawn a decade short) drops the follower state's margin to 9.8 degrees at tt while the TIA states keep 68 to 71 degrees, and the run reports it caught.
+The drawn amplifier's own configuration, `signoff run signoff/cayro_tia.toml`, ends in SIGNOFF PASS with no DRC error, an LVS match and `tia_phase_margin` of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot (worst of 54 cases each, extracted netlist). Its area is 29,618 um2.
 
-Codes found in the same run:
+The sub-figures behind the rows, from the same run:
 
-| Bench | tt | ss_cold | ff_hot |
+| Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Channel, 80 kOhm sensor, ZA 156 (code, and the ideal code of the sampled VOUT) | 451 (448.4) | 76 (77.6) | 815 (818.9) |
-| Test mode, ZA 128 then 144 | 512, 768 | 517, 774 | 496, 751 |
+| V-to-I margin, normal state and boost state (deg) | 67.9, 71.7 | 68.8, 71.4 | 67.5, 72.5 |
+| Bias start-up after PD release and after a 10 us supply ramp with PD low (us) | 1.17, 0.34 | 1.42, 0.62 | 0.97, 0.18 |
+| Channel, 80 kOhm sensor, ZA 156 (code, and the ideal code of the sampled VOUT) | 449 (449.0) | 79 (79.3) | 818 (818.0) |
+| Test mode, ZA 128 then 144 (codes) | 512, 768 | 520, 776 | 499, 754 |
+| ADC alone, offset over 32 inputs (LSB) | -0.46 | -0.49 | -0.42 |
 
-One whole-channel conversion at ss_cold (`signoff sim signoff/cayro.toml channel --corner ss_cold`, 56 us of simulated time) takes 75 s of one core, and the whole `signoff run` takes about 12 minutes on 8 cores (82 core-minutes).
+Over the 16 mismatch samples the test-mode difference has a mean of 255.94 LSB and a standard deviation of 1.73 LSB, so mean plus and minus 3 sigma is 250.7 to 261.1 LSB. The analog path alone (`vout_diff_mv` in LSB) gives 255.99 and 1.55 LSB (251.3 to 261.6). The ADC's offset has a standard deviation of 4.76 LSB, and the offset at code 768 less that at code 512 has 0.47 LSB.
+
+The planted faults are both caught in the run. The Cc units drawn a decade short in the layout script (`tests/faults/tia_cc_layout_short.patch`) drop `phase_margin` to 4.0 to 15.7 degrees and fail LVS in `signoff/cayro_tia.toml`. The boost compensation left out of the current DAC (`tests/faults/idac_boost_comp_missing.patch`) drops `vi_phase_margin` to 39.2 to 43.2 degrees.
+
+The whole `signoff run signoff/cayro.toml` took 22.6 minutes on 8 cores (123 core-minutes). The adc bench, about 1 ms of simulated time, is the longest single run (12.3 minutes at ss_cold in that run, with eight runs sharing the cores). The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
 
 ![Whole channel at three corners](doc/channel_corners.png)
 
 ![Wake-up error against the 0.25 mV band](doc/wake_corners.png)
 
-The plots are drawn by `tools/plot_results.py` from the run folders of the same run.
+The plots are drawn by `tools/plot_results.py` from the run folders of the same whole run.
 
 ## Use
 
-You need ngspice 45 with XSPICE, xschem, Verilator, GNU make, Python 3 with numpy and pytest, the SKY130 PDK in `$PDK_ROOT`, and `signoff`, the sign-off command that the project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which `make test` prints.
+You need ngspice 45 with XSPICE, xschem, Verilator, Magic, Netgen, GNU make, Python 3 with numpy and pytest, the SKY130 PDK in `$PDK_ROOT`, and `signoff`, the sign-off command that the project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which `make test` prints.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the schematics, builds the logic for d_cosim, and runs the whole channel at typical. It prints the code, its ideal value, the time to a valid code and the supply current. |
-| `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample, then prints `signoff/pending`. |
+| `make sim` | Netlists the schematics, builds the logic for d_cosim, draws the amplifier layout, and runs the whole channel at typical. It prints the code, its ideal value, the time to a valid code and the supply current. |
+| `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample and `signoff run signoff/cayro_tia.toml` on the drawn amplifier, then prints `signoff/pending`. |
+| `make crossings` | Runs each block's shortest bench at the five crossings of supply, temperature and passive corners (`benches/crossings.toml`) and writes `doc/crossings.md`. It is not part of CI. |
 
 `.ci/run` installs what these use (make, numpy, pytest) and runs `make test`.
 
@@ -130,7 +140,7 @@ The wiring figure includes about 290 fF that Magic reports across the MIM capaci
 
 The phase margin of the drawn cell in the tia_loop bench (`signoff sim signoff/cayro_tia.toml tia_loop --corner CORNER -j 2`, extracted netlist, worst of 54 cases) is 78.6 degrees at tt, 65.5 degrees at ss_cold and 63.3 degrees at ff_hot, against at least 55.
 
-The channel benches that probe the amplifier's inner nets also run on the drawn cell. With a `[[cell]]` entry for cayro_tia (`layout = "build/layout/cayro_tia.gds"`, `parasitics = "c"`) added to a copy of `signoff/cayro.toml`, `signoff sim COPY BENCH --corner tt -j 2 --samples 0` gives:
+Before the amplifier got its layout key in `signoff/cayro.toml`, the channel benches that probe its inner nets were run on the drawn cell from a copy of that configuration (`signoff sim COPY BENCH --corner tt -j 2 --samples 0`, with the current DAC before its boost compensation):
 
 | Bench figure at tt | Schematic, no wire estimates | Drawn cell |
 |---|---|---|

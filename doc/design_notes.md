@@ -22,6 +22,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **Loop bench at 4 GB.** The first loop deck held eight copies of the analog path (four cases, each with voltage and current injection), which took 4 GB and 3.5 minutes. The cases now run one after another with `alterparam` and `reset` on one injection pair. The figures are unchanged (85.256 against 85.254 degrees at tt) at 1 GB and 34 s.
 
+**Redrawn schematic against the one before.** The amplifier schematic was redrawn by function with the resistor segments as vector instances. Its netlist was compared with the netlist of the grid schematic it replaces, after the two intended changes were made to a copy of the old netlist (the C_w wire estimates removed, and Cc entered as four 24.25 um units): `netgen -batch lvs "old.spice cayro_tia" "build/xschem/cayro_tia.spice cayro_tia" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl out.txt` reports "Circuits match uniquely".
+
 **Cc shorted to its own top plate in the first layout.** LVS merged NZ into VOUT. The kit's cap_mim_m3_1 generator brings the bottom plate up to a metal4 strip along its right edge even with `bconnect 0`, and the metal4 strap that joins the four top plates crossed that strip. The left column of Cc units is now mirrored so that both columns face each other with their top plates, and the bottom plates are joined through the strips around the top of the array.
 
 **MIM rules around the Cc array.** The units first sat 0.88 um apart, which breaks the 1.2 um spacing between bottom plates and the 1.34 um between a top plate and a foreign metal3. The second try reached the bottom plates with via2 just outside the top plate, which fails too: the generator leaves only 0.2 um of plate beyond the top plate in y, and via2 is not allowed under it. The units are now 1.5 um apart, and every bottom plate (Cf's too) is reached through the generator's metal4 strip.
@@ -36,7 +38,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **False operating point of the drawn cell at ss_cold.** In the tia_loop bench on the extracted netlist, one of the 54 cases (follower state, 1 uA, 80 kOhm, SBIAS at VREFA) settled at VOUT = -0.08 V, so the loop measures failed and the ss_cold row gave no value. The schematic netlist converged in the same deck. The bench starts each case from `reset` and `op` with no initial guess, and the extracted netlist's element order leads Newton to another solution. The bench now sets `.nodeset` of VOUT and SUM at 0.6 V in both copies of the cell, and every case converges. The worst margin at ss_cold is then 65.5 degrees, against 74.6 degrees for the schematic netlist in the same deck and 71.3 degrees for the extracted netlist with its wiring capacitors removed.
 
-**Schematic fault no longer applied.** The redrawn schematic enters Cc as four units, so the planted fault on the schematic was rewritten to shorten all four units.
+**Schematic fault no longer applied.** The redrawn schematic enters Cc as four units, so the planted fault on the schematic stopped applying. Once every bench simulates the drawn cell, a schematic fault on the amplifier acts on nothing, so the short Cc moved into the layout script (tests/faults/tia_cc_layout_short.patch) and the schematic patch was removed.
 
 ## Current DAC and bias
 
