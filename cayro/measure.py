@@ -9,13 +9,19 @@ FULL_SCALE_CODES = 1024
 MID_CODE = 512
 
 
+def _finite_pair(first, second, shape_message, value_message):
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape or first.size < 2:
+        raise ValueError(shape_message)
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise ValueError(value_message)
+    return first, second
+
+
 def _checked(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("time and value must be equal 1-D arrays of two or more samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("waveform holds a value that is not finite")
+    t, v = _finite_pair(t, v, "time and value must be equal 1-D arrays of two or more samples",
+                        "waveform holds a value that is not finite")
     if np.any(np.diff(t) < 0):
         raise ValueError("time must not decrease")
     return t, v
@@ -128,12 +134,9 @@ def converter_error(codes, ideals):
 
     Each code is compared with the unrounded ideal code of its own input.
     """
-    codes = np.asarray(codes, dtype=float)
-    ideals = np.asarray(ideals, dtype=float)
-    if codes.ndim != 1 or codes.shape != ideals.shape or codes.size < 2:
-        raise ValueError("codes and ideal codes must be equal lists of two or more")
-    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(ideals))):
-        raise ValueError("every code and ideal code must be a finite number")
+    codes, ideals = _finite_pair(codes, ideals,
+                                 "codes and ideal codes must be equal lists of two or more",
+                                 "every code and ideal code must be a finite number")
     errors = codes - ideals
     offset = float(errors.mean())
     return offset, float(np.abs(errors - offset).max())
