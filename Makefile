@@ -32,8 +32,10 @@ test: all layout
 CROSSING_CORNERS := ff_lv_hot_rclow,ss_lv_cold_rclow,ff_hv_hot_rchigh,ss_lv_hot_rchigh,ff_hv_cold_rclow
 CROSSING_BENCHES := startup vi_loop loop wake noise powerdown testmode adc
 crossings: all
+	mkdir -p build && git rev-parse --short HEAD > build/crossings.commit
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 --out build/crossings | tee build/crossings.log
+	cp build/crossings.commit build/crossings/commit
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
 
 netlist: $(NETLISTS)

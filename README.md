@@ -22,7 +22,7 @@ VOUT = VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, and code = 512 + 1024 (VOUT - VR
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/cayro.toml` at commit acf7a7c's circuits, unless the row says otherwise. In that run the amplifier (cayro_tia) is the extracted layout, with wiring capacitance, and the bias bank, current DAC, CAPDAC and comparator are schematics with estimated wire loads. signoff labels every row "met on the schematic" because some blocks in each bench are still schematics. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt.
+Every figure below comes from one whole `signoff run signoff/cayro.toml` at commit 552c138, unless the row says otherwise. In that run the amplifier (cayro_tia) is the extracted layout, with wiring capacitance, and the bias bank, current DAC, CAPDAC and comparator are schematics with estimated wire loads. signoff labels every row "met on the schematic" because some blocks in each bench are still schematics. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
