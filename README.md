@@ -45,7 +45,7 @@ Every figure below comes from one whole `signoff run signoff/cayro.toml` at comm
 | Model agreement (`model_agreement`) | at most 2 LSB | | | | not built |
 | Logic bench, reset test, flow slack and violations | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | not built |
 
-The drawn amplifier's own configuration, `signoff run signoff/cayro_tia.toml`, ends in SIGNOFF PASS with no DRC error, an LVS match and `tia_phase_margin` of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot (worst of 54 cases each, extracted netlist). Its area is 29,618 um2.
+The drawn amplifier's own configuration, `signoff run signoff/cayro_tia.toml` as `.ci/run` ran it on a fresh clone of commit 7b42ee8, ends in SIGNOFF PASS with no DRC error, an LVS match and `tia_phase_margin` of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot (worst of 54 cases each, extracted netlist). Its area is 29,618 um2. In the same `.ci/run`, the run of `signoff/cayro.toml` gave every figure of the table above again, and the whole `.ci/run` took 27 minutes on 8 cores.
 
 The sub-figures behind the rows, from the same run:
 
