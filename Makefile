@@ -19,7 +19,7 @@ sim: all
 	signoff sim signoff/cayro.toml channel --corner tt
 
 # Check the measurement code, then sign off both configurations and show what is still open
-test: all layout
+test: all
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	signoff run signoff/cayro.toml || status=1; \
