@@ -14,3 +14,7 @@ UNIT_CURRENT = (VISET - VREFA) / (REFERENCE_STEPS * SET_RESISTANCE)
 
 RESULT_CYCLES_AFTER_HOLD = 11
 CLOCK_PERIOD = 1e-6
+
+# Sequencer cycles after wake-up (rtl/cayro_sar_ctrl.sv)
+RELEASE_CYCLE = 6
+HOLD_CYCLE = 38
