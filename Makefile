@@ -10,13 +10,17 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/cayro_sar_cosim.so
 PYTHON ?= python3
 
-.PHONY: all netlist cosim sim test crossings clean layout
+.PHONY: all netlist cosim sim test crossings clean layout logic
 
 all: netlist cosim layout
 
 # Run the whole channel at typical and print its code
 sim: all
 	signoff sim signoff/cayro.toml channel --corner tt
+
+# Run the SAR logic bench and reset test in Icarus
+logic:
+	signoff sim signoff/cayro.toml logic_bench logic_reset --corner tt --out build/logic
 
 # Check the measurement code, then sign off both configurations and show what is still open
 test: all

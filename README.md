@@ -43,7 +43,9 @@ Every figure below comes from one whole `signoff run signoff/cayro.toml` at comm
 | Test-mode codes against their sampled VOUT in mismatch (`adc_code_error_mismatch`, own row) | at most 8 LSB | 7.84 | | | met |
 | DNL in mismatch, model (`dnl`) | at most 0.8 LSB | | | | not built |
 | Model agreement (`model_agreement`) | at most 2 LSB | | | | not built |
-| Logic bench, reset test, flow slack and violations | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | not built |
+| Logic bench failures (`logic_bench`, from `make logic`) | 0 | 0 | | | met |
+| Logic outputs unknown after reset (`logic_reset`, from `make logic`) | 0 | 0 | | | met |
+| Flow slack and violations | 0 violations, slack at least 0 | | | | not built |
 
 The drawn amplifier's own configuration, `signoff run signoff/cayro_tia.toml` as `.ci/run` ran it on a fresh clone of commit 7b42ee8, ends in SIGNOFF PASS with no DRC error, an LVS match and `tia_phase_margin` of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot (worst of 54 cases each, extracted netlist). Its area is 29,618 um2. In the same `.ci/run`, the run of `signoff/cayro.toml` gave every figure of the table above again, and the whole `.ci/run` took 27 minutes on 8 cores.
 
@@ -59,7 +61,7 @@ The sub-figures behind the rows, from the same run:
 
 Over the 16 mismatch samples the test-mode difference has a mean of 255.94 LSB and a standard deviation of 1.73 LSB, so mean plus and minus 3 sigma is 250.7 to 261.1 LSB. The analog path alone (`vout_diff_mv` in LSB) gives 255.99 and 1.55 LSB (251.3 to 261.6). The ADC's offset has a standard deviation of 4.76 LSB, and the offset at code 768 less that at code 512 has 0.47 LSB.
 
-The planted faults are both caught in the run. The Cc units drawn a decade short in the layout script (`tests/faults/tia_cc_layout_short.patch`) drop `phase_margin` to 4.0 to 15.7 degrees and fail LVS in `signoff/cayro_tia.toml`. The boost compensation left out of the current DAC (`tests/faults/idac_boost_comp_missing.patch`) drops `vi_phase_margin` to 39.2 to 43.2 degrees.
+The circuit and layout faults are both caught in the run. The Cc units drawn a decade short in the layout script (`tests/faults/tia_cc_layout_short.patch`) drop `phase_margin` to 4.0 to 15.7 degrees and fail LVS in `signoff/cayro_tia.toml`. The boost compensation left out of the current DAC (`tests/faults/idac_boost_comp_missing.patch`) drops `vi_phase_margin` to 39.2 to 43.2 degrees.
 
 The whole `signoff run signoff/cayro.toml` took 22.6 minutes on 8 cores (123 core-minutes). The adc bench, about 1 ms of simulated time, is the longest single run (12.3 minutes at ss_cold in that run, with eight runs sharing the cores). The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
 
@@ -71,12 +73,13 @@ The plots are drawn by `tools/plot_results.py` from the run folders of the same 
 
 ## Use
 
-You need ngspice 45 with XSPICE, xschem, Verilator, Magic, Netgen, GNU make, Python 3 with numpy and pytest, the SKY130 PDK in `$PDK_ROOT`, and `signoff`, the sign-off command that the project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which `make test` prints.
+You need ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netgen, GNU make, Python 3 with numpy and pytest, the SKY130 PDK in `$PDK_ROOT`, and `signoff`, the sign-off command that the project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which `make test` prints.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Netlists the schematics, builds the logic for d_cosim, draws the amplifier layout, and runs the whole channel at typical. It prints the code, its ideal value, the time to a valid code and the supply current. |
 | `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample and `signoff run signoff/cayro_tia.toml` on the drawn amplifier, then prints `signoff/pending`. |
+| `make logic` | Runs the SAR logic bench and the reset test in Icarus (see Logic). |
 | `make crossings` | Runs each block's shortest bench at the five crossings of supply, temperature and passive corners (`benches/crossings.toml`) and writes `doc/crossings.md`. It is not part of CI. |
 
 `.ci/run` installs what these use (make, numpy, pytest) and runs `make test`.
@@ -119,6 +122,44 @@ The first D update after a change of ZA or TEST must be discarded, because the c
 
 Set TEST high and ZA to 128, release PD and read D when DONE rises (near code 512). Change ZA to 144 within a few cycles, discard the next update and read the one after it (near code 768). The difference must lie within 8 LSB of 256. The absolute codes found are recorded in the datasheet.
 
+## Logic
+
+The SAR control (`rtl/cayro_sar_ctrl.sv`) has two Icarus benches of its own, run by signoff as command benches at tt alone, because no process corner bears on a logic simulation. `make logic` runs both and leaves the runs in `build/logic`. To run one of them, give its name:
+
+```
+signoff sim signoff/cayro.toml logic_bench --corner tt --out DIR
+signoff sim signoff/cayro.toml logic_reset --corner tt --out DIR
+```
+
+Each calls `benches/logic/run.sh bench` or `benches/logic/run.sh reset`, which compiles the RTL afresh with `iverilog -g2012` in the run folder, prints the simulation's log and exits non-zero when compilation or simulation fails or the figure is missing.
+
+The logic bench (`benches/logic/cayro_sar_tb.sv`) runs the RTL against an ideal analog side written as equations in `benches/logic/cayro_sar_analog.sv`. The top plates float when TOPRST falls, and VOUT at that instant is the sampled input. The TOP voltage follows from the charge on TOP (31 thermometer units and the 32/31 Cu bridge) and on LSBN (units of 16, 8, 4, 2 and 1 Cu and the terminating unit held at REFN). The comparator decides `TOP > VREFA` on each rising CMPCLK and is cleared while TOPRST is high, and the control takes each bit as the inverted decision. The bench sets VOUT directly or from VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, with VREFA at 0.6 V and REFP and REFN at 0.85 V and 0.35 V. Every wait is a bounded count of clock cycles, so a result that never lands fails its case. Each case prints PASS or FAIL with its first failed check, and the bench ends with the number of cases and `failures = N`.
+
+| Case | What it checks |
+|---|---|
+| sequence | RSTSW, TOPRST, TRACK, CMPCLK and DONE on each half cycle of a wake and two repeats, the trial code of every bit, and 10 strobes a conversion |
+| every_code | all 1024 codes at their centres, one a repeat, D unchanged between updates |
+| code_edges | inputs 0.01 LSB below and above each of the 1023 code edges |
+| range_ends | 0 V, REFN - 0.1 V, REFN, REFP and 1.8 V, half an LSB inside each end, and full-scale steps |
+| sample_instant | VOUT moved half a cycle before the hold edge is converted, and moved just after it waits for the next update |
+| pd_in_first_trials, pd_late_abort, pd_at_last_trial | PD raised at cycles 43, 46 and 47 of a repeat conversion. DONE falls on the third edge after PD, D keeps the last complete result (the one landing at cycle 49 when PD rose at 47), the outputs idle in power-down, and the next wake converts afresh |
+| pd_after_done | PD raised just after DONE keeps D through 100 cycles of power-down |
+| reset_in_conversion, reset_in_tracking | RST_N asserted between edges clears D and DONE at once, and the channel restarts on release |
+| reset_through_wake | RST_N held low while PD is released keeps the sequencer idle |
+| tester_procedure | test mode with 1 uA through Rtest, ZA 128 read at DONE, ZA 144 set a cycle later and read on the second update, 512 and 768, 256 apart |
+| late_zero_adj | a ZA change after the repeat's hold edge shows only on the second update, so the first update after a change must be discarded |
+| zero_adj_sweep | every ZA code with 1.1 uA of sensor current, clipping at both ends |
+| decode_and_strobes | the MSB half a thermometer code on every edge, and no strobe while tracking or with the top plates in reset |
+
+The reset test (`benches/logic/cayro_sar_reset_tb.sv`) drives PD, CMP and RST_N unknown until every output is unknown, then asserts RST_N at a random phase, checks every output bit on each half cycle through the reset, and releases it with seeded random PD pulses and comparator decisions, checking every output bit each quarter cycle for 300 cycles. It repeats this 12 times from seed 1 and prints `unknown_outputs`, the number of output bits that were ever unknown after a reset.
+
+| Figure (`make logic`, tt) | Limit | Result |
+|---|---|---|
+| `logic_bench.failures`, 16 cases | 0 | 0 |
+| `logic_reset.unknown_outputs`, 51 output bits, 14,482 samples | 0 | 0 |
+
+The logic fault `tests/faults/sar_repeat_period_long.patch` counts the repeat period one cycle too far, so the channel repeats every 33 cycles. On a patched copy `signoff sim signoff/cayro.toml logic_bench --corner tt` gives `failures = 10`. The first wake still converts correctly, and every case that reads a repeat fails.
+
 ## Amplifier layout
 
 The amplifier core is drawn by `layout/cayro_tia.tcl`, a Magic script that places the kit's device generators and wires them with explicit metal. `make layout` runs it in batch and writes `build/layout/cayro_tia.mag` and `build/layout/cayro_tia.gds`.
@@ -158,7 +199,7 @@ The layout fault `tests/faults/tia_cc_layout_short.patch` draws each Cc unit 2.4
 | `xschem/` | Leaf cells as xschem schematics with symbols: cayro_tia, cayro_idac, cayro_bias, cayro_comparator, cayro_capdac |
 | `spice/` | Hand-written levels above the cells: cayro_sar.spice and cayro_channel.spice |
 | `rtl/` | SAR control in SystemVerilog and its d_cosim wrapper |
-| `benches/` | ngspice testbenches, one for each figure group of the specification |
+| `benches/` | ngspice testbenches, one for each figure group of the specification, and in `benches/logic` the Icarus benches of the SAR control |
 | `cayro/` | Python measurement code that the channel-level benches call after each run |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
