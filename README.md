@@ -138,7 +138,7 @@ The logic bench (`benches/logic/cayro_sar_tb.sv`) runs the RTL against an ideal 
 | Case | What it checks |
 |---|---|
 | sequence | RSTSW, TOPRST, TRACK, CMPCLK and DONE on each half cycle of a wake and two repeats, the trial code of every bit, and 10 strobes a conversion |
-| every_code | all 1024 codes at their centres, one a repeat, D unchanged between updates |
+| every_code | all 1024 codes at their centres, one on each repeat, D unchanged between updates |
 | code_edges | inputs 0.01 LSB below and above each of the 1023 code edges |
 | range_ends | 0 V, REFN - 0.1 V, REFN, REFP and 1.8 V, half an LSB inside each end, and full-scale steps |
 | sample_instant | VOUT moved half a cycle before the hold edge is converted, and moved just after it waits for the next update |
@@ -151,14 +151,14 @@ The logic bench (`benches/logic/cayro_sar_tb.sv`) runs the RTL against an ideal 
 | zero_adj_sweep | every ZA code with 1.1 uA of sensor current, clipping at both ends |
 | decode_and_strobes | the MSB half a thermometer code on every edge, and no strobe while tracking or with the top plates in reset |
 
-The reset test (`benches/logic/cayro_sar_reset_tb.sv`) drives PD, CMP and RST_N unknown until every output is unknown, then asserts RST_N at a random phase, checks every output bit on each half cycle through the reset, and releases it with seeded random PD pulses and comparator decisions, checking every output bit each quarter cycle for 300 cycles. It repeats this 12 times from seed 1 and prints `unknown_outputs`, the number of output bits that were ever unknown after a reset.
+The reset test (`benches/logic/cayro_sar_reset_tb.sv`) runs 12 rounds from seed 1. Each round drives PD and CMP unknown (RST_N too in the first round, which must leave every output unknown or the test stops without a figure), asserts RST_N at a random phase and checks every output bit on each half cycle through the reset. It then releases RST_N with known inputs, PD held low, held high or pulsed at random and the comparator deciding at random, and checks every output bit each quarter cycle for 300 cycles. It prints `unknown_outputs`, the number of output bits that were ever unknown after a reset.
 
 | Figure (`make logic`, tt) | Limit | Result |
 |---|---|---|
 | `logic_bench.failures`, 16 cases | 0 | 0 |
 | `logic_reset.unknown_outputs`, 51 output bits, 14,482 samples | 0 | 0 |
 
-The logic fault `tests/faults/sar_repeat_period_long.patch` counts the repeat period one cycle too far, so the channel repeats every 33 cycles. On a patched copy `signoff sim signoff/cayro.toml logic_bench --corner tt` gives `failures = 10`. The first wake still converts correctly, and every case that reads a repeat fails.
+The logic fault `tests/faults/sar_repeat_period_long.patch` counts the repeat period one cycle too far, so the channel repeats every 33 cycles. On a patched copy `signoff sim signoff/cayro.toml logic_bench --corner tt` gives `failures = 10` of 16 cases, sequence, every_code and code_edges among them. The first wake still converts correctly, so the cases that read only first results (the power-down aborts, pd_after_done, reset_through_wake) pass, and so does tester_procedure, because the ideal VOUT has settled before either update it reads.
 
 ## Amplifier layout
 
