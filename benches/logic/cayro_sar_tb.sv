@@ -424,6 +424,7 @@ module cayro_sar_tb;
         vout = vout_of(I_TEST, 144);
         run_to(RESULT_CYCLE + REPEAT);
         check(done === 1'b1, "DONE low at the discarded update");
+        check(d === 10'd768, $sformatf("repeat after the change: D %0d for 768", d));
         run_to(RESULT_CYCLE + 2 * REPEAT);
         high_code = d;
         check(done === 1'b1, "DONE low at the read update");

@@ -146,7 +146,7 @@ The logic bench (`benches/logic/cayro_sar_tb.sv`) runs the RTL against an ideal 
 | pd_after_done | PD raised just after DONE keeps D through 100 cycles of power-down |
 | reset_in_conversion, reset_in_tracking | RST_N asserted between edges clears D and DONE at once, and the channel restarts on release |
 | reset_through_wake | RST_N held low while PD is released keeps the sequencer idle |
-| tester_procedure | test mode with 1 uA through Rtest, ZA 128 read at DONE, ZA 144 set a cycle later and read on the second update, 512 and 768, 256 apart |
+| tester_procedure | test mode with 1 uA through Rtest, ZA 128 read at DONE, ZA 144 set a cycle later and read on the repeat 32 cycles later and again on the second update, 512 and 768, 256 apart |
 | late_zero_adj | a ZA change after the repeat's hold edge shows only on the second update, so the first update after a change must be discarded |
 | zero_adj_sweep | every ZA code with 1.1 uA of sensor current, clipping at both ends |
 | decode_and_strobes | the MSB half a thermometer code on every edge, and no strobe while tracking or with the top plates in reset |
@@ -158,7 +158,7 @@ The reset test (`benches/logic/cayro_sar_reset_tb.sv`) runs 12 rounds from seed 
 | `logic_bench.failures`, 16 cases | 0 | 0 |
 | `logic_reset.unknown_outputs`, 51 output bits, 14,482 samples | 0 | 0 |
 
-The logic fault `tests/faults/sar_repeat_period_long.patch` counts the repeat period one cycle too far, so the channel repeats every 33 cycles. On a patched copy `signoff sim signoff/cayro.toml logic_bench --corner tt` gives `failures = 10` of 16 cases, sequence, every_code and code_edges among them. The first wake still converts correctly, so the cases that read only first results (the power-down aborts, pd_after_done, reset_through_wake) pass, and so does tester_procedure, because the ideal VOUT has settled before either update it reads.
+The logic fault `tests/faults/sar_repeat_period_long.patch` counts the repeat period one cycle too far, so the channel repeats every 33 cycles. On a patched copy `signoff sim signoff/cayro.toml logic_bench --corner tt` gives `failures = 10` of 16 cases, sequence, every_code and code_edges among them. The first wake still converts correctly, so the cases that read only first results (the power-down aborts, pd_after_done, reset_through_wake) pass, and so does tester_procedure, because the ideal VOUT has settled before every update it reads.
 
 ## Amplifier layout
 
