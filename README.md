@@ -158,7 +158,7 @@ The reset test (`benches/logic/cayro_sar_reset_tb.sv`) runs 12 rounds from seed 
 | `logic_bench.failures`, 16 cases | 0 | 0 |
 | `logic_reset.unknown_outputs`, 51 output bits, 14,482 samples | 0 | 0 |
 
-The logic fault `tests/faults/sar_repeat_period_long.patch` counts the repeat period one cycle too far, so the channel repeats every 33 cycles. On a patched copy `signoff sim signoff/cayro.toml logic_bench --corner tt` gives `failures = 10` of 16 cases, sequence, every_code and code_edges among them. The first wake still converts correctly, so the cases that read only first results (the power-down aborts, pd_after_done, reset_through_wake) pass, and so does tester_procedure, because the ideal VOUT has settled before every update it reads.
+The logic fault `tests/faults/sar_repeat_period_long.patch` counts the repeat period one cycle too far, so the channel repeats every 33 cycles. On a patched copy `signoff sim signoff/cayro.toml logic_bench --corner tt` gives `failures = 11` of 16 cases, sequence, every_code, code_edges and tester_procedure among them (the repeat 32 cycles after the ZeroAdj change still reads 512). The first wake still converts correctly, so the cases that read only first results (the two power-down aborts, pd_after_done, reset_through_wake) pass.
 
 ## Amplifier layout
 
