@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed. Each finding below was worked as a concrete failing case, and the plan was changed to remove it. The last column names the bench or run that now covers the case. Rows marked *pending* name a bench that is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed. Each finding below was worked as a concrete failing case, and the plan was changed to remove it. The last column names the bench or run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
      - With 31 Cu on the LSB node, an LSB unit weighs 1/31.03 of an MSB unit, so each of the 31 carries steps by 0.03 LSB (-0.97 LSB DNL with perfect capacitors).
      - serious
      - A terminating unit on the LSB node (32 Cu), sampled with the array and held at REFN during conversion.
-     - ``model_dnl`` at zero mismatch (*pending*, the model is not built yet). The whole channel converts through the transistor CAPDAC in ``channel`` and ``testmode``.
+     - ``model_dnl`` prints the DNL at zero mismatch from the CAPDAC's netlist (``dnl_nominal_lsb``), and the planted fault ``capdac_term_missing`` leaves the unit out. The whole channel converts through the transistor CAPDAC in ``channel`` and ``testmode``.
    * - 4
      - A binary MSB half gave 0.725 LSB of DNL at 12 um2 before the worst over all codes and 4 fF of LSB-node wiring (0.9 LSB).
      - serious
      - Thermometer-coded MSB half, LSB-node wiring under 5 fF.
-     - ``dnl`` row from ``model_dnl`` (*pending*).
+     - ``dnl`` row from ``model_dnl`` at every corner, 10,000 fixed-seed arrays with the kit's MIM matching and the netlist's LSB-node wiring.
    * - 5
      - At ss_cold the TIA took 16 to 17 us on top of 25 us for the DAC gate line, so wake-up missed 40 us.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
      - D could not both be held through power-down and be cleared by PD.
      - moderate
      - RST_N clears D and DONE, and PD resets only the sequencer through a two-flop synchroniser.
-     - Logic reset test and logic bench cases (*pending*). The channel benches run the logic through d_cosim.
+     - ``logic_reset`` (Icarus, unknown outputs after RST_N) and the ``logic_bench`` cases that hold D through power-down and assert RST_N during operation. The channel benches run the logic through d_cosim.
    * - 9
      - StrongARM kickback moved only the floating top plate, an offset of about 5.5 LSB that changes with the lvt threshold.
      - moderate
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
      - A ZeroAdj change late in tracking gives a half-settled result while DONE stays high, so a tester reading the next update can fail a good part.
      - moderate
      - The first D update after a ZA or TEST change is discarded. The tester waits for the second update (at least 64 cycles) or restarts through PD.
-     - ``testmode`` bench changes ZA just after DONE, discards the next update and reads the one after.
+     - ``testmode`` bench changes ZA just after DONE, discards the next update and reads the one after. The ``logic_bench`` case ``late_zero_adj`` changes ZA after the hold edge and checks that only the second update shows it.
 
 Second review
 -------------

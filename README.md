@@ -122,6 +122,26 @@ The first D update after a change of ZA or TEST must be discarded, because the c
 
 Set TEST high and ZA to 128, release PD and read D when DONE rises (near code 512). Change ZA to 144 within a few cycles, discard the next update and read the one after it (near code 768). The difference must lie within 8 LSB of 256. The absolute codes found are recorded in the datasheet.
 
+## Model
+
+`cayro/model.py` is the channel's behavioural model. The amplifier and DAC are seen at VOUT as
+
+VOUT = VREFA + V0 - Rt (Is - ZA Iu),
+
+settling from the follower level with one time constant after the reset switch opens (cycle 6) until the hold edge (cycle 38). The split array gives the trial level of each code from its capacitors. With C_L the total on LSBN (the LSB groups, the terminating unit, the bridge Cb and its wiring), a bottom plate on TOP weighs C_L Cm and one on LSBN weighs Cb Cl, so the level of code c is (C_L Mon(c) + Cb Lon(c)) / (C_L Msum + Cb (Lsum + Cterm)) of REFP - REFN above REFN. The conversion is a successive approximation against those levels, with the comparator's offset divided by the array's attenuation onto TOP. Output noise is the `.noise` estimate of the noise bench.
+
+Its parameters come from runs that the model's own benches make at the corner they are given, through the corner's header and the cells' netlist (`cayro/model_bench.py`):
+
+| Parameter | Block run |
+|---|---|
+| Rt, Iu, V0 | `benches/model/frontend.sp`: three analog paths (bias, TIA, DAC, tracking CAPDAC) woken together, at 80 kOhm and ZA 156, 90 kOhm and ZA 156, 80 kOhm and ZA 148; the three settled VOUTs solve the equation above |
+| Settling time constant | the same run, a fit of log abs(VOUT - final) on the first path's tail |
+| Comparator offset | `benches/model/comparator.sp`: the comparator with a floating TOP reset by the array's switch size and moved through 32 units of MIM before one strobe, bisected 14 times |
+| Noise | `benches/noise.sp` at 125 C, the temperature of the noise row |
+| Unit capacitors, bridge, wiring, mismatch | the CAPDAC's MIM and wiring capacitors read from the netlist, with the kit's area capacitance, edge bias and MIM matching constant read from the corner's parameter files |
+
+`model_dnl` draws 10,000 arrays (fixed seed) with each MIM instance off by its own Gaussian, and prints the worst |DNL| over all codes that 99.87 % of them stay within (`dnl_3sigma_lsb`) and the DNL of the nominal array (`dnl_nominal_lsb`). `model_agree` predicts the first code after wake-up for the channel bench's stimulus (80 kOhm after release, ZA 156), then simulates the whole channel on transistors with the same deck, and prints the difference (`code_error_lsb`). `tests/test_model.py` checks the model against known answers: an ideal array has no DNL, a missing terminating unit gives -0.97 LSB and a bridge of one unit +0.94 LSB, a known gain and offset give a known code, and a missing or garbled kit file or netlist fails.
+
 ## Logic
 
 The SAR control (`rtl/cayro_sar_ctrl.sv`) has two Icarus benches of its own, run by signoff as command benches at tt alone, because no process corner bears on a logic simulation. `make logic` runs both and leaves the runs in `build/logic`. To run one of them, give its name:
@@ -200,13 +220,14 @@ The layout fault `tests/faults/tia_cc_layout_short.patch` draws each Cc unit 2.4
 | `spice/` | Hand-written levels above the cells: cayro_sar.spice and cayro_channel.spice |
 | `rtl/` | SAR control in SystemVerilog and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one for each figure group of the specification, and in `benches/logic` the Icarus benches of the SAR control |
-| `cayro/` | Python measurement code that the channel-level benches call after each run |
-| `tests/` | pytest tests of the measurement code |
+| `cayro/` | Python measurement code that the channel-level benches call after each run, and the channel model with its benches |
+| `tests/` | pytest tests of the measurement code and the model, and the planted faults in `tests/faults` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
 | `layout/` | Magic script that draws the amplifier core |
 | `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
 | `tools/spice2sch.py` | Imports a sized .subckt into an xschem schematic and symbol. The schematics were first drawn with it and are the source since |
-| `doc/` | Design review table and design notes |
+| `tools/plot_results.py`, `tools/plot_datasheet.py` | Draw the README's and the datasheet's plots from the run folders of a whole signoff run (they need matplotlib, which CI does not install) |
+| `doc/` | Datasheet, design review table and design notes |
 
 ## Notes on tools
 

@@ -79,3 +79,7 @@ Each entry is a failure met while building the channel, with its cause and the f
 A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode loads with a cross-coupled pair for a gain of about 3.3, a latch pair of W 4 L 2 and an L 2 latch tail returned to VSS between strobes) removed the code-dependent error in the nominal circuit. The adc bench gave 0.07 LSB about the mean at tt (still with an L 8 latch tail) and 0.56 LSB at ss_cold, where every code lay within one quantization step of the mean. The codes no longer moved with the step cap (5 against 20 ns at tt, 20 against 40 ns at ss_cold). It was not kept. In the first two test-mode mismatch samples the code lay 39 and 65 LSB below its sampled VOUT, because the cross-coupled loads (about 1 um2 each) put their threshold mismatch at the input almost one to one. A preamplifier for this comparator needs loads whose gm is small against the pair's, so a pair in weak inversion and long loads, with a bias that does not vary fivefold over the corners as the tail of W 0.42 L 2 did (1.2 to 5.7 uA). Two smaller faults of the first preamplifier are worth knowing. With L 8 loads and a gain of 5.5 its outputs kept the memory of a large trial into the next one, and with a weak latch tail (L 8) the last decision at ss_cold flipped against the one before it.
 
 **Preamplifier kept.** The comparator now has a static preamplifier with resistor loads in front of the latch. The W 8 L 18 pair became a W 36 L 4 pair of the same area, on a 2 uA tail that mirrors the amplifier's W 4 L 2 bias diode (the IBP port, on ib_tia in the channel), so its current follows the bias bank and stops in power-down. Each drain sees a 290 kOhm res_xhigh_po load to VSS, and a PMOS latch pair of W 8 L 2 reads the two drains at about 0.25 V. The TOP and INN nodes therefore see a pair whose source and drains hardly move at a strobe. The first cut kept the L 18 pair, which sat in strong inversion at W/L 0.44 and gave a gain of only 1.9 (an operating-point deck of the comparator alone at tt, 1 uA into the diode). In mismatch the offset then spread 8.7 LSB (sigma, 15 of 16 testmode samples) with codes up to 16.5 LSB from the sampled VOUT, because the W 4 L 1 latch pair's offset reached the input almost undivided. The W 36 L 4 pair runs in weak inversion with a gain of 4.1, and the latch pair grew to 16 um2. In `signoff sim signoff/cayro.toml testmode --corner tt --samples 16` (extracted amplifier) the offset sigma is 4.8 LSB, every code lies within 7.84 LSB of its sampled VOUT, and the error at code 768 less the error at code 512 has a standard deviation of 0.45 LSB (at most 0.91 LSB), against 2.8 LSB before. The comparator draws 2 uA more than before.
+
+## Model
+
+**Noise deck at 27 C.** Run through the model's header at tt and 27 C, the noise deck found a false operating point (VOUT at -0.25 V, `op_in_rails = 0`) and printed 0.014 mV. The row itself runs at 125 C, where the operating point is sound. The model now runs the deck at 125 C with a copy of the corner's header, fails when `op_in_rails` is not 1, and states its noise term as the 125 C `.noise` estimate.
