@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/cayro_sar_cosim.so
 PYTHON ?= python3
 
-.PHONY: all netlist cosim sim test crossings clean layout
+.PHONY: all netlist cosim sim test crossings clean layout flow
 
 all: netlist cosim layout
 
@@ -27,6 +27,10 @@ test: all
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Route and time the SAR logic in the stock flow, into build/flow
+flow:
+	sh flow/run.sh
 
 # Run each block's shortest bench at the five corner crossings and tabulate them
 CROSSING_CORNERS := ff_lv_hot_rclow,ss_lv_cold_rclow,ff_hv_hot_rchigh,ss_lv_hot_rchigh,ff_hv_cold_rclow

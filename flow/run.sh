@@ -7,7 +7,6 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
-cores=${FLOW_CORES:-2}
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 reports=$work/reports/sky130hd/cayro_sar_ctrl/base
 results=$work/results/sky130hd/cayro_sar_ctrl/base
@@ -24,7 +23,7 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 # Run the stock flow to the final GDS
 echo "flow: RTL to GDS in $work"
 if ! make --no-print-directory -C "$work" -f "$FLOW_HOME/Makefile" \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
     > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log"
   fail "the stock flow failed, see $work/flow.log"
