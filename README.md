@@ -43,7 +43,9 @@ Every figure below comes from one whole `signoff run signoff/cayro.toml` at comm
 | Test-mode codes against their sampled VOUT in mismatch (`adc_code_error_mismatch`, own row) | at most 8 LSB | 7.84 | | | met |
 | DNL in mismatch, model (`dnl`) | at most 0.8 LSB | | | | not built |
 | Model agreement (`model_agreement`) | at most 2 LSB | | | | not built |
-| Logic bench, reset test, flow slack and violations | 0 failures, 0 unknowns, 0 violations, slack at least 0 | | | | not built |
+| Logic bench and reset test | 0 failures, 0 unknowns | | | | not built |
+| Logic routed by the stock flow, DRC and antenna violations (`flow_violations`) | 0 | 0 | | | met, see [Logic flow](#logic-flow) |
+| Logic slack at the slow and fast Liberty corners, 5 % derate (`flow_slack_slow`, `flow_slack_fast`) | at least 0 ns | 0.667 (slow), 0.229 (fast) | | | met, see [Logic flow](#logic-flow) |
 
 The drawn amplifier's own configuration, `signoff run signoff/cayro_tia.toml` as `.ci/run` ran it on a fresh clone of commit 7b42ee8, ends in SIGNOFF PASS with no DRC error, an LVS match and `tia_phase_margin` of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot (worst of 54 cases each, extracted netlist). Its area is 29,618 um2. In the same `.ci/run`, the run of `signoff/cayro.toml` gave every figure of the table above again, and the whole `.ci/run` took 27 minutes on 8 cores.
 
@@ -77,6 +79,7 @@ You need ngspice 45 with XSPICE, xschem, Verilator, Magic, Netgen, GNU make, Pyt
 |---|---|
 | `make sim` | Netlists the schematics, builds the logic for d_cosim, draws the amplifier layout, and runs the whole channel at typical. It prints the code, its ideal value, the time to a valid code and the supply current. |
 | `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample and `signoff run signoff/cayro_tia.toml` on the drawn amplifier, then prints `signoff/pending`. |
+| `make flow` | Synthesises, places, routes and times the SAR logic in the stock OpenROAD flow (`flow/run.sh`) and prints its violations, slack and power. The work area is `build/flow`. |
 | `make crossings` | Runs each block's shortest bench at the five crossings of supply, temperature and passive corners (`benches/crossings.toml`) and writes `doc/crossings.md`. It is not part of CI. |
 
 `.ci/run` installs what these use (make, numpy, pytest) and runs `make test`.
@@ -151,6 +154,61 @@ Before the amplifier got its layout key in `signoff/cayro.toml`, the channel ben
 
 The layout fault `tests/faults/tia_cc_layout_short.patch` draws each Cc unit 2.425 um by 24.25 um. `make layout` still builds, DRC still passes, and LVS fails on the capacitor's size (235.71 um2 in the layout against 2352.2 um2 in the schematic, the four units merged). `signoff extract` then writes no netlist, but `signoff sim` still extracts the faulty cell, and tia_loop gives 6.8 degrees at tt.
 
+## Logic flow
+
+The SAR control (`rtl/cayro_sar_ctrl.sv`) is synthesised, placed, routed and timed by the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on the sky130hd library. `flow/run.sh` runs the flow unchanged with its own design configuration (`flow/config.mk`) and constraints (`flow/constraint.sdc`), reads the flow's reports, and then times the routed layout with OpenSTA (`flow/timing.tcl`). Under signoff the whole work area lies in the run folder (`$SIGNOFF_DIR`), and under `make flow` in `build/flow`. The `flow` bench of `signoff/cayro.toml` runs the script once, at tt, because the flow sets its own corners.
+
+Synthesis uses the typical view. The flow repairs design rules, setup and hold at a slow and a fast corner together, with 0.1 ns of setup and hold margin:
+
+| Corner | Liberty view | Used for |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | repair, `slack_slow_ns` |
+| fast | sky130_fd_sc_hd__ff_100C_1v95 | repair, `slack_fast_ns` |
+| typical | sky130_fd_sc_hd__tt_025C_1v80 | synthesis, `power_uw` |
+
+The slow view is the ss_cold corner of the channel. The fast view is ff at 100 C rather than at -40 C, because it is the faster of the two at light loads (an inv_1 rises in 14.0 ps against 15.2 ps at the smallest slew and load of its table), and the library has no view at 125 C. The constraints derate every cell and net delay by 5 %, early and late.
+
+The constraints follow how the analog blocks drive and read the logic:
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 1000 ns clock, 1 ns input transition | the bench's 1 MHz clock |
+| cmpclk | generated clock on the port, CLK inverted | the comparator strobe, gated by BITPHASE |
+| cmp | input delay of 0 to 400 ns after the rising edge of cmpclk, driven by an inv_1 | the comparator's SR latch changes only after a strobe, and must decide within 400 ns |
+| rstsw, toprst, therm, lsb | output delay of 0 to 250 ns before the falling edge of clk | the array settles in the other half of the half cycle before the strobe |
+| track | output delay of 0 to 250 ns before the rising edge of clk | launched on the falling edge, it must settle before the first trial |
+| d, done | output delay of 0 to 500 ns before the rising edge of clk | read by the tag's logic on a later rising edge |
+| pd, rst_n | 20 ns maximum delay, no hold check | Both are asynchronous. PD enters a two-flop synchroniser, and every register keeps its reset value while the synchronised PD is high, so RST_N may be released at any phase of CLK |
+
+Outputs are loaded with 30 fF, and D and DONE with 50 fF.
+
+After the flow the script prints four figures:
+
+| Figure | What it is |
+|---|---|
+| `violations` | Detailed-route DRC violations after the router's last iteration (`5_route_drc.rpt`) plus the antenna violations that the route step's final `check_antennas` finds (`drt_antennas.log`). No later step changes the wiring |
+| `slack_slow_ns` | Worst of setup and hold slack, derate included, in one OpenSTA session with only the slow view loaded, on the final routed design with the flow's extracted parasitics (`6_final.odb`, `6_final.spef`) |
+| `slack_fast_ns` | The same with only the fast view loaded |
+| `power_uw` | Total power at the typical view, from `report_power` on the same design with OpenSTA's default switching activity |
+
+The script exits non-zero when the flow fails, a report is missing or a figure cannot be read.
+
+OpenSTA infers no clock-gating check on the nor2b gate that forms CMPCLK, because its enable input is inverted. The timing script therefore finds the gate by walking back from the port and adds a hold-type data check, so that BITPHASE may change only after CLK has risen at the gate. Without it, a late clock at the gate would let a short pulse through to the comparator when the trials start.
+
+The figures below come from `signoff sim signoff/cayro.toml flow --corner tt` at commit 3573f6c (routed layout of the logic, not a SPICE figure). The run took 2 min 27 s of wall time on two cores, and `make flow` gives the same figures.
+
+| Figure | Value |
+|---|---|
+| `violations` | 0 (0 DRC, 0 antenna) |
+| `slack_slow_ns` | 0.667 ns, the hold slack from pd_meta to pd_sync. The worst setup slack is 18.36 ns, on the 20 ns bound of PD and RST_N |
+| `slack_fast_ns` | 0.229 ns, the same hold path. The worst setup slack is 19.59 ns |
+| Strobe gate check, slow and fast | 0.90 ns and 0.31 ns |
+| `power_uw` | 3.59 uW at 1.8 V, about 2 uA, stated apart from the analog supply current |
+| Cells, after the flow | 360 without fill, 2,878 um2, 35 registers |
+| Die | 81.2 um by 81.2 um, 35 % utilisation at the floorplan |
+
+At the slow corner the clocked paths keep at least 95 ns of setup slack. The least of them is the cmp path, 95.6 ns after the comparator's 400 ns.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -163,6 +221,7 @@ The layout fault `tests/faults/tia_cc_layout_short.patch` draws each Cc unit 2.4
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
 | `layout/` | Magic script that draws the amplifier core |
+| `flow/` | Design configuration, constraints and run script of the SAR logic in the stock OpenROAD flow |
 | `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
 | `tools/spice2sch.py` | Imports a sized .subckt into an xschem schematic and symbol. The schematics were first drawn with it and are the source since |
 | `doc/` | Design review table and design notes |
