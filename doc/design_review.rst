@@ -110,8 +110,8 @@ The first transistor circuit was run at the three corners, at five crossings of 
    * - 17
      - The leaf schematics were grids of devices joined by net labels, so no reader could follow the circuit.
      - moderate
-     - The amplifier is redrawn by function with its resistor segments as vector instances; its netlist was compared with the one before by netgen.
-     - netgen comparison recorded in ``doc/design_notes.md``. The other leaf cells are still to be redrawn (``signoff/pending``).
+     - Every leaf cell is redrawn by function, with repeated resistor segments, DAC units, capacitor units and their switches as vector instances.
+     - netgen comparison of each cell's netlist with the netlist of the grid it replaces (the amplifier's is recorded in ``doc/design_notes.md``), and the startup, vi_loop, sampling and wake benches at tt.
    * - 18
      - A tia_loop bench with SBIAS at VREFA + 100 mV and no DAC current pushes up to 1.25 uA into SUM and drives VOUT below ground, and signoff fails a kind-analog row whose bench holds a cell with no layout.
      - serious

@@ -164,7 +164,6 @@ The layout fault `tests/faults/tia_cc_layout_short.patch` draws each Cc unit 2.4
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
 | `layout/` | Magic script that draws the amplifier core |
 | `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
-| `tools/spice2sch.py` | Imports a sized .subckt into an xschem schematic and symbol. The schematics were first drawn with it and are the source since |
 | `doc/` | Design review table and design notes |
 
 ## Notes on tools

@@ -60,6 +60,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **Wake-up at ss_cold with the larger gate line.** With the reset switch released at cycle 4, the 19 pF line was still slewing when the boost ended at ss_cold, the amplifier output clipped for about 6 us, and wake-up took 37.0 us against the 36 us kept as margin under the 40 us row. The release moved to cycle 6 (RELEASE_CYCLE, with the wake bench's t_reset_open at 8.5 us), and wake-up now takes 22.9, 31.5 and 19.2 us at tt, ss_cold and ff_hot (`signoff sim signoff/cayro.toml wake --corner tt,ss_cold,ff_hot`, schematic). Cycle 5 gave the shortest wake-up (22.4, 28.1 and 18.3 us, the same bench with `--at t_reset_open=7.5u`), but with it the first test-mode conversion at ff_hot read code 504 for a sampled VOUT whose ideal code is 499.2, so the difference fell to 247. The sampled VOUT was the same as with cycles 4 and 6, which read 495. The ADC's error depends on the wake history, and cycle 6 is kept until that is removed.
 
+**Gate line through a body pin in the redrawn bias bank.** The first redraw ran the NG line straight past the output mirrors, across their body pins, so xschem tied NG to VSS and the netlist step stopped with exit code 10. Each mirror gate now takes a short stub from a line drawn clear of the device pins, and every redrawn cell was compared with the netlist of the grid it replaces (`netgen -batch lvs`, "Circuits match uniquely").
+
+**Boost fault no longer applied after the redraw.** tests/faults/idac_boost_comp_missing.patch deleted XSWB and XRB by their lines in the grid schematic. It was rewritten against the redrawn current DAC and removes the same two devices.
+
 **Start-up reading rang.** Trapezoidal integration made the series current readings alternate every step, so the start-up bench uses `method=gear`.
 
 ## CAPDAC and comparator
