@@ -16,16 +16,16 @@ C {devices/ipin.sym} -1560 120 0 0 {name=p4 lab=RSTSW}
 C {devices/ipin.sym} 0 -260 2 0 {name=p5 lab=VREFA}
 C {devices/opin.sym} 880 -660 3 0 {name=p6 lab=ISET}
 C {devices/ipin.sym} -700 -260 0 0 {name=p7 lab=ISENSE}
-C {devices/opin.sym} 4680 -420 0 0 {name=p8 lab=SUM}
+C {devices/opin.sym} 2180 1080 0 0 {name=p8 lab=SUM}
 C {devices/ipin.sym} -700 -340 0 0 {name=p9 lab=IB}
-C {devices/ipin.sym} 3900 180 0 0 {name=p10 lab=ZA7}
-C {devices/ipin.sym} 3900 210 0 0 {name=p11 lab=ZA6}
-C {devices/ipin.sym} 3900 240 0 0 {name=p12 lab=ZA5}
-C {devices/ipin.sym} 3900 270 0 0 {name=p13 lab=ZA4}
-C {devices/ipin.sym} 3900 300 0 0 {name=p14 lab=ZA3}
-C {devices/ipin.sym} 3900 330 0 0 {name=p15 lab=ZA2}
-C {devices/ipin.sym} 3900 360 0 0 {name=p16 lab=ZA1}
-C {devices/ipin.sym} 3900 390 0 0 {name=p17 lab=ZA0}
+C {devices/ipin.sym} 700 1180 0 0 {name=p10 lab=ZA7}
+C {devices/ipin.sym} 700 1210 0 0 {name=p11 lab=ZA6}
+C {devices/ipin.sym} 700 1240 0 0 {name=p12 lab=ZA5}
+C {devices/ipin.sym} 700 1270 0 0 {name=p13 lab=ZA4}
+C {devices/ipin.sym} 700 1300 0 0 {name=p14 lab=ZA3}
+C {devices/ipin.sym} 700 1330 0 0 {name=p15 lab=ZA2}
+C {devices/ipin.sym} 700 1360 0 0 {name=p16 lab=ZA1}
+C {devices/ipin.sym} 700 1390 0 0 {name=p17 lab=ZA0}
 T {control drivers} -1560 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1400 250 0 0 {name=IPDP W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {power-down inverter,} -1460 160 0 0 0.2 0.2 {}
@@ -448,133 +448,133 @@ C {devices/lab_pin.sym} 2630 -40 0 0 {name=lb1 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} 2670 -40 0 1 {name=lb2 sig_type=std_logic lab=VSS}
 N 2670 -70 2670 -120 {lab=O[4]}
 C {devices/lab_pin.sym} 2670 -120 0 1 {name=lb3 sig_type=std_logic lab=O[4]}
-T {split unit, bits 3 to 0} 3100 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 100 0 0 {name=MUS_A W=1.8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {split unit} 3230 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 180 0 0 {name=MUS_B W=1.8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {second series device, same size} 3230 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 260 0 0 {name=MUS_C W=1.8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {third series device, same size} 3230 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 340 0 0 {name=MUS_D W=1.8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {fourth series device, same size} 3230 330 0 0 0.2 0.2 {}
-N 3060 60 3060 100 {lab=GL}
-N 3060 100 3060 180 {lab=GL}
-N 3060 180 3060 260 {lab=GL}
-N 3060 260 3060 340 {lab=GL}
-N 3060 100 3080 100 {lab=GL}
-N 3060 180 3080 180 {lab=GL}
-N 3060 260 3080 260 {lab=GL}
-N 3060 340 3080 340 {lab=GL}
-C {devices/lab_pin.sym} 3060 60 0 0 {name=lc1 sig_type=std_logic lab=GL}
-C {devices/lab_pin.sym} 3120 100 0 1 {name=lc2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3120 180 0 1 {name=lc3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3120 260 0 1 {name=lc4 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3120 340 0 1 {name=lc5 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3120 370 0 1 {name=lc6 sig_type=std_logic lab=VSS}
-N 3120 130 3120 150 {lab=USS1}
-N 3120 210 3120 230 {lab=USS2}
-N 3120 290 3120 310 {lab=USS3}
-C {devices/lab_pin.sym} 3120 140 0 0 {name=lc7 sig_type=std_logic lab=USS1}
-C {devices/lab_pin.sym} 3120 220 0 0 {name=lc8 sig_type=std_logic lab=USS2}
-C {devices/lab_pin.sym} 3120 300 0 0 {name=lc9 sig_type=std_logic lab=USS3}
-N 3120 -10 3120 70 {lab=DS}
-C {devices/lab_pin.sym} 3120 30 0 0 {name=lc10 sig_type=std_logic lab=DS}
-N 3120 -10 3270 -10 {lab=DS}
-N 3270 -10 3420 -10 {lab=DS}
-N 3420 -10 3570 -10 {lab=DS}
-N 3570 -10 3720 -10 {lab=DS}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 -40 0 0 {name=MS3[7:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {split devices,} 3080 -170 0 0 0.2 0.2 {}
-T {1/16 unit, bit 3} 3080 -150 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3120 -70 0 1 {name=l200 sig_type=std_logic lab=O[3]}
-C {devices/lab_pin.sym} 3080 -40 0 0 {name=l201 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 3120 -40 0 1 {name=l202 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3250 -40 0 0 {name=MS2[3:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {split devices,} 3230 -170 0 0 0.2 0.2 {}
-T {1/16 unit, bit 2} 3230 -150 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3270 -70 0 1 {name=l203 sig_type=std_logic lab=O[2]}
-C {devices/lab_pin.sym} 3230 -40 0 0 {name=l204 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 3270 -40 0 1 {name=l205 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3400 -40 0 0 {name=MS1[1:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {split devices,} 3380 -170 0 0 0.2 0.2 {}
-T {1/16 unit, bit 1} 3380 -150 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3420 -70 0 1 {name=l206 sig_type=std_logic lab=O[1]}
-C {devices/lab_pin.sym} 3380 -40 0 0 {name=l207 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 3420 -40 0 1 {name=l208 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3550 -40 0 0 {name=MS0 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {split device,} 3530 -170 0 0 0.2 0.2 {}
-T {1/16 unit, bit 0} 3530 -150 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3570 -70 0 1 {name=l209 sig_type=std_logic lab=O[0]}
-C {devices/lab_pin.sym} 3530 -40 0 0 {name=l210 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 3570 -40 0 1 {name=l211 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -40 0 0 {name=MSD W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {split device, 1/16 unit,} 3680 -170 0 0 0.2 0.2 {}
-T {always to DUMP} 3680 -150 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3720 -70 0 1 {name=l212 sig_type=std_logic lab=VREFA}
-C {devices/lab_pin.sym} 3680 -40 0 0 {name=l213 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 3720 -40 0 1 {name=l214 sig_type=std_logic lab=VSS}
-T {bit drivers and steering} 3900 -760 0 0 0.3 0.3 {}
-N 3980 250 4060 250 {lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
-C {devices/lab_pin.sym} 3980 250 0 0 {name=l215 sig_type=std_logic lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
-C {sky130_fd_pr/pfet_01v8.sym} 4100 200 0 0 {name=IZP[7:0] W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {bit drivers,} 4000 100 0 0 0.2 0.2 {}
-T {L >= 0.35 for power-down leakage} 4000 120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 300 0 0 {name=IZN[7:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {bit drivers} 4040 360 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4120 170 0 1 {name=l216 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4120 200 0 1 {name=l217 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4120 300 0 1 {name=l218 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4120 330 0 1 {name=l219 sig_type=std_logic lab=VSS}
-N 4060 200 4060 250 {lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
-N 4060 250 4060 300 {lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
-N 4060 200 4080 200 {lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
-N 4060 300 4080 300 {lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
-N 4120 230 4120 250 {lab=ZB[7:0]}
-N 4120 250 4120 270 {lab=ZB[7:0]}
-N 4120 250 4260 250 {lab=ZB[7:0]}
-C {devices/lab_pin.sym} 4200 250 0 1 {name=l220 sig_type=std_logic lab=ZB[7:0]}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 200 0 0 {name=ITP[7:0] W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {bit drivers,} 4260 60 0 0 0.2 0.2 {}
-T {L >= 0.35 for power-down leakage} 4260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4300 300 0 0 {name=ITN[7:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {bit drivers} 4260 390 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4320 170 0 1 {name=l221 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4320 200 0 1 {name=l222 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4320 300 0 1 {name=l223 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4320 330 0 1 {name=l224 sig_type=std_logic lab=VSS}
-N 4260 200 4260 250 {lab=ZB[7:0]}
-N 4260 250 4260 300 {lab=ZB[7:0]}
-N 4260 200 4280 200 {lab=ZB[7:0]}
-N 4260 300 4280 300 {lab=ZB[7:0]}
-N 4320 230 4320 250 {lab=ZT[7:0]}
-N 4320 250 4320 270 {lab=ZT[7:0]}
-N 4320 250 4440 250 {lab=ZT[7:0]}
-C {devices/lab_pin.sym} 4440 250 0 1 {name=l225 sig_type=std_logic lab=ZT[7:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 4300 -330 0 0 {name=SWD[7:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switches to DUMP} 4140 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 -330 0 0 {name=SWS[7:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switches to SUM,} 4560 -330 0 0 0.2 0.2 {}
-T {standard Vt for hot leakage} 4560 -310 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4280 -330 0 0 {name=l226 sig_type=std_logic lab=ZB[7:0]}
-C {devices/lab_pin.sym} 4480 -330 0 0 {name=l227 sig_type=std_logic lab=ZT[7:0]}
-C {devices/lab_pin.sym} 4320 -330 0 1 {name=l228 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4520 -330 0 1 {name=l229 sig_type=std_logic lab=VSS}
-N 4320 -300 4320 -260 {lab=O[7:0]}
-N 4520 -300 4520 -260 {lab=O[7:0]}
-N 4320 -260 4420 -260 {lab=O[7:0]}
-N 4420 -260 4520 -260 {lab=O[7:0]}
-N 4420 -260 4420 -200 {lab=O[7:0]}
-C {devices/lab_pin.sym} 4420 -200 0 0 {name=l230 sig_type=std_logic lab=O[7:0]}
-N 4320 -360 4320 -420 {lab=VREFA}
-C {devices/lab_pin.sym} 4320 -420 0 0 {name=l231 sig_type=std_logic lab=VREFA}
-N 4520 -360 4520 -420 {lab=SUM}
-N 4520 -420 4600 -420 {lab=SUM}
-N 4600 -420 4680 -420 {lab=SUM}
-T {wire loads} 4100 -620 0 0 0.3 0.3 {}
-C {devices/capa.sym} 4600 -390 0 0 {name=C_wsum value=20f m=1}
-T {wire estimate} 4640 -380 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4600 -360 0 0 {name=l232 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4180 -500 0 0 {name=C_wdump value=20f m=1}
-T {wire estimate} 4220 -490 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4180 -530 0 0 {name=l233 sig_type=std_logic lab=VREFA}
-C {devices/lab_pin.sym} 4180 -470 0 0 {name=l234 sig_type=std_logic lab=VSS}
+T {split unit, bits 3 to 0} -100 440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1100 0 0 {name=MUS_A W=1.8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {split unit} 30 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1180 0 0 {name=MUS_B W=1.8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {second series device, same size} 30 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1260 0 0 {name=MUS_C W=1.8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {third series device, same size} 30 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 1340 0 0 {name=MUS_D W=1.8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fourth series device, same size} 30 1330 0 0 0.2 0.2 {}
+N -140 1060 -140 1100 {lab=GL}
+N -140 1100 -140 1180 {lab=GL}
+N -140 1180 -140 1260 {lab=GL}
+N -140 1260 -140 1340 {lab=GL}
+N -140 1100 -120 1100 {lab=GL}
+N -140 1180 -120 1180 {lab=GL}
+N -140 1260 -120 1260 {lab=GL}
+N -140 1340 -120 1340 {lab=GL}
+C {devices/lab_pin.sym} -140 1060 0 0 {name=lc1 sig_type=std_logic lab=GL}
+C {devices/lab_pin.sym} -80 1100 0 1 {name=lc2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 1180 0 1 {name=lc3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 1260 0 1 {name=lc4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 1340 0 1 {name=lc5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 1370 0 1 {name=lc6 sig_type=std_logic lab=VSS}
+N -80 1130 -80 1150 {lab=USS1}
+N -80 1210 -80 1230 {lab=USS2}
+N -80 1290 -80 1310 {lab=USS3}
+C {devices/lab_pin.sym} -80 1140 0 0 {name=lc7 sig_type=std_logic lab=USS1}
+C {devices/lab_pin.sym} -80 1220 0 0 {name=lc8 sig_type=std_logic lab=USS2}
+C {devices/lab_pin.sym} -80 1300 0 0 {name=lc9 sig_type=std_logic lab=USS3}
+N -80 990 -80 1070 {lab=DS}
+C {devices/lab_pin.sym} -80 1030 0 0 {name=lc10 sig_type=std_logic lab=DS}
+N -80 990 70 990 {lab=DS}
+N 70 990 220 990 {lab=DS}
+N 220 990 370 990 {lab=DS}
+N 370 990 520 990 {lab=DS}
+C {sky130_fd_pr/nfet_01v8.sym} -100 960 0 0 {name=MS3[7:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {split devices,} -120 830 0 0 0.2 0.2 {}
+T {1/16 unit, bit 3} -120 850 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -80 930 0 1 {name=l200 sig_type=std_logic lab=O[3]}
+C {devices/lab_pin.sym} -120 960 0 0 {name=l201 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} -80 960 0 1 {name=l202 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 50 960 0 0 {name=MS2[3:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {split devices,} 30 830 0 0 0.2 0.2 {}
+T {1/16 unit, bit 2} 30 850 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 70 930 0 1 {name=l203 sig_type=std_logic lab=O[2]}
+C {devices/lab_pin.sym} 30 960 0 0 {name=l204 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 70 960 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 960 0 0 {name=MS1[1:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {split devices,} 180 830 0 0 0.2 0.2 {}
+T {1/16 unit, bit 1} 180 850 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 930 0 1 {name=l206 sig_type=std_logic lab=O[1]}
+C {devices/lab_pin.sym} 180 960 0 0 {name=l207 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 220 960 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 350 960 0 0 {name=MS0 W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {split device,} 330 830 0 0 0.2 0.2 {}
+T {1/16 unit, bit 0} 330 850 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 370 930 0 1 {name=l209 sig_type=std_logic lab=O[0]}
+C {devices/lab_pin.sym} 330 960 0 0 {name=l210 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 370 960 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 960 0 0 {name=MSD W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {split device, 1/16 unit,} 480 830 0 0 0.2 0.2 {}
+T {always to DUMP} 480 850 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 930 0 1 {name=l212 sig_type=std_logic lab=VREFA}
+C {devices/lab_pin.sym} 480 960 0 0 {name=l213 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 520 960 0 1 {name=l214 sig_type=std_logic lab=VSS}
+T {bit drivers and steering} 1400 740 0 0 0.3 0.3 {}
+N 780 1250 860 1250 {lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
+C {devices/lab_pin.sym} 780 1250 0 0 {name=l215 sig_type=std_logic lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=IZP[7:0] W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {bit drivers,} 800 1100 0 0 0.2 0.2 {}
+T {L >= 0.35 for power-down leakage} 800 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=IZN[7:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit drivers} 840 1360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1170 0 1 {name=l216 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 1200 0 1 {name=l217 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 1300 0 1 {name=l218 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1330 0 1 {name=l219 sig_type=std_logic lab=VSS}
+N 860 1200 860 1250 {lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
+N 860 1250 860 1300 {lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
+N 860 1200 880 1200 {lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
+N 860 1300 880 1300 {lab=ZA7,ZA6,ZA5,ZA4,ZA3,ZA2,ZA1,ZA0}
+N 920 1230 920 1250 {lab=ZB[7:0]}
+N 920 1250 920 1270 {lab=ZB[7:0]}
+N 920 1250 1060 1250 {lab=ZB[7:0]}
+C {devices/lab_pin.sym} 1000 1250 0 1 {name=l220 sig_type=std_logic lab=ZB[7:0]}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1200 0 0 {name=ITP[7:0] W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {bit drivers,} 1060 1060 0 0 0.2 0.2 {}
+T {L >= 0.35 for power-down leakage} 1060 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1300 0 0 {name=ITN[7:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit drivers} 1060 1390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 1170 0 1 {name=l221 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 1200 0 1 {name=l222 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 1300 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1330 0 1 {name=l224 sig_type=std_logic lab=VSS}
+N 1060 1200 1060 1250 {lab=ZB[7:0]}
+N 1060 1250 1060 1300 {lab=ZB[7:0]}
+N 1060 1200 1080 1200 {lab=ZB[7:0]}
+N 1060 1300 1080 1300 {lab=ZB[7:0]}
+N 1120 1230 1120 1250 {lab=ZT[7:0]}
+N 1120 1250 1120 1270 {lab=ZT[7:0]}
+N 1120 1250 1240 1250 {lab=ZT[7:0]}
+C {devices/lab_pin.sym} 1240 1250 0 1 {name=l225 sig_type=std_logic lab=ZT[7:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1170 0 0 {name=SWD[7:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switches to DUMP} 1640 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1170 0 0 {name=SWS[7:0] W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switches to SUM,} 2060 1170 0 0 0.2 0.2 {}
+T {standard Vt for hot leakage} 2060 1190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1780 1170 0 0 {name=l226 sig_type=std_logic lab=ZB[7:0]}
+C {devices/lab_pin.sym} 1980 1170 0 0 {name=l227 sig_type=std_logic lab=ZT[7:0]}
+C {devices/lab_pin.sym} 1820 1170 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 1170 0 1 {name=l229 sig_type=std_logic lab=VSS}
+N 1820 1200 1820 1240 {lab=O[7:0]}
+N 2020 1200 2020 1240 {lab=O[7:0]}
+N 1820 1240 1920 1240 {lab=O[7:0]}
+N 1920 1240 2020 1240 {lab=O[7:0]}
+N 1920 1240 1920 1300 {lab=O[7:0]}
+C {devices/lab_pin.sym} 1920 1300 0 0 {name=l230 sig_type=std_logic lab=O[7:0]}
+N 1820 1140 1820 1080 {lab=VREFA}
+C {devices/lab_pin.sym} 1820 1080 0 0 {name=l231 sig_type=std_logic lab=VREFA}
+N 2020 1140 2020 1080 {lab=SUM}
+N 2020 1080 2100 1080 {lab=SUM}
+N 2100 1080 2180 1080 {lab=SUM}
+T {wire loads} 1600 880 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2100 1110 0 0 {name=C_wsum value=20f m=1}
+T {wire estimate} 2140 1120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2100 1140 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1680 1000 0 0 {name=C_wdump value=20f m=1}
+T {wire estimate} 1720 1010 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1680 970 0 0 {name=l233 sig_type=std_logic lab=VREFA}
+C {devices/lab_pin.sym} 1680 1030 0 0 {name=l234 sig_type=std_logic lab=VSS}
