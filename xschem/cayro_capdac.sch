@@ -54,12 +54,14 @@ C {devices/ipin.sym} 240 850 0 0 {name=p42 lab=L3}
 C {devices/ipin.sym} 240 880 0 0 {name=p43 lab=L2}
 C {devices/ipin.sym} 240 910 0 0 {name=p44 lab=L1}
 C {devices/ipin.sym} 240 940 0 0 {name=p45 lab=L0}
-T {control buffers} -760 -560 0 0 0.3 0.3 {}
+T {control buffers} -760 -640 0 0 0.3 0.3 {}
 N -760 -400 -640 -400 {lab=TRACK}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -450 0 0 {name=MPtrk1 W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {TRACK buffer, also drives the terminating REFN switch, L 0.35 for low leakage} -660 -540 0 0 0.2 0.2 {}
+T {TRACK buffer, also drives the terminating} -660 -560 0 0 0.2 0.2 {}
+T {REFN switch, L 0.35 for low leakage} -660 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -350 0 0 {name=MNtrk1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {TRACK buffer, also drives the terminating REFN switch} -660 -300 0 0 0.2 0.2 {}
+T {TRACK buffer, also drives the terminating} -660 -300 0 0 0.2 0.2 {}
+T {REFN switch} -660 -280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -580 -480 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 -450 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 -350 0 1 {name=l33 sig_type=std_logic lab=VSS}
@@ -73,7 +75,8 @@ N -580 -400 -580 -380 {lab=TRKB}
 N -580 -400 -340 -400 {lab=TRKB}
 C {devices/lab_pin.sym} -460 -400 0 1 {name=l5a sig_type=std_logic lab=TRKB}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -450 0 0 {name=MPtrk2 W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {TRACK driver, fans out to 109 gates, L 0.35 for low leakage} -360 -540 0 0 0.2 0.2 {}
+T {TRACK driver, fans out to 109 gates,} -360 -560 0 0 0.2 0.2 {}
+T {L 0.35 for low leakage} -360 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -350 0 0 {name=MNtrk2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {TRACK driver, fans out to 109 gates} -360 -300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -280 -480 0 1 {name=l41 sig_type=std_logic lab=VDD}
@@ -106,7 +109,8 @@ N -580 0 -580 20 {lab=RSTB}
 N -580 0 -340 0 {lab=RSTB}
 C {devices/lab_pin.sym} -460 0 0 1 {name=l5c sig_type=std_logic lab=RSTB}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -50 0 0 {name=MPrst2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {TOPRST driver, matches the comparator's, L 0.35 for low leakage} -360 -140 0 0 0.2 0.2 {}
+T {TOPRST driver, matches the comparator's,} -360 -160 0 0 0.2 0.2 {}
+T {L 0.35 for low leakage} -360 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 50 0 0 {name=MNrst2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {TOPRST driver, matches the comparator's} -360 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -280 -80 0 1 {name=l61 sig_type=std_logic lab=VDD}
@@ -140,9 +144,8 @@ C {devices/lab_pin.sym} -660 800 0 0 {name=l7f sig_type=std_logic lab=VSS}
 N -760 860 -600 860 {lab=VREFA}
 C {devices/lab_pin.sym} -600 860 0 1 {name=l7g sig_type=std_logic lab=VREFA}
 T {thermometer half on TOP, 31 units} 440 -300 0 0 0.3 0.3 {}
-N 440 200 500 200 {lab=T}
 N 500 200 560 200 {lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
-C {devices/lab_pin.sym} 440 200 0 0 {name=l8a sig_type=std_logic lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
+C {devices/lab_wire.sym} 520 -220 0 1 {name=l8a sig_type=std_logic lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
 C {sky130_fd_pr/pfet_01v8.sym} 600 150 0 0 {name=MPM[30:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {bit inverters, L 0.35 for low leakage} 540 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MNM[30:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -161,7 +164,7 @@ N 620 200 720 200 {lab=TB[30:0]}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l8b sig_type=std_logic lab=TB[30:0]}
 C {sky130_fd_pr/pfet_01v8.sym} 900 50 0 0 {name=MPPA[30:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 900 130 0 0 {name=MPPB[30:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {REFP select, drives one switch gate} 960 70 0 0 0.2 0.2 {}
+T {REFP select, drives one switch gate} 880 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MNPA[30:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 260 0 0 {name=MNPB[30:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {REFP select, minimum} 880 310 0 0 0.2 0.2 {}
@@ -185,7 +188,7 @@ C {devices/lab_pin.sym} 1040 290 0 1 {name=l10c sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 200 0 1 {name=l8c sig_type=std_logic lab=PON[30:0]}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 50 0 0 {name=MPNA[30:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 130 0 0 {name=MPNB[30:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {REFN select, drives one switch gate} 1260 70 0 0 0.2 0.2 {}
+T {REFN select, drives one switch gate} 1180 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=MNNA[30:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 260 0 0 {name=MNNB[30:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {REFN select, minimum} 1180 310 0 0 0.2 0.2 {}
@@ -279,7 +282,7 @@ N 620 900 720 900 {lab=LB[4:0]}
 C {devices/lab_pin.sym} 720 900 0 1 {name=l9b sig_type=std_logic lab=LB[4:0]}
 C {sky130_fd_pr/pfet_01v8.sym} 900 750 0 0 {name=MPPLA[4:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 900 830 0 0 {name=MPPLB[4:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {REFP select, drives one switch gate} 960 770 0 0 0.2 0.2 {}
+T {REFP select, drives one switch gate} 880 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 960 0 0 {name=MNPLA[4:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 960 0 0 {name=MNPLB[4:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {REFP select, minimum} 880 1010 0 0 0.2 0.2 {}
@@ -303,7 +306,7 @@ C {devices/lab_pin.sym} 1040 990 0 1 {name=l14c sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 900 0 1 {name=l9c sig_type=std_logic lab=PONL[4:0]}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=MPNLA[4:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 830 0 0 {name=MPNLB[4:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {REFN select, drives one switch gate} 1260 770 0 0 0.2 0.2 {}
+T {REFN select, drives one switch gate} 1180 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=MNNLA[4:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 960 0 0 {name=MNNLB[4:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {REFN select, minimum} 1180 1010 0 0 0.2 0.2 {}
