@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 600 -200 0 1 {name=l17 sig_type=std_logic lab=VSS}
 N 600 -170 600 -140 {lab=VREFA}
 N 600 -140 640 -140 {lab=VREFA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -230 0 0 {name=Cinn model=cap_mim_m3_1 W=20.27 L=20.27 MF=1 spiceprefix=X}
-T {834 fF, equals 32 Cu plus the TOP wire less the INN wire} 600 -320 0 0 0.2 0.2 {}
+T {834 fF, equals 32 Cu plus the TOP wire less the INN wire} 680 -110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 -200 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 800 -230 0 0 {name=C_winn value=5f m=1}
 T {wire estimate} 780 -180 0 0 0.2 0.2 {}
