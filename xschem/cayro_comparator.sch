@@ -32,7 +32,7 @@ N 340 -320 340 -290 {lab=PTAIL}
 C {devices/lab_pin.sym} 180 -320 0 0 {name=l5 sig_type=std_logic lab=PTAIL}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -260 0 0 {name=Minp W=36 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -260 0 1 {name=Minn W=36 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {Minp and Minn: preamplifier pair, static, 144 um2 for 0.9 mV Vth sigma per device,} -60 20 0 0 0.2 0.2 {}
+T {Minp and Minn, preamplifier pair, static, 144 um2 for 0.9 mV Vth sigma per device,} -60 20 0 0 0.2 0.2 {}
 T {W/L 9 for weak inversion and a gain near 5, lvt for 0.6 V inputs} -60 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 340 -260 0 0 {name=l7 sig_type=std_logic lab=VDD}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 120 -200 0 1 {name=l9 sig_type=std_logic lab=PXP}
 C {devices/lab_pin.sym} 340 -200 0 0 {name=l10 sig_type=std_logic lab=PXN}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 120 -140 0 0 {name=RLP L=203 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 340 -140 0 1 {name=RLN L=203 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
-T {RLP and RLN: load, about 290 kOhm for a gain near 5 and 0.3 V common mode} -60 -40 0 0 0.2 0.2 {}
+T {RLP and RLN, load of about 290 kOhm for a gain near 5 and 0.3 V common mode} -60 -40 0 0 0.2 0.2 {}
 T {into the latch pair, 286 um2 so its mismatch is small at the input} -60 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 100 -140 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -110 0 0 {name=l12 sig_type=std_logic lab=VSS}
@@ -103,13 +103,13 @@ C {devices/lab_pin.sym} 940 -300 0 0 {name=l28 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 1300 -300 0 1 {name=l29 sig_type=std_logic lab=XN}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -240 0 0 {name=Mcpp W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -240 0 1 {name=Mcpn W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {Mcpp and Mcpn: cross-coupled PMOS, 1 um2 for 5.9 mV Vth sigma,} 1480 -270 0 0 0.2 0.2 {}
+T {Mcpp and Mcpn, cross-coupled PMOS, 1 um2 for 5.9 mV Vth sigma,} 1480 -270 0 0 0.2 0.2 {}
 T {small once divided by the integration gain} 1480 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -240 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 -240 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=Mcnp W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -100 0 1 {name=Mcnn W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Mcnp and Mcnn: cross-coupled NMOS, 1 um2 for 3.4 mV Vth sigma} 1480 -110 0 0 0.2 0.2 {}
+T {Mcnp and Mcnn, cross-coupled NMOS, 1 um2 for 3.4 mV Vth sigma} 1480 -110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -100 0 0 {name=l34 sig_type=std_logic lab=VSS}

@@ -47,7 +47,7 @@ N -1380 300 -1280 300 {lab=PDB}
 C {devices/lab_pin.sym} -1280 300 0 1 {name=l7 sig_type=std_logic lab=PDB}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 250 0 0 {name=NBP W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -980 250 0 0 {name=NBQ W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {NBP and NBQ: boost NAND, weak pull-ups} -1180 140 0 0 0.2 0.2 {}
+T {NBP and NBQ, boost NAND with weak pull-ups} -1180 140 0 0 0.2 0.2 {}
 T {so the boost fades out over a few hundred ns} -1180 160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 220 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1080 250 0 1 {name=l9 sig_type=std_logic lab=VDD}
