@@ -58,13 +58,13 @@ C {devices/lab_pin.sym} -180 -180 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -180 -150 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -220 -150 0 0 {name=l19 sig_type=std_logic lab=PDB}
 N -180 -120 -180 -60 {lab=X}
-N -180 -60 -120 -60 {lab=X}
-N -120 -60 -40 -60 {lab=X}
+N -180 -60 -150 -60 {lab=X}
+N -150 -60 -40 -60 {lab=X}
 N -40 -90 -40 -60 {lab=X}
 C {devices/lab_pin.sym} -160 -60 0 0 {name=l20 sig_type=std_logic lab=X}
-C {devices/capa.sym} -120 -30 0 0 {name=C_wx value=3f m=1}
-T {wire estimate} -180 20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -120 0 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} -150 -30 0 0 {name=C_wx value=3f m=1}
+T {wire estimate} -210 20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -150 0 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -60 -30 0 0 {name=MS3 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {discharges X once NG is up, ending the kick,} 60 -40 0 0 0.2 0.2 {}
 T {and outruns the X pull-up stack four times over} 60 -10 0 0 0.2 0.2 {}
@@ -102,12 +102,12 @@ N 770 -100 870 -100 {lab=PG}
 N 870 -100 950 -100 {lab=PG}
 C {devices/lab_pin.sym} 710 -100 0 0 {name=l36 sig_type=std_logic lab=PG}
 C {devices/capa.sym} 870 -70 0 0 {name=C_wpg value=5f m=1}
-T {wire estimate} 820 -20 0 0 0.2 0.2 {}
+T {wire estimate} 920 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 870 -40 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 550 0 0 1 {name=MN1 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {diode, near weak inversion at 0.25 uA} 370 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=MN2[3:0] W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {four copies of XMN1, K = 4} 790 -10 0 0 0.2 0.2 {}
+T {four copies of XMN1, K = 4} 790 30 0 0 0.2 0.2 {}
 N 530 -120 530 -60 {lab=NG}
 N 530 -60 530 -30 {lab=NG}
 N 530 -60 650 -60 {lab=NG}
