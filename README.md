@@ -283,7 +283,6 @@ At the slow corner the clocked paths keep at least 95 ns of setup slack. The lea
 | `layout/` | Magic script that draws the amplifier core |
 | `flow/` | Design configuration, constraints and run script of the SAR logic in the stock OpenROAD flow |
 | `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
-| `tools/spice2sch.py` | Imports a sized .subckt into an xschem schematic and symbol. The schematics were first drawn with it and are the source since |
 | `tools/plot_results.py`, `tools/plot_datasheet.py` | Draw the README's and the datasheet's plots from the run folders of a whole signoff run (they need matplotlib, which CI does not install) |
 | `doc/` | Datasheet, design review table and design notes |
 
