@@ -182,38 +182,6 @@ The reset test (`benches/logic/cayro_sar_reset_tb.sv`) runs 12 rounds from seed 
 
 The logic fault `tests/faults/sar_repeat_period_long.patch` counts the repeat period one cycle too far, so the channel repeats every 33 cycles. On a patched copy `signoff sim signoff/cayro.toml logic_bench --corner tt` gives `failures = 11` of 16 cases, sequence, every_code, code_edges and tester_procedure among them (the repeat 32 cycles after the ZeroAdj change still reads 512). The first wake still converts correctly, so the cases that read only first results (the two power-down aborts, pd_after_done, reset_through_wake) pass.
 
-## Amplifier layout
-
-The amplifier core is drawn by `layout/cayro_tia.tcl`, a Magic script that places the kit's device generators and wires them with explicit metal. `make layout` runs it in batch and writes `build/layout/cayro_tia.mag` and `build/layout/cayro_tia.gds`.
-
-![cayro_tia layout](doc/cayro_tia_layout.png)
-
-The devices sit in one row along the bottom. From the left they are the PD, TEST and reset logic (p-devices in one well, n-devices beside them), the sensor, test and reset switches, the input pair, the mirror load, the bias mirror with the tail and output sources, and the output sink with the power-down pull-down, the VOUT clamp and the nulling resistor. The input pair is split into 7.5 um fingers, common centroid over two rows (ABBA over BAAB) with a dummy at each row end, in a well of its own on TAIL inside a substrate guard ring. The mirror load is interdigitated ABBA with end dummies. Above the row, the 32 resistor segments of Rf, Rset and Rtest lie in one row with two dummies at each end, in the order F F S F F S F F S F F S F F S T and its mirror image, with Cf and the 2 x 2 array of Cc units beside them.
-
-Every net runs on a metal3 track in one of two channels, above and below the device row, and each terminal reaches its track on a metal2 stub. Short devices take their gates to the lower channel, where PD, TEST and RSTSW run at the far edge from SUM. Every port is labelled on metal at the cell edge (SUM at the bottom under the input pair, VOUT on the right, the others on the left), and N1, D1, TAIL, NZ, TESTR, rf10, rs5 and rt1 are labelled inside.
-
-| Check (`signoff run signoff/cayro_tia.toml --only drc,lvs,pex`) | Result |
-|---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS against `build/xschem/cayro_tia.spice` | match |
-| Area (`cayro_tia.area_um2`) | 29,618 um2 |
-| Extracted wiring capacitance (`cayro_tia.wiring_fF`) | 1,223 fF |
-
-The wiring figure includes about 290 fF that Magic reports across the MIM capacitors' plate edges (FB to SUM and NZ to VOUT), beside the capacitor devices themselves.
-
-The phase margin of the drawn cell in the tia_loop bench (`signoff sim signoff/cayro_tia.toml tia_loop --corner CORNER -j 2`, extracted netlist, worst of 54 cases) is 78.6 degrees at tt, 65.5 degrees at ss_cold and 63.3 degrees at ff_hot, against at least 55.
-
-Before the amplifier got its layout key in `signoff/cayro.toml`, the channel benches that probe its inner nets were run on the drawn cell from a copy of that configuration (`signoff sim COPY BENCH --corner tt -j 2 --samples 0`, with the current DAC before its boost compensation):
-
-| Bench figure at tt | Schematic, no wire estimates | Drawn cell |
-|---|---|---|
-| `loop.pm_deg` | 85.6 deg | 84.6 deg |
-| `noise.vout_rms_mv` (125 C) | 0.348 mV | 0.341 mV |
-| `vi_loop.pm_deg` | 63.5 deg | 62.5 deg |
-| `vi_loop.pm_boost_deg` | 32.7 deg | 30.7 deg |
-
-The layout fault `tests/faults/tia_cc_layout_short.patch` draws each Cc unit 2.425 um by 24.25 um. `make layout` still builds, DRC still passes, and LVS fails on the capacitor's size (235.71 um2 in the layout against 2352.2 um2 in the schematic, the four units merged). `signoff extract` then writes no netlist, but `signoff sim` still extracts the faulty cell, and tia_loop gives 6.8 degrees at tt.
-
 ## Logic flow
 
 The SAR control (`rtl/cayro_sar_ctrl.sv`) is synthesised, placed, routed and timed by the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on the sky130hd library. `flow/run.sh` runs the flow unchanged with its own design configuration (`flow/config.mk`) and constraints (`flow/constraint.sdc`), reads the flow's reports, and then times the routed layout with OpenSTA (`flow/timing.tcl`). Under signoff the whole work area lies in the run folder (`$SIGNOFF_DIR`), and under `make flow` in `build/flow`. The `flow` bench of `signoff/cayro.toml` runs the script once, at tt, because the flow sets its own corners.
@@ -268,6 +236,38 @@ The figures below come from `signoff sim signoff/cayro.toml flow --corner tt` at
 | Die | 81.2 um by 81.2 um, 35 % utilisation at the floorplan |
 
 At the slow corner the clocked paths keep at least 95 ns of setup slack. The least of them is the cmp path, 95.6 ns after the comparator's 400 ns.
+
+## Amplifier layout
+
+The amplifier core is drawn by `layout/cayro_tia.tcl`, a Magic script that places the kit's device generators and wires them with explicit metal. `make layout` runs it in batch and writes `build/layout/cayro_tia.mag` and `build/layout/cayro_tia.gds`.
+
+![cayro_tia layout](doc/cayro_tia_layout.png)
+
+The devices sit in one row along the bottom. From the left they are the PD, TEST and reset logic (p-devices in one well, n-devices beside them), the sensor, test and reset switches, the input pair, the mirror load, the bias mirror with the tail and output sources, and the output sink with the power-down pull-down, the VOUT clamp and the nulling resistor. The input pair is split into 7.5 um fingers, common centroid over two rows (ABBA over BAAB) with a dummy at each row end, in a well of its own on TAIL inside a substrate guard ring. The mirror load is interdigitated ABBA with end dummies. Above the row, the 32 resistor segments of Rf, Rset and Rtest lie in one row with two dummies at each end, in the order F F S F F S F F S F F S F F S T and its mirror image, with Cf and the 2 x 2 array of Cc units beside them.
+
+Every net runs on a metal3 track in one of two channels, above and below the device row, and each terminal reaches its track on a metal2 stub. Short devices take their gates to the lower channel, where PD, TEST and RSTSW run at the far edge from SUM. Every port is labelled on metal at the cell edge (SUM at the bottom under the input pair, VOUT on the right, the others on the left), and N1, D1, TAIL, NZ, TESTR, rf10, rs5 and rt1 are labelled inside.
+
+| Check (`signoff run signoff/cayro_tia.toml --only drc,lvs,pex`) | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS against `build/xschem/cayro_tia.spice` | match |
+| Area (`cayro_tia.area_um2`) | 29,618 um2 |
+| Extracted wiring capacitance (`cayro_tia.wiring_fF`) | 1,223 fF |
+
+The wiring figure includes about 290 fF that Magic reports across the MIM capacitors' plate edges (FB to SUM and NZ to VOUT), beside the capacitor devices themselves.
+
+The phase margin of the drawn cell in the tia_loop bench (`signoff sim signoff/cayro_tia.toml tia_loop --corner CORNER -j 2`, extracted netlist, worst of 54 cases) is 78.6 degrees at tt, 65.5 degrees at ss_cold and 63.3 degrees at ff_hot, against at least 55.
+
+Before the amplifier got its layout key in `signoff/cayro.toml`, the channel benches that probe its inner nets were run on the drawn cell from a copy of that configuration (`signoff sim COPY BENCH --corner tt -j 2 --samples 0`, with the current DAC before its boost compensation):
+
+| Bench figure at tt | Schematic, no wire estimates | Drawn cell |
+|---|---|---|
+| `loop.pm_deg` | 85.6 deg | 84.6 deg |
+| `noise.vout_rms_mv` (125 C) | 0.348 mV | 0.341 mV |
+| `vi_loop.pm_deg` | 63.5 deg | 62.5 deg |
+| `vi_loop.pm_boost_deg` | 32.7 deg | 30.7 deg |
+
+The layout fault `tests/faults/tia_cc_layout_short.patch` draws each Cc unit 2.425 um by 24.25 um. `make layout` still builds, DRC still passes, and LVS fails on the capacitor's size (235.71 um2 in the layout against 2352.2 um2 in the schematic, the four units merged). `signoff extract` then writes no netlist, but `signoff sim` still extracts the faulty cell, and tia_loop gives 6.8 degrees at tt.
 
 ## Layout of the repository
 
