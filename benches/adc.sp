@@ -3,14 +3,18 @@ Cayro ADC alone, stepped input
 * The converter repeats every 32 cycles while PD stays low. The input steps
 * 16 us before each hold, inside the tracking window, and visits both sides of
 * the major carries, the MSB-unit carries (31/32 and so on) and the carries
-* inside the LSB half. The last input repeats the first one.
-.param t_release=5u t_first_hold={t_release + 40.5u} inputs=32
+* inside the LSB half. The inputs come in two halves, chosen by the parameter
+* half (1 or 2) that the row sets, so that the two runs go side by side; the
+* last input of each half repeats its first.
+.param t_release=5u t_first_hold={t_release + 40.5u} inputs=17
 .param t_stop={t_first_hold + 32u*(inputs - 1) + 12u}
 .func t_step(k) {t_first_hold + 32u*k - 16u}
 .func level(code) {0.6 + (code + 0.5 - 512)*0.5/1024}
+.func pick(one, two) {half < 1.5 ? one : two}
 .csparam t_release={t_release}
 .csparam inputs={inputs}
 .csparam t_stop={t_stop}
+.csparam half={half}
 .include spice/cayro_sar.spice
 .include benches/bench_sources.spice
 * The logic library sits in the build; its outputs change 1 ns after an input
@@ -18,38 +22,23 @@ Cayro ADC alone, stepped input
 
 * Input, each level at the middle of its code
 vinput input_source 0 pwl(
-+ 0 {level(64)}
-+ {t_step(1)} {level(64)} {t_step(1) + 100n} {level(707)}
-+ {t_step(2)} {level(707)} {t_step(2) + 100n} {level(639)}
-+ {t_step(3)} {level(639)} {t_step(3) + 100n} {level(159)}
-+ {t_step(4)} {level(159)} {t_step(4) + 100n} {level(4)}
-+ {t_step(5)} {level(4)} {t_step(5) + 100n} {level(256)}
-+ {t_step(6)} {level(256)} {t_step(6) + 100n} {level(768)}
-+ {t_step(7)} {level(768)} {t_step(7) + 100n} {level(512)}
-+ {t_step(8)} {level(512)} {t_step(8) + 100n} {level(551)}
-+ {t_step(9)} {level(551)} {t_step(9) + 100n} {level(272)}
-+ {t_step(10)} {level(272)} {t_step(10) + 100n} {level(384)}
-+ {t_step(11)} {level(384)} {t_step(11) + 100n} {level(383)}
-+ {t_step(12)} {level(383)} {t_step(12) + 100n} {level(552)}
-+ {t_step(13)} {level(552)} {t_step(13) + 100n} {level(895)}
-+ {t_step(14)} {level(895)} {t_step(14) + 100n} {level(834)}
-+ {t_step(15)} {level(834)} {t_step(15) + 100n} {level(31)}
-+ {t_step(16)} {level(31)} {t_step(16) + 100n} {level(32)}
-+ {t_step(17)} {level(32)} {t_step(17) + 100n} {level(1019)}
-+ {t_step(18)} {level(1019)} {t_step(18) + 100n} {level(63)}
-+ {t_step(19)} {level(63)} {t_step(19) + 100n} {level(708)}
-+ {t_step(20)} {level(708)} {t_step(20) + 100n} {level(255)}
-+ {t_step(21)} {level(255)} {t_step(21) + 100n} {level(833)}
-+ {t_step(22)} {level(833)} {t_step(22) + 100n} {level(511)}
-+ {t_step(23)} {level(511)} {t_step(23) + 100n} {level(448)}
-+ {t_step(24)} {level(448)} {t_step(24) + 100n} {level(271)}
-+ {t_step(25)} {level(271)} {t_step(25) + 100n} {level(992)}
-+ {t_step(26)} {level(992)} {t_step(26) + 100n} {level(160)}
-+ {t_step(27)} {level(160)} {t_step(27) + 100n} {level(767)}
-+ {t_step(28)} {level(767)} {t_step(28) + 100n} {level(896)}
-+ {t_step(29)} {level(896)} {t_step(29) + 100n} {level(991)}
-+ {t_step(30)} {level(991)} {t_step(30) + 100n} {level(640)}
-+ {t_step(31)} {level(640)} {t_step(31) + 100n} {level(64)}
++ 0 {level(pick(64, 32))}
++ {t_step(1)} {level(pick(64, 32))} {t_step(1) + 100n} {level(pick(707, 1019))}
++ {t_step(2)} {level(pick(707, 1019))} {t_step(2) + 100n} {level(pick(639, 63))}
++ {t_step(3)} {level(pick(639, 63))} {t_step(3) + 100n} {level(pick(159, 708))}
++ {t_step(4)} {level(pick(159, 708))} {t_step(4) + 100n} {level(pick(4, 255))}
++ {t_step(5)} {level(pick(4, 255))} {t_step(5) + 100n} {level(pick(256, 833))}
++ {t_step(6)} {level(pick(256, 833))} {t_step(6) + 100n} {level(pick(768, 511))}
++ {t_step(7)} {level(pick(768, 511))} {t_step(7) + 100n} {level(pick(512, 448))}
++ {t_step(8)} {level(pick(512, 448))} {t_step(8) + 100n} {level(pick(551, 271))}
++ {t_step(9)} {level(pick(551, 271))} {t_step(9) + 100n} {level(pick(272, 992))}
++ {t_step(10)} {level(pick(272, 992))} {t_step(10) + 100n} {level(pick(384, 160))}
++ {t_step(11)} {level(pick(384, 160))} {t_step(11) + 100n} {level(pick(383, 767))}
++ {t_step(12)} {level(pick(383, 767))} {t_step(12) + 100n} {level(pick(552, 896))}
++ {t_step(13)} {level(pick(552, 896))} {t_step(13) + 100n} {level(pick(895, 991))}
++ {t_step(14)} {level(pick(895, 991))} {t_step(14) + 100n} {level(pick(834, 640))}
++ {t_step(15)} {level(pick(834, 640))} {t_step(15) + 100n} {level(pick(31, 127))}
++ {t_step(16)} {level(pick(31, 127))} {t_step(16) + 100n} {level(pick(64, 32))}
 + )
 * The resistor stands for the amplifier's closed-loop output impedance
 rinput input_source VOUT 1k
@@ -87,5 +76,6 @@ tran 20n $&t_stop
 wrdata adc.txt v(pd) v(vout) v(xdut.toprst) v(xdut.top) v(xdut.xcomparator.inn) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vrefa) v(refp) v(refn)
 echo stimulus t_release $&t_release
 echo stimulus inputs $&inputs
+echo stimulus half $&half
 .endc
 .end

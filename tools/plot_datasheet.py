@@ -47,6 +47,9 @@ def testmode_plot(runs, output):
     if not samples:
         raise SystemExit("no mismatch samples of the testmode bench")
     differences = [figures(folder / "post.log")["code_diff"] for folder in samples]
+    mean, sigma = np.mean(differences), np.std(differences, ddof=1)
+    print(f"test-mode difference over {len(differences)} samples: mean {mean:.2f}, sigma {sigma:.2f}, "
+          f"mean -/+ 3 sigma {mean - 3 * sigma:.1f} to {mean + 3 * sigma:.1f}")
     for corner in CORNERS:
         values = figures(runs / "testmode" / corner / "post.log")
         axes[0].plot([128, 144], [values["code_low"], values["code_high"]], "o-", label=corner)

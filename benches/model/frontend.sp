@@ -4,7 +4,7 @@ Cayro model, front-end block run
 * (100 kOhm stepped to 80 kOhm, ZeroAdj 156); path B steps to 90 kOhm, which gives
 * the transresistance; path C sets ZeroAdj 148, which gives the unit current.
 * RSTSW opens 8.5 us after release, as the logic opens it at cycle 6.
-.param t_release=5u t_reset_open=8.5u t_stop={t_release + 60u}
+.param t_release=5u t_reset_open=8.5u t_stop={t_release + 45u}
 .csparam t_release={t_release}
 .csparam t_reset_open={t_reset_open}
 .csparam t_stop={t_stop}
