@@ -87,3 +87,7 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 ## Model
 
 **Noise deck at 27 C.** Run through the model's header at tt and 27 C, the noise deck found a false operating point (VOUT at -0.25 V, `op_in_rails = 0`) and printed 0.014 mV. The row itself runs at 125 C, where the operating point is sound. The model now runs the deck at 125 C with a copy of the corner's header, fails when `op_in_rails` is not 1, and states its noise term as the 125 C `.noise` estimate.
+
+## Run time
+
+**ADC bench over the CPU bound.** The 32-input adc bench took 881 s of one core at ss_cold (`signoff sim signoff/cayro.toml adc --corner ss_cold --samples 0 -j 1`, user time), against 10 minutes, and in the whole run it started last and ran 14 minutes, so the run took 28 minutes on 8 cores. The bench now runs its inputs as two halves of 17 (each repeating its first input at the end), chosen by the parameter `half` that the row's `at` sets, so the two run side by side. At ss_cold the halves took 461 s and 436 s of wall time with two runs on the machine (`signoff sim signoff/cayro.toml adc --corner ss_cold --samples 0 -j 2`).
