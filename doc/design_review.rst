@@ -111,7 +111,7 @@ The first transistor circuit was run at the three corners, at five crossings of 
      - The leaf schematics were grids of devices joined by net labels, so no reader could follow the circuit.
      - moderate
      - Every leaf cell is redrawn by function, with repeated resistor segments, DAC units, capacitor units and their switches as vector instances.
-     - netgen comparison of each cell's netlist with the netlist of the grid it replaces (the amplifier's is recorded in ``doc/design_notes.md``), and the startup, vi_loop, sampling and wake benches at tt.
+     - netgen compared each cell's netlist with the netlist of the grid it replaces and reported "Circuits match uniquely" for all five (the amplifier's is recorded in ``doc/design_notes.md``). For the four later cells, the multiset of device parameter sets (W, L, nf, junction areas, MIM sizes, wire loads) was also compared and found equal, and the startup, vi_loop, sampling and wake benches gave the figures of the grids at tt.
    * - 18
      - A tia_loop bench with SBIAS at VREFA + 100 mV and no DAC current pushes up to 1.25 uA into SUM and drives VOUT below ground, and signoff fails a kind-analog row whose bench holds a cell with no layout.
      - serious

@@ -14,7 +14,7 @@ CROSSINGS = {
 
 
 def read_values(folder):
-    """Return {row: {corner: (value, unit)}} from every bench folder."""
+    """Return {row: {corner: ([values], unit)}} from every bench folder."""
     rows = {}
     files = sorted(Path(folder).glob("**/values.csv"))
     if not files:
@@ -26,8 +26,8 @@ def read_values(folder):
                 if corner not in CROSSINGS:
                     raise SystemExit(f"{path}: unknown corner {record['where']}")
                 value = float(record["value"])
-                rows.setdefault(record["row"], {})[corner] = (
-                    value, record["unit"])
+                values, _ = rows.setdefault(record["row"], {}).setdefault(corner, ([], record["unit"]))
+                values.append(value)
     return rows
 
 
@@ -45,7 +45,8 @@ def main(argv):
         f"shortest bench, at commit {commit}. The amplifier is its extracted layout and the other",
         "blocks are schematics. Each row is the specification's row of that name, or the project's",
         "own adc_code_error row, and the noise row runs at 125 C at every crossing because its",
-        "limit is set there. The crossings are:",
+        "limit is set there. The adc bench runs in two halves, and its row gives both (half 1 / half 2).",
+        "The crossings are:",
         "",
     ]
     lines += [f"- `{name}`: {words}" for name, words in CROSSINGS.items()]
@@ -54,7 +55,8 @@ def main(argv):
     for row in sorted(rows):
         cells = rows[row]
         unit = next(iter(cells.values()))[1]
-        values = [f"{cells[name][0]:.4g}" if name in cells else "not run" for name in CROSSINGS]
+        values = [" / ".join(f"{value:.4g}" for value in cells[name][0]) if name in cells else "not run"
+                  for name in CROSSINGS]
         lines.append(f"| {row} | {unit} | " + " | ".join(values) + " |")
     Path(output).write_text("\n".join(lines) + "\n")
     print(f"wrote {output}: {len(rows)} rows")

@@ -22,8 +22,6 @@ SOURCE = {
     "flow_slack_slow": "routed logic",
     "flow_slack_fast": "routed logic",
     "sampled_cap": "schematic",
-    "bias_startup": "schematic",
-    "vi_phase_margin": "schematic",
     "adc_code_error": "schematic",
 }
 EXTRACTED = "extracted amplifier, schematic blocks"

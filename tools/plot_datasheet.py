@@ -72,7 +72,10 @@ def testmode_plot(runs, output):
 def adc_plot(runs, output):
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, dpi=90)
     for corner in CORNERS:
-        rows = [ADC_LINE.search(line) for line in (runs / "adc" / corner / "post.log").read_text().splitlines()]
+        lines = []
+        for half in (1, 2):
+            lines += (runs / "adc" / f"{corner}_half_{half}" / "post.log").read_text().splitlines()
+        rows = [ADC_LINE.search(line) for line in lines]
         rows = np.array([[float(value) for value in match.groups()] for match in rows if match])
         if rows.size == 0:
             raise SystemExit(f"no converted inputs in the adc bench at {corner}")
@@ -84,7 +87,7 @@ def adc_plot(runs, output):
     axes[0].set_ylabel("code")
     axes[0].set_xlabel("input (mV)")
     axes[0].legend(fontsize=8)
-    axes[0].set_title("ADC alone, 32 stepped inputs (schematic)", fontsize=9)
+    axes[0].set_title("ADC alone, two halves of 17 stepped inputs (schematic)", fontsize=9)
     axes[1].set_xlabel("ideal code of the input")
     axes[1].set_ylabel("error less offset (LSB)")
     axes[0].xaxis.set_tick_params(labelbottom=True)

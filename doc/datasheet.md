@@ -10,7 +10,7 @@ code = 512 + 1024 (VOUT - VREFA) / (REFP - REFN)
 
 ## Source of the figures
 
-Unless a table says otherwise, every figure in this datasheet comes from one whole `signoff run signoff/cayro.toml` at commit RUN_COMMIT, with the amplifier core simulated from its extracted layout (wiring capacitance) and the bias bank, current DAC, CAPDAC and comparator as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
+Unless a table says otherwise, every figure in this datasheet comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 98dab97, with the amplifier core simulated from its extracted layout (wiring capacitance) and the bias bank, current DAC, CAPDAC and comparator as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
 
 ## Ports
 
@@ -54,51 +54,128 @@ Discard the first D update after a change of ZA or TEST, because the change can 
 
 The two codes differ in bit 4 of ZA alone, so the difference is one 125 nA DAC unit against the eight-unit reference and never crosses the DAC's major carry. The absolute codes found in the whole run:
 
-TESTMODE_TABLE
+| Corner | Code at ZA 128 | Code at ZA 144 | Difference |
+|---|---|---|---|
+| tt | 512 | 768 | 256 |
+| ss_cold | 520 | 777 | 257 |
+| ff_hot | 498 | 753 | 255 |
+
+Over 16 fixed-seed mismatch samples at tt the difference lies between 253 and 259, with a mean of 255.81 and a standard deviation of 1.64 LSB (mean plus and minus 3 sigma 250.9 to 260.7). The absolute codes move with the ADC's offset, whose standard deviation over the same samples is 3.45 LSB, while the difference cancels it.
 
 ## Specification
 
 Each row is the specification's, with the project's own rows on the ADC at the end. A value is the worst of the row's cases at that corner. The mismatch column gives the least and greatest of 16 fixed-seed samples at tt.
 
-SPEC_TABLE
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Mismatch | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_typ | at most 12 | LSB | 1 |  |  |  | extracted amplifier, schematic blocks | met |
+| function | at most 60 | us | 51.5 | 51.5 | 51.5 |  | extracted amplifier, schematic blocks | met |
+| wake_time | at most 40 | us | 23.71 | 32.59 | 20 |  | extracted amplifier, schematic blocks | met |
+| wake_time_stretch | at most 20 | us | 23.71 | 32.59 | 20 |  | extracted amplifier, schematic blocks | missed (stretch) |
+| test_code_diff | 248 to 264 | LSB | 256 | 257 | 255 |  | extracted amplifier, schematic blocks | met |
+| test_code_diff_mismatch | 248 to 264 | LSB |  |  |  | 253 to 259 (16 samples) | extracted amplifier, schematic blocks | met |
+| test_code_diff_stretch | 252 to 260 | LSB | 256 | 257 | 255 |  | extracted amplifier, schematic blocks | met (stretch) |
+| test_code_diff_mismatch_stretch | 252 to 260 | LSB |  |  |  | 253 to 259 (16 samples) | extracted amplifier, schematic blocks | met (stretch) |
+| phase_margin | at least 55 | deg | 84.63 | 87.83 | 79.72 |  | extracted amplifier, schematic blocks | met |
+| vi_phase_margin | at least 55 | deg | 67.9 | 68.78 | 67.53 |  | extracted amplifier, schematic blocks | met |
+| bias_startup | at most 5 | us | 1.173 | 1.419 | 0.9743 |  | extracted amplifier, schematic blocks | met |
+| noise | at most 0.4 | mV | 0.3341 | 0.3269 | 0.3431 |  | extracted amplifier, schematic blocks | met |
+| active_current | at most 30 | uA | 20.89 |  |  |  | extracted amplifier, schematic blocks | met |
+| powerdown_current | at most 0.5 | uA |  |  | 0.0091 |  | extracted amplifier, schematic blocks | met |
+| sampled_cap | at least 276 | fF | 1709 | 1997 | 1472 |  | schematic | met |
+| dnl | at most 0.8 | LSB | 0.2334 | 0.2314 | 0.2425 |  | model, CAPDAC netlist | met |
+| model_agreement | at most 2 | LSB | 1 | 1 | 1 |  | model against the channel | met |
+| logic_bench | at most 0 |  | 0 |  |  |  | RTL | met |
+| logic_reset | at most 0 |  | 0 |  |  |  | RTL | met |
+| flow_violations | at most 0 |  | 0 |  |  |  | routed logic | met |
+| flow_slack_slow | at least 0 | ns | 0.6667 |  |  |  | routed logic | met |
+| flow_slack_fast | at least 0 | ns | 0.2292 |  |  |  | routed logic | met |
+| adc_code_error | at most 0.5 | LSB | 0.086 / 0.071 | 0.03 / 2.004 | 0.979 / 0.784 |  | schematic | missed |
+| adc_code_error_mismatch | at most 8 | LSB |  |  |  | 0.41 to 6.85 (16 samples) | extracted amplifier, schematic blocks | met |
+
+The adc bench runs its inputs in two halves of 17, side by side, and its row gives both halves' errors (half 1 / half 2). The misses of the ADC row sit next to MSB-unit carries after a large input step (833 read as 831 at ss_cold after 255, 4 read as 3 at ff_hot after 159). They are listed in `signoff/pending` with the three attempts made.
 
 The logic rows run once, at tt, because no process corner bears on a logic simulation. The flow times its own slow and fast corners.
 
-The drawn amplifier core has a configuration of its own (`signoff run signoff/cayro_tia.toml`). It ends in SIGNOFF PASS with no DRC error, an LVS match and a phase margin of TIA_PM degrees at tt, ss_cold and ff_hot on the extracted netlist (worst of 54 cases each), in the run of TIA_RUN. Its area is 29,618 um2.
+The drawn amplifier core has a configuration of its own (`signoff run signoff/cayro_tia.toml`). It ends in SIGNOFF PASS with no DRC error, an LVS match and a phase margin of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot on the extracted netlist (worst of 54 cases each), in the same `.ci/run`. Its area is 29,618 um2.
 
 ## Supply current
 
 The active current is the mean supply current of the analog blocks from the release of PD to the first code. The specification sets it at typical (at most 30 uA). The SAR logic runs as a model in ngspice, so its current is not in these figures; the flow's power report gives it apart.
 
-CURRENT_TABLE
+| Corner | Process, supply, temperature, passives | Active current (uA) |
+|---|---|---|
+| tt | tt, 1.8 V, 27 C | 20.9 |
+| ss_cold | ss, 1.62 V, -40 C, res/cap high | 13.3 |
+| ff_hot | ff, 1.98 V, 125 C, res/cap low | 34.1 |
+| ff_lv_hot_rclow | ff, 1.62 V, 125 C, res/cap low | 32.0 |
+| ss_lv_cold_rclow | ss, 1.62 V, -40 C, res/cap low | 18.3 |
+| ff_hv_hot_rchigh | ff, 1.98 V, 125 C, res/cap high | 25.2 |
+| ss_lv_hot_rchigh | ss, 1.62 V, 125 C, res/cap high | 23.3 |
+| ff_hv_cold_rclow | ff, 1.98 V, -40 C, res/cap low | 20.7 |
 
-In power-down the analog blocks draw POWERDOWN uA at ff, 1.98 V and 125 C (the powerdown bench, transient average), against at most 0.5 uA.
+The three corners come from the testmode bench of the whole run, and the five crossings from its runs in `make crossings` at the same commit (98dab97). The other rows at the crossings are in [crossings.md](crossings.md). `tools/plot_datasheet.py` averages the supply current of each run from the release of PD to its first code. The current rises with temperature and at the low resistor corner, and is highest at 125 C with low resistors (32 to 34 uA). The 30 uA limit applies at typical only.
+
+In power-down the analog blocks draw 0.0091 uA at ff, 1.98 V and 125 C (the powerdown bench, transient average), against at most 0.5 uA.
 
 ## Noise
 
-The output noise from 10 Hz to 1 MHz with the 100 kOhm sensor is NOISE_FIGURES mV rms at tt, ss_cold and ff_hot at 125 C, against at most 0.4 mV. It is a `.noise` estimate of the amplifier, DAC and bias with the sensor. The kit's res_xhigh_po body is silent in `.noise`, so the noise bench adds the thermal noise of Rf and Rset from the segment value and the temperature. About 0.69 LSB rms of noise therefore rides on every code. The switched parts (the comparator and the sampling switches) are not in the estimate.
+The output noise from 10 Hz to 1 MHz with the 100 kOhm sensor is 0.334, 0.327 and 0.343 mV rms at tt, ss_cold and ff_hot at 125 C, against at most 0.4 mV. It is a `.noise` estimate of the amplifier, DAC and bias with the sensor. The kit's res_xhigh_po body is silent in `.noise`, so the noise bench adds the thermal noise of Rf and Rset from the segment value and the temperature. The model states it as 0.67 to 0.70 LSB rms at VOUT. The switched parts (the comparator and the sampling switches) are not in the estimate.
 
 ## Model
 
 The channel model (`cayro/model.py`) takes its parameters from block runs that its own bench makes at each corner, and predicts the first code after wake-up for the channel bench's stimulus (80 kOhm after release, ZA 156). The same bench then runs the whole channel on transistors.
 
-MODEL_TABLE
+| Parameter or figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Transresistance Rt (MOhm) | 0.996 | 1.138 | 0.853 |
+| Unit current Iu (nA) | 7.84 | 6.84 | 9.17 |
+| VOUT offset V0 (mV) | -3.92 | -3.27 | -4.97 |
+| Settling time constant after the reset switch opens (us) | 0.87 | 3.12 | 1.85 |
+| Comparator offset at TOP (mV) | 0.060 | 0.041 | 0.421 |
+| Output noise at 125 C, `.noise` estimate (LSB rms) | 0.68 | 0.67 | 0.70 |
+| VOUT at the hold edge, model (mV) | 568.71 | 388.25 | 748.81 |
+| VOUT sampled in the channel, transistors (mV) | 569.16 | 388.66 | 749.34 |
+| First code, model | 448 | 78 | 817 |
+| First code, transistors | 449 | 79 | 818 |
+| `model_agreement` (LSB, at most 2) | 1 | 1 | 1 |
+
+The transresistance follows the sheet resistance and the unit current follows it inversely, so Rt Iu stays within 0.4 % of 7.8125 mV over the corners. The model's VOUT lies 0.41 to 0.53 mV (about one LSB) below the sampled one at every corner, and the transistor code is one above the model's.
 
 The DNL of the split array comes from the model alone: 10,000 arrays with fixed seeds, each MIM unit off by the kit's matching constant (0.47 % over the square root of its area), with the bridge and LSB-node wiring read from the CAPDAC's netlist.
 
-DNL_TABLE
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Unit capacitor (fF) | 25.92 | 30.45 | 21.87 |
+| Unit sigma (%) | 0.131 | 0.127 | 0.134 |
+| Bridge in units, with its wiring on the LSB node (3 fF) | 1.036 | 1.035 | 1.037 |
+| DNL of the nominal array (LSB) | -0.004 | 0.007 | -0.012 |
+| Median of the worst DNL of each array (LSB) | 0.114 | 0.112 | 0.119 |
+| `dnl_3sigma_lsb`, 99.87 % of the arrays (LSB, at most 0.8) | 0.233 | 0.231 | 0.243 |
+
+The bridge is drawn 3.58 um by 3.45 um against the units' 3.45 um square, so that the LSB half still weighs one unit with the 3 fF of estimated wiring on the LSB node.
 
 ## Logic
 
 The SAR control is synthesisable SystemVerilog (`rtl/cayro_sar_ctrl.sv`).
 
-LOGIC_TABLE
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| `logic_bench.failures`, 16 self-checking cases in Icarus | 0 | 0 | whole run |
+| `logic_reset.unknown_outputs`, 51 output bits over 14,482 samples after RST_N | 0 | 0 | whole run |
+| `flow.violations`, routing DRC and antenna after the stock OpenROAD flow on sky130hd | 0 | 0 | whole run |
+| `flow.slack_slow_ns`, ss, -40 C, 1.60 V Liberty, 5 % derate | at least 0 | 0.667 ns (hold, PD synchroniser) | whole run |
+| `flow.slack_fast_ns`, ff, 100 C, 1.95 V Liberty, 5 % derate | at least 0 | 0.229 ns (hold, PD synchroniser) | whole run |
+| `flow.power_uw`, typical Liberty, default activity | | 3.59 uW | whole run |
+
+The logic bench runs the RTL against the CAPDAC and comparator written as equations. Its cases cover every code at its centre, inputs 0.01 LSB either side of every code edge, both ends of the range, the sampling instant, repeat conversions, PD raised during a conversion, RST_N during operation and through a wake, every ZeroAdj code, and the tester procedure with a ZeroAdj change. The logic draws about 2 uA at 1.8 V from its own supply, which the analog currents above leave out.
 
 ## Open items
 
 These rows of `signoff/pending` stand as this datasheet is written:
 
-PENDING_LIST
+- `cayro:spec:adc_code_error`: with the preamplifier the adc bench error about its mean is 0.09, 2.00 and 0.98 LSB at tt, ss_cold and ff_hot (worse of two halves of 17 inputs, .ci/run at 98dab97); the misses sit next to MSB-unit carries after a large input step (833 read as 831 at ss_cold after 255, 4 read as 3 at ff_hot after 159), and part of each is the half-LSB rounding of inputs set at code midpoints when the offset is near -0.5 LSB; attempts: the dynamic latch (8.3, 3.5, 5.3 LSB), a cross-coupled preamplifier (0.07 LSB at tt, 39 to 65 LSB offsets in mismatch), the resistor-loaded preamplifier kept
+- `stretch_wake_time`: wake-up is 32.6 us at ss_cold against the 20 us stretch goal (23.7 us at tt, 20.0 us at ff_hot, extracted amplifier); the stretch row gates nothing
 
 ## Plots
 
