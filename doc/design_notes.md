@@ -91,3 +91,5 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 ## Run time
 
 **ADC bench over the CPU bound.** The 32-input adc bench took 881 s of one core at ss_cold (`signoff sim signoff/cayro.toml adc --corner ss_cold --samples 0 -j 1`, user time), against 10 minutes, and in the whole run it started last and ran 14 minutes, so the run took 28 minutes on 8 cores. The bench now runs its inputs as two halves of 17 (each repeating its first input at the end), chosen by the parameter `half` that the row's `at` sets, so the two run side by side. At ss_cold the halves took 461 s and 436 s of wall time with two runs on the machine (`signoff sim signoff/cayro.toml adc --corner ss_cold --samples 0 -j 2`).
+
+**Whole run over 30 minutes on a loaded host.** A second `.ci/run` of the same design took 34.3 minutes against 24.9 minutes for the first, because every run was 1.3 to 1.5 times slower (a testmode run took 350 to 430 s against 260 s). The channel, testmode, adc, wake and model front-end decks now use the KLU solver. Run alone at tt, a testmode run fell from 270 s to 201 s and the ss_cold adc half from 506 s to 391 s, with the same codes and sampled voltages to the printed digits. The noise and loop decks keep the default solver, because KLU breaks `.noise`.
