@@ -52,8 +52,7 @@ cload_d0 D0 0 20f
 cload_done DONE 0 20f
 
 .save v(PD) v(xdut.vout) v(xdut.xsar.toprst) v(DONE) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(VREFA) v(REFP) v(REFN) i(vsup)
-* KLU solves these long transients about a quarter faster than the default
-* solver, with the same waveforms to the printed digits
+* KLU solves these long transients about a quarter faster than the default solver
 .options klu
 .control
 set num_threads=1

@@ -65,8 +65,7 @@ xdut_up VDD PD RSTSW TRACK VREFA_UP REFP REFN VISET SBIAS_UP SENSE_UP CTRL_LOW Z
 xdut_down VDD PD RSTSW TRACK VREFA_DOWN REFP REFN VISET SBIAS_DOWN SENSE_DOWN CTRL_LOW ZA_HIGH vout_down wake_path
 
 .save v(PD) v(vout_up) v(vout_down) i(vvrefa_up) i(vvrefa_down)
-* KLU solves these long transients about a quarter faster than the default
-* solver, with the same waveforms to the printed digits
+* KLU solves these long transients about a quarter faster than the default solver
 .options klu
 .control
 set num_threads=1

@@ -61,8 +61,7 @@ xpath_c VDD PD RSTSW TRACK REFP REFN VISET LOW step_source
 + HIGH LOW LOW HIGH LOW HIGH LOW LOW vout_c model_path r_final=80k
 
 .save v(PD) v(vout_a) v(vout_b) v(vout_c)
-* KLU solves these long transients about a quarter faster than the default
-* solver, with the same waveforms to the printed digits
+* KLU solves these long transients about a quarter faster than the default solver
 .options klu
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ VOUT = VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, and code = 512 + 1024 (VOUT - VR
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 98dab97, unless the row says otherwise. In that run the amplifier (cayro_tia) is the extracted layout, with wiring capacitance, and the bias bank, current DAC, CAPDAC and comparator are schematics with estimated wire loads. signoff labels the transistor rows "met on the schematic" because some blocks in each bench are still schematics. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide.
+Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 3fc97e2, unless the row says otherwise. In that run the amplifier (cayro_tia) is the extracted layout, with wiring capacitance, and the bias bank, current DAC, CAPDAC and comparator are schematics with estimated wire loads. signoff labels the transistor rows "met on the schematic" because some blocks in each bench are still schematics. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.
 | Active supply current (`active_current`) | at most 30 uA | 20.9 | | | met |
 | Wake-up to 0.25 mV, 250 nA step (`wake_time`) | at most 40 us | 23.7 | 32.6 | 20.0 | met, 7.4 us of margin at worst |
 | Wake-up, stretch | at most 20 us | 23.7 | 32.6 | 20.0 | missed (stretch) |
-| Test-mode code difference (`test_code_diff`) | 248 to 264 LSB | 256 | 257 | 255 | met, also in the 252 to 260 stretch window |
+| Test-mode code difference (`test_code_diff`) | 248 to 264 LSB | 256 | 254 | 256 | met, also in the 252 to 260 stretch window |
 | Test-mode difference in mismatch | 248 to 264 LSB | 253 to 259 | | | met, also in the stretch window |
 | TIA phase margin, worst of TIA and follower states (`phase_margin`) | at least 55 deg | 84.6 | 87.8 | 79.7 | met |
 | V-to-I loop phase margin, worse of normal and boost states (`vi_phase_margin`) | at least 55 deg | 67.9 | 68.8 | 67.5 | met |
@@ -45,10 +45,10 @@ Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.
 | Logic outputs unknown after reset (`logic_reset`) | 0 | 0 | | | met |
 | Logic routed by the stock flow, DRC and antenna violations (`flow_violations`) | 0 | 0 | | | met, see [Logic flow](#logic-flow) |
 | Logic slack at the slow and fast Liberty corners, 5 % derate (`flow_slack_slow`, `flow_slack_fast`) | at least 0 ns | 0.667 (slow), 0.229 (fast) | | | met, see [Logic flow](#logic-flow) |
-| ADC alone, worst error about its offset, two runs of 17 inputs (`adc_code_error`, own row) | at most 0.5 LSB | 0.09 | 2.00 | 0.98 | missed, in `signoff/pending` |
+| ADC alone, worst error about its offset, two runs of 17 inputs (`adc_code_error`, own row) | at most 0.5 LSB | 0.09 | 2.00 | 1.04 | missed, in `signoff/pending` |
 | Test-mode codes against their sampled VOUT in mismatch (`adc_code_error_mismatch`, own row) | at most 8 LSB | 6.85 | | | met |
 
-The drawn amplifier's own configuration, `signoff run signoff/cayro_tia.toml` in the same `.ci/run`, ends in SIGNOFF PASS with no DRC error, an LVS match and `tia_phase_margin` of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot (worst of 54 cases each, extracted netlist). Its area is 29,618 um2. The whole `.ci/run` took 24.9 minutes on 8 cores.
+The drawn amplifier's own configuration, `signoff run signoff/cayro_tia.toml` in the same `.ci/run`, ends in SIGNOFF PASS with no DRC error, an LVS match and `tia_phase_margin` of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot (worst of 54 cases each, extracted netlist). Its area is 29,618 um2. The whole `.ci/run` took 23.8 minutes on 8 cores.
 
 The sub-figures behind the rows, from the same run:
 
@@ -57,11 +57,11 @@ The sub-figures behind the rows, from the same run:
 | V-to-I margin, normal state and boost state (deg) | 67.9, 71.7 | 68.8, 71.4 | 67.5, 72.5 |
 | Bias start-up after PD release and after a 10 us supply ramp with PD low (us) | 1.17, 0.34 | 1.42, 0.62 | 0.97, 0.18 |
 | Channel, 80 kOhm sensor, ZA 156 (code, and the ideal code of the sampled VOUT) | 449 (449.0) | 79 (79.3) | 818 (818.0) |
-| Test mode, ZA 128 then 144 (codes) | 512, 768 | 520, 777 | 498, 753 |
-| ADC alone, offset in each half (LSB) | -0.46, -0.46 | -0.49, -0.49 | -0.43, -0.65 |
+| Test mode, ZA 128 then 144 (codes) | 512, 768 | 522, 776 | 499, 755 |
+| ADC alone, offset in each half (LSB) | -0.46, -0.46 | -0.49, -0.49 | -0.43, -0.42 |
 | Model, first code and the code of its VOUT | 448 (447.9), transistors 449 | 78 (78.3), transistors 79 | 817 (816.8), transistors 818 |
 
-Over the 16 mismatch samples the test-mode difference has a mean of 255.81 LSB and a standard deviation of 1.64 LSB, so mean plus and minus 3 sigma is 250.9 to 260.7 LSB. The analog path alone (`vout_diff_mv` in LSB) gives 255.87 and 1.59 LSB (251.1 to 260.6). The ADC's offset has a standard deviation of 3.45 LSB, and the offset at code 768 less that at code 512 has 0.54 LSB. The redrawn schematics give the same circuit as before, netlisted in another device order. Against runs before the redraw, the mismatch samples differ and a few nominal codes moved by one (the test-mode codes at ss_cold and ff_hot).
+Over the 16 mismatch samples the test-mode difference has a mean of 255.88 LSB and a standard deviation of 1.54 LSB, so mean plus and minus 3 sigma is 251.2 to 260.5 LSB. The analog path alone (`vout_diff_mv` in LSB) gives 255.87 and 1.59 LSB (251.1 to 260.6). The ADC's offset has a standard deviation of 3.45 LSB, and the offset at code 768 less that at code 512 has 0.47 LSB. The redrawn schematics give the same circuit as before, netlisted in another device order. Against runs before the redraw, the mismatch samples differ. The long benches now use the KLU solver, and with it the nominal test-mode codes at ss_cold and ff_hot moved by up to two codes (see the design notes).
 
 Four planted faults are run as `[[fault]]` entries, and each is caught:
 
@@ -72,7 +72,7 @@ Four planted faults are run as `[[fault]]` entries, and each is caught:
 | `capdac_term_missing.patch` | the CAPDAC's terminating unit left out, which the model sees | `dnl`, 1.17 to 1.20 LSB (the nominal array gives -0.97 LSB) |
 | `sar_repeat_period_long.patch` | the repeat period of the SAR control one cycle long | `logic_bench`, 11 of 16 cases fail |
 
-The run of `signoff/cayro.toml` took 23.0 minutes on 8 cores for its rows and 1.2 minutes for the faults. The longest single runs are the testmode runs (about 4.5 minutes each, 19 of them) and the two halves of the adc bench (about 8 minutes each at ss_cold with the cores shared). The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
+The run of `signoff/cayro.toml` took 21.8 minutes on 8 cores for its rows and 1.2 minutes for the faults. The longest single runs are the testmode runs (about 4.7 minutes each, 19 of them) and the two halves of the adc bench (about 6 minutes each at ss_cold with the cores shared). The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
 
 ![Whole channel at three corners](doc/channel_corners.png)
 

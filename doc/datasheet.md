@@ -10,7 +10,7 @@ code = 512 + 1024 (VOUT - VREFA) / (REFP - REFN)
 
 ## Source of the figures
 
-Unless a table says otherwise, every figure in this datasheet comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 98dab97, with the amplifier core simulated from its extracted layout (wiring capacitance) and the bias bank, current DAC, CAPDAC and comparator as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
+Unless a table says otherwise, every figure in this datasheet comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 3fc97e2, with the amplifier core simulated from its extracted layout (wiring capacitance) and the bias bank, current DAC, CAPDAC and comparator as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
 
 ## Ports
 
@@ -57,10 +57,10 @@ The two codes differ in bit 4 of ZA alone, so the difference is one 125 nA DAC u
 | Corner | Code at ZA 128 | Code at ZA 144 | Difference |
 |---|---|---|---|
 | tt | 512 | 768 | 256 |
-| ss_cold | 520 | 777 | 257 |
-| ff_hot | 498 | 753 | 255 |
+| ss_cold | 522 | 776 | 254 |
+| ff_hot | 499 | 755 | 256 |
 
-Over 16 fixed-seed mismatch samples at tt the difference lies between 253 and 259, with a mean of 255.81 and a standard deviation of 1.64 LSB (mean plus and minus 3 sigma 250.9 to 260.7). The absolute codes move with the ADC's offset, whose standard deviation over the same samples is 3.45 LSB, while the difference cancels it.
+Over 16 fixed-seed mismatch samples at tt the difference lies between 253 and 259, with a mean of 255.88 and a standard deviation of 1.54 LSB (mean plus and minus 3 sigma 251.2 to 260.5). The absolute codes move with the ADC's offset, whose standard deviation over the same samples is 3.45 LSB, while the difference cancels it.
 
 ## Specification
 
@@ -72,9 +72,9 @@ Each row is the specification's, with the project's own rows on the ADC at the e
 | function | at most 60 | us | 51.5 | 51.5 | 51.5 |  | extracted amplifier, schematic blocks | met |
 | wake_time | at most 40 | us | 23.71 | 32.59 | 20 |  | extracted amplifier, schematic blocks | met |
 | wake_time_stretch | at most 20 | us | 23.71 | 32.59 | 20 |  | extracted amplifier, schematic blocks | missed (stretch) |
-| test_code_diff | 248 to 264 | LSB | 256 | 257 | 255 |  | extracted amplifier, schematic blocks | met |
+| test_code_diff | 248 to 264 | LSB | 256 | 254 | 256 |  | extracted amplifier, schematic blocks | met |
 | test_code_diff_mismatch | 248 to 264 | LSB |  |  |  | 253 to 259 (16 samples) | extracted amplifier, schematic blocks | met |
-| test_code_diff_stretch | 252 to 260 | LSB | 256 | 257 | 255 |  | extracted amplifier, schematic blocks | met (stretch) |
+| test_code_diff_stretch | 252 to 260 | LSB | 256 | 254 | 256 |  | extracted amplifier, schematic blocks | met (stretch) |
 | test_code_diff_mismatch_stretch | 252 to 260 | LSB |  |  |  | 253 to 259 (16 samples) | extracted amplifier, schematic blocks | met (stretch) |
 | phase_margin | at least 55 | deg | 84.63 | 87.83 | 79.72 |  | extracted amplifier, schematic blocks | met |
 | vi_phase_margin | at least 55 | deg | 67.9 | 68.78 | 67.53 |  | extracted amplifier, schematic blocks | met |
@@ -90,10 +90,10 @@ Each row is the specification's, with the project's own rows on the ADC at the e
 | flow_violations | at most 0 |  | 0 |  |  |  | routed logic | met |
 | flow_slack_slow | at least 0 | ns | 0.6667 |  |  |  | routed logic | met |
 | flow_slack_fast | at least 0 | ns | 0.2292 |  |  |  | routed logic | met |
-| adc_code_error | at most 0.5 | LSB | 0.086 / 0.071 | 0.03 / 2.004 | 0.979 / 0.784 |  | schematic | missed |
+| adc_code_error | at most 0.5 | LSB | 0.086 / 0.071 | 0.03 / 2.004 | 1.004 / 1.042 |  | schematic | missed |
 | adc_code_error_mismatch | at most 8 | LSB |  |  |  | 0.41 to 6.85 (16 samples) | extracted amplifier, schematic blocks | met |
 
-The adc bench runs its inputs in two halves of 17, side by side, and its row gives both halves' errors (half 1 / half 2). The misses of the ADC row sit next to MSB-unit carries after a large input step (833 read as 831 at ss_cold after 255, 4 read as 3 at ff_hot after 159). They are listed in `signoff/pending` with the three attempts made.
+The adc bench runs its inputs in two halves of 17, side by side, and its row gives both halves' errors (half 1 / half 2). The misses of the ADC row sit next to MSB-unit carries after a large input step (833 read as 831 at ss_cold after 255, 552 read as 551 at ff_hot after 383). They are listed in `signoff/pending` with the three attempts made.
 
 The logic rows run once, at tt, because no process corner bears on a logic simulation. The flow times its own slow and fast corners.
 
@@ -114,7 +114,7 @@ The active current is the mean supply current of the analog blocks from the rele
 | ss_lv_hot_rchigh | ss, 1.62 V, 125 C, res/cap high | 23.3 |
 | ff_hv_cold_rclow | ff, 1.98 V, -40 C, res/cap low | 20.7 |
 
-The three corners come from the testmode bench of the whole run, and the five crossings from its runs in `make crossings` at the same commit (98dab97). The other rows at the crossings are in [crossings.md](crossings.md). `tools/plot_datasheet.py` averages the supply current of each run from the release of PD to its first code. The current rises with temperature and at the low resistor corner, and is highest at 125 C with low resistors (32 to 34 uA). The 30 uA limit applies at typical only.
+The three corners come from the testmode bench of the whole run, and the five crossings from its runs in `make crossings` at commit 98dab97, before the long benches moved to the KLU solver. The other rows at the crossings are in [crossings.md](crossings.md). `tools/plot_datasheet.py` averages the supply current of each run from the release of PD to its first code. The current rises with temperature and at the low resistor corner, and is highest at 125 C with low resistors (32 to 34 uA). The 30 uA limit applies at typical only.
 
 In power-down the analog blocks draw 0.0091 uA at ff, 1.98 V and 125 C (the powerdown bench, transient average), against at most 0.5 uA.
 
@@ -174,7 +174,7 @@ The logic bench runs the RTL against the CAPDAC and comparator written as equati
 
 These rows of `signoff/pending` stand as this datasheet is written:
 
-- `cayro:spec:adc_code_error`: with the preamplifier the adc bench error about its mean is 0.09, 2.00 and 0.98 LSB at tt, ss_cold and ff_hot (worse of two halves of 17 inputs, .ci/run at 98dab97); the misses sit next to MSB-unit carries after a large input step (833 read as 831 at ss_cold after 255, 4 read as 3 at ff_hot after 159), and part of each is the half-LSB rounding of inputs set at code midpoints when the offset is near -0.5 LSB; attempts: the dynamic latch (8.3, 3.5, 5.3 LSB), a cross-coupled preamplifier (0.07 LSB at tt, 39 to 65 LSB offsets in mismatch), the resistor-loaded preamplifier kept
+- `cayro:spec:adc_code_error`: with the preamplifier the adc bench error about its mean is 0.09, 2.00 and 1.04 LSB at tt, ss_cold and ff_hot (worse of two halves of 17 inputs, .ci/run at 3fc97e2); the misses sit next to MSB-unit carries after a large input step (833 read as 831 at ss_cold after 255, 552 read as 551 at ff_hot after 383), and part of each is the half-LSB rounding of inputs set at code midpoints when the offset is near -0.5 LSB; attempts: the dynamic latch (8.3, 3.5, 5.3 LSB), a cross-coupled preamplifier (0.07 LSB at tt, 39 to 65 LSB offsets in mismatch), the resistor-loaded preamplifier kept
 - `stretch_wake_time`: wake-up is 32.6 us at ss_cold against the 20 us stretch goal (23.7 us at tt, 20.0 us at ff_hot, extracted amplifier); the stretch row gates nothing
 
 ## Plots

@@ -92,4 +92,4 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 **ADC bench over the CPU bound.** The 32-input adc bench took 881 s of one core at ss_cold (`signoff sim signoff/cayro.toml adc --corner ss_cold --samples 0 -j 1`, user time), against 10 minutes, and in the whole run it started last and ran 14 minutes, so the run took 28 minutes on 8 cores. The bench now runs its inputs as two halves of 17 (each repeating its first input at the end), chosen by the parameter `half` that the row's `at` sets, so the two run side by side. At ss_cold the halves took 461 s and 436 s of wall time with two runs on the machine (`signoff sim signoff/cayro.toml adc --corner ss_cold --samples 0 -j 2`).
 
-**Whole run over 30 minutes on a loaded host.** A second `.ci/run` of the same design took 34.3 minutes against 24.9 minutes for the first, because every run was 1.3 to 1.5 times slower (a testmode run took 350 to 430 s against 260 s). The channel, testmode, adc, wake and model front-end decks now use the KLU solver. Run alone at tt, a testmode run fell from 270 s to 201 s and the ss_cold adc half from 506 s to 391 s, with the same codes and sampled voltages to the printed digits. The noise and loop decks keep the default solver, because KLU breaks `.noise`.
+**Whole run over 30 minutes on a loaded host.** A second `.ci/run` of the same design took 34.3 minutes against 24.9 minutes for the first, because every run was 1.3 to 1.5 times slower (a testmode run took 350 to 430 s against 260 s). The channel, testmode, adc, wake and model front-end decks now use the KLU solver. Run alone, a testmode run at tt fell from 270 s to 201 s and the second ss_cold adc half from 506 s to 391 s, with the same codes and sampled voltages to the printed digits in those two runs. In the whole run (`.ci/run` at 3fc97e2) the nominal test-mode codes moved at the other corners, to 522 and 776 at ss_cold (520 and 777 before) and 499 and 755 at ff_hot (498 and 753), and the adc bench's error at ff_hot rose from 0.98 to 1.04 LSB. The ADC's decisions next to MSB-unit carries are that marginal at those corners, as the open adc_code_error row says. The noise and loop decks keep the default solver, because KLU breaks `.noise`. That `.ci/run` took 23.8 minutes.
