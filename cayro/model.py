@@ -47,15 +47,18 @@ class SplitArray:
                                  np.cumsum(self.msb, axis=-1)], axis=-1)[..., codes >> LSB_BITS]
         bit_matrix = ((codes & (1 << LSB_BITS) - 1)[:, None] >> np.arange(LSB_BITS)) & 1
         lsb_on = self.lsb @ bit_matrix.T
-        sampled = c_lsb * self.msb.sum(axis=-1) + self.bridge * (self.lsb.sum(axis=-1) + self.term)
         weight_on = np.asarray(c_lsb)[..., None] * msb_on + np.asarray(self.bridge)[..., None] * lsb_on
-        return weight_on / np.asarray(sampled)[..., None]
+        return weight_on / np.asarray(self.sampled_weight())[..., None]
+
+    def sampled_weight(self):
+        """Weight of every plate that samples VOUT: C_L Msum + Cb (Lsum + Cterm)."""
+        _, c_lsb = self.node_totals()
+        return c_lsb * self.msb.sum(axis=-1) + self.bridge * (self.lsb.sum(axis=-1) + self.term)
 
     def attenuation(self):
         """Swing on TOP for one volt on every bottom plate."""
         c_top, c_lsb = self.node_totals()
-        sampled = c_lsb * self.msb.sum(axis=-1) + self.bridge * (self.lsb.sum(axis=-1) + self.term)
-        return sampled / (c_top * c_lsb - self.bridge ** 2)
+        return self.sampled_weight() / (c_top * c_lsb - self.bridge ** 2)
 
 
 def dnl(levels):

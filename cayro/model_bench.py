@@ -94,12 +94,12 @@ def array_of(header, netlist):
 def dnl_bench():
     header, netlist = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     netlist_array = array_of(header, netlist)
-    nominal = model.worst(model.dnl(netlist_array.array().levels()))
+    array = netlist_array.array()
+    nominal = model.worst(model.dnl(array.levels()))
     print(f"drawing {ARRAYS} arrays, seed {SEED}", flush=True)
     spread, worst_per_array = model.dnl_spread(netlist_array, ARRAYS, SEED)
     folder = Path(environment("SIGNOFF_DIR")[0])
     np.savetxt(folder / "dnl_worst.txt", worst_per_array, fmt="%.5f", header="worst |DNL| of each array, LSB")
-    array = netlist_array.array()
     unit = array.msb.mean()
     print(f"unit_ff = {unit * 1e15:.3f}")
     print(f"unit_sigma_pct = {netlist_array.sigmas.max() * 100:.4f}")
@@ -125,10 +125,10 @@ def settling_fit(t, v, start, low=0.5e-3, high=20e-3):
     return -1.0 / slope
 
 
-def front_end(folder, log):
+def front_end(folder, log, vdd):
     wave = Waveforms(folder / "frontend.txt")
     given = stimulus(log)
-    release = first_crossing(wave.t, wave["v(pd)"], float(os.environ["SIGNOFF_VDD"]) / 2, rising=False)
+    release = first_crossing(wave.t, wave["v(pd)"], vdd / 2, rising=False)
     settle_end = wave.t >= wave.t[-1] - 1e-6
     final = {path: wave[f"v(vout_{path})"][settle_end].mean() for path in "abc"}
     current = {path: (design.SBIAS - design.VREFA) / given[f"r_{path}"] for path in "abc"}
@@ -147,7 +147,7 @@ def agree_bench():
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # Block runs
-    front = front_end(folder, simulate("benches/model/frontend.sp", folder, header, netlist))
+    front = front_end(folder, simulate("benches/model/frontend.sp", folder, header, netlist), vdd)
     comparator_log = simulate("benches/model/comparator.sp", folder, header, netlist)
     comparator_offset = stimulus(comparator_log)["top_minus_inn"]
     noise_log = simulate("benches/noise.sp", folder, at_temperature(header, folder, NOISE_TEMP), netlist)
