@@ -140,3 +140,43 @@ def converter_error(codes, ideals):
     errors = codes - ideals
     offset = float(errors.mean())
     return offset, float(np.abs(errors - offset).max())
+
+
+def decision(t, out, plus, minus, strobe, read, vdd, high):
+    """Time from a strobe until the comparator holds a decision, and whether it is right.
+
+    plus and minus are the latch's output pair, which rise from low. The latch
+    has decided once one of them stands half the supply above the other, and
+    the output is read at the instant read, as the logic reads it. A decision
+    is right when the latch resolved to the expected side before the read and
+    the output then lies on that side of half the supply. Its time runs from
+    the strobe until both have happened. A wrong decision has no time.
+    """
+    t, out = _checked(t, out)
+    t, plus = _checked(t, plus)
+    t, minus = _checked(t, minus)
+    if not t[0] <= strobe < read <= t[-1]:
+        raise ValueError("strobe and read must lie in order inside the waveform")
+    level = vdd / 2
+    window = (t >= strobe) & (t <= read)
+    start = np.nonzero(window)[0][0]
+    split = (plus - minus) if high else (minus - plus)
+
+    # Find when the latch pair resolved to the expected side
+    resolved = np.nonzero(split[window] > level)[0]
+    if resolved.size == 0 or (value_at(t, out, read) > level) != high:
+        return False, None
+    k = start + resolved[0]
+    if k == start:
+        settled = t[k]
+    else:
+        settled = t[k - 1] + (t[k] - t[k - 1]) * (level - split[k - 1]) / (split[k] - split[k - 1])
+
+    # Find the output's last crossing before the read
+    above = out[window] > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    if edges.size:
+        j = start + edges[-1]
+        crossing = t[j] + (t[j + 1] - t[j]) * (level - out[j]) / (out[j + 1] - out[j])
+        settled = max(settled, crossing)
+    return True, settled - strobe

@@ -12,7 +12,7 @@ import numpy as np
 
 from cayro import design
 from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error,
-                           first_crossing, ideal_code, settling_time, value_at, worst)
+                           decision, first_crossing, ideal_code, settling_time, value_at, worst)
 from cayro.waveform import Waveforms, stimulus
 
 BITS = [f"v(d{k})" for k in range(9, -1, -1)]
@@ -159,8 +159,40 @@ def powerdown(folder, vdd):
     print(f"ipd_ua = {current * 1e6:.4f}")
 
 
+def comparator(folder, vdd):
+    given = stimulus(folder / "run.log")
+    times, wrong = [], 0
+    for case, high in (("above", True), ("below", False)):
+        wave = Waveforms(folder / f"comparator_{case}.txt")
+        rails(wave, vdd, ["v(top)", "v(xdut.inn)"])
+
+        # Check the full-scale decision that comes first
+        first = first_crossing(wave.t, wave["v(clkc)"], vdd / 2, after=given["t_first"])
+        pair = wave["v(xdut.outp)"], wave["v(xdut.outm)"]
+        right, _ = decision(wave.t, wave["v(out)"], *pair, first, given["t_trial"], vdd, not high)
+        if not right:
+            raise ValueError(f"{case}: the full-scale decision before the trial is wrong")
+
+        # Judge the decision 0.1 LSB from the trip point, read at the end of its strobe
+        strobe = first_crossing(wave.t, wave["v(clkc)"], vdd / 2, after=given["t_trial"] + 10e-9)
+        read = first_crossing(wave.t, wave["v(clkc)"], vdd / 2, rising=False, after=strobe)
+        right, elapsed = decision(wave.t, wave["v(out)"], *pair, strobe, read, vdd, high)
+        difference = value_at(wave.t, wave["v(top)"] - wave["v(xdut.inn)"], strobe)
+        print(f"top_less_inn_{case}_uv = {difference * 1e6:.2f}")
+        print(f"right_{case} = {int(right)}")
+        if right:
+            print(f"t_decide_{case}_ns = {elapsed * 1e9:.2f}")
+        else:
+            print(f"{case}: no right decision held by the read, {(read - strobe) * 1e9:.0f} ns after the strobe")
+            wrong += 1
+            elapsed = read - strobe
+        times.append(elapsed)
+    print(f"wrong_decisions = {wrong}")
+    print(f"t_decide_ns = {worst(times) * 1e9:.2f}")
+
+
 BENCHES = {"channel": channel, "testmode": testmode, "adc": adc, "wake": wake,
-           "powerdown": powerdown}
+           "powerdown": powerdown, "comparator": comparator}
 
 
 def main(argv):
