@@ -22,12 +22,13 @@ sim: all
 logic:
 	signoff sim signoff/cayro.toml logic_bench logic_reset --corner tt --out build/logic
 
-# Check the measurement code, then sign off both configurations and show what is still open
+# Check the measurement code, then sign off every configuration and show what is still open
 test: all
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	signoff run signoff/cayro.toml || status=1; \
 	signoff run signoff/cayro_tia.toml || status=1; \
+	signoff run signoff/cayro_capdac.toml || status=1; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
@@ -73,11 +74,13 @@ $(COSIM): rtl/cayro_sar_ctrl.sv rtl/cayro_sar_cosim.sv
 
 cosim: $(COSIM)
 
-# Draw the amplifier in Magic from its script
-layout: build/layout/cayro_tia.gds
+# Draw the drawn cells in Magic from their scripts
+LAYOUTS := cayro_tia cayro_capdac
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/cayro_tia.gds: layout/cayro_tia.tcl
-	rm -rf build/layout && mkdir -p build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
-	test -f build/layout/cayro_tia.mag
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f build/layout/$*.mag $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; false)
+	test -f build/layout/$*.mag
 	test -f $@

@@ -22,38 +22,63 @@ TOP, LSB_NODE, GROUND = "TOP", "LSBN", "VSS"
 
 @dataclass
 class SplitArray:
-    """Capacitances in farads; the leading axis of each array may hold many draws."""
+    """Capacitances in farads; the leading axis of each array may hold many draws.
+
+    Each bottom-plate net has a share on TOP and a share on LSBN. The MSB units
+    and LSB groups hold their main share in msb and lsb; msb_cross, lsb_cross and
+    term_cross hold the share on the other node (wiring between the plates and
+    the other node), zero when not given.
+    """
     msb: np.ndarray        # (..., 31) units on TOP, in thermometer order
     lsb: np.ndarray        # (..., 5) binary groups on LSBN, bit 0 first
     term: np.ndarray       # (...,) terminating unit on LSBN
     bridge: np.ndarray     # (...,) bridge between LSBN and TOP
-    top_stray: float       # wiring from TOP to ground
-    lsb_stray: float       # wiring from LSBN to ground
+    top_stray: float       # wiring from TOP to fixed nets
+    lsb_stray: float       # wiring from LSBN to fixed nets
+    msb_cross: np.ndarray = None   # (..., 31) on LSBN
+    lsb_cross: np.ndarray = None   # (..., 5) on TOP
+    term_cross: np.ndarray = None  # (...,) on TOP
+
+    def __post_init__(self):
+        if self.msb_cross is None:
+            self.msb_cross = np.zeros(MSB_UNITS)
+        if self.lsb_cross is None:
+            self.lsb_cross = np.zeros(LSB_BITS)
+        if self.term_cross is None:
+            self.term_cross = 0.0
 
     def node_totals(self):
-        c_top = self.msb.sum(axis=-1) + self.bridge + self.top_stray
-        c_lsb = self.lsb.sum(axis=-1) + self.term + self.bridge + self.lsb_stray
+        c_top = (self.msb.sum(axis=-1) + np.sum(self.lsb_cross, axis=-1) + self.term_cross
+                 + self.bridge + self.top_stray)
+        c_lsb = (self.lsb.sum(axis=-1) + self.term + self.bridge + self.lsb_stray
+                 + np.sum(self.msb_cross, axis=-1))
         return c_top, c_lsb
 
     def levels(self, codes=None):
         """Trial level of each code as a share of REFP - REFN above REFN.
 
-        Charge on TOP: C_L sum(Cm dVb) + Cb sum(Cl dVb) over det = C_T C_L - Cb^2,
-        with every bottom plate sampled at VOUT and switched to REFP for a one.
+        A bottom plate with a on TOP and b on LSBN moves TOP by C_L a + Cb b over
+        det = C_T C_L - Cb^2; every bottom plate samples VOUT and a one switches
+        it to REFP.
         """
-        codes = np.arange(CODES) if codes is None else np.asarray(codes)
+        codes = np.asarray(np.arange(CODES) if codes is None else codes)
         _, c_lsb = self.node_totals()
-        msb_on = np.concatenate([np.zeros(self.msb.shape[:-1] + (1,)),
-                                 np.cumsum(self.msb, axis=-1)], axis=-1)[..., codes >> LSB_BITS]
+        msb_weight = np.asarray(c_lsb)[..., None] * self.msb \
+            + np.asarray(self.bridge)[..., None] * self.msb_cross
+        lsb_weight = np.asarray(self.bridge)[..., None] * self.lsb \
+            + np.asarray(c_lsb)[..., None] * self.lsb_cross
+        msb_on = np.concatenate([np.zeros(msb_weight.shape[:-1] + (1,)),
+                                 np.cumsum(msb_weight, axis=-1)], axis=-1)[..., codes >> LSB_BITS]
         bit_matrix = ((codes & (1 << LSB_BITS) - 1)[:, None] >> np.arange(LSB_BITS)) & 1
-        lsb_on = self.lsb @ bit_matrix.T
-        weight_on = np.asarray(c_lsb)[..., None] * msb_on + np.asarray(self.bridge)[..., None] * lsb_on
-        return weight_on / np.asarray(self.sampled_weight())[..., None]
+        lsb_on = lsb_weight @ bit_matrix.T
+        return (msb_on + lsb_on) / np.asarray(self.sampled_weight())[..., None]
 
     def sampled_weight(self):
-        """Weight of every plate that samples VOUT: C_L Msum + Cb (Lsum + Cterm)."""
+        """Weight of every plate that samples VOUT, the terminating unit's included."""
         _, c_lsb = self.node_totals()
-        return c_lsb * self.msb.sum(axis=-1) + self.bridge * (self.lsb.sum(axis=-1) + self.term)
+        on_top = self.msb.sum(axis=-1) + np.sum(self.lsb_cross, axis=-1) + self.term_cross
+        on_lsb = self.lsb.sum(axis=-1) + self.term + np.sum(self.msb_cross, axis=-1)
+        return c_lsb * on_top + self.bridge * on_lsb
 
     def attenuation(self):
         """Swing on TOP for one volt on every bottom plate."""
@@ -79,9 +104,90 @@ def worst(values):
 
 # Reading the array from its netlist
 
+# Nets that hold still while the array converts
+FIXED_NETS = frozenset({"VSS", "VDD", "VREFA", "REFP", "REFN", "VOUT", "TRACK", "TOPRST",
+                        "TRK", "TRKB", "RST", "RSTB"})
+
+
 def _index(net, prefix):
     match = re.fullmatch(rf"{prefix}\[?(\d+)\]?", net)
     return int(match.group(1)) if match else None
+
+
+def bottom_plate(net):
+    """Role of a bottom-plate net: ("msb", unit), ("lsb", bit), ("term", 0), or None."""
+    unit = _index(net, "BM")
+    if unit is not None and 0 <= unit < MSB_UNITS:
+        return "msb", unit
+    bit = _index(net, "BL")
+    if bit is not None and 0 <= bit < LSB_BITS:
+        return "lsb", bit
+    if net == "BT":
+        return "term", 0
+    return None
+
+
+@dataclass
+class Couplings:
+    """Wiring capacitors on TOP and LSBN, sorted by the rule of the split array."""
+    bridge: float           # between TOP and LSBN, part of the bridge
+    top_stray: float        # TOP to fixed nets
+    lsb_stray: float        # LSBN to fixed nets
+    nets: dict              # bottom-plate net -> [on TOP, on LSBN]
+
+
+def couplings(capacitors):
+    """Sort every plain capacitor on TOP or LSBN; any other net at its far end fails."""
+    found = Couplings(0.0, 0.0, 0.0, {})
+    for cap in capacitors:
+        if cap.is_mim:
+            continue
+        if len(cap.nodes) != 2:
+            raise ValueError(f"{cap.name}: a capacitor needs two nodes")
+        nodes = set(cap.nodes)
+        if nodes == {TOP, LSB_NODE}:
+            found.bridge += cap.value
+            continue
+        for node in (TOP, LSB_NODE):
+            if node not in nodes:
+                continue
+            (other,) = nodes - {node} or {node}
+            if other in FIXED_NETS:
+                if node == TOP:
+                    found.top_stray += cap.value
+                else:
+                    found.lsb_stray += cap.value
+            elif bottom_plate(other) is not None:
+                found.nets.setdefault(other, [0.0, 0.0])[node == LSB_NODE] += cap.value
+            else:
+                raise ValueError(f"{cap.name}: {node} couples to {other}, which is neither a "
+                                 "bottom plate nor a fixed net")
+    return found
+
+
+def net_weights(capacitors, mim):
+    """Nominal weight C_L a + Cb b of each bottom-plate net, with the node totals.
+
+    a and b are the net's capacitance on TOP and on LSBN, MIMs and wiring alike.
+    """
+    wiring = couplings(capacitors)
+    shares = {net: list(pair) for net, pair in wiring.nets.items()}
+    bridge = wiring.bridge
+    for cap in capacitors:
+        if not cap.is_mim:
+            continue
+        nodes = set(cap.nodes)
+        value = mim.capacitance(cap.width, cap.length)
+        if nodes == {TOP, LSB_NODE}:
+            bridge += value
+        elif nodes & {TOP, LSB_NODE}:
+            (node,) = nodes & {TOP, LSB_NODE}
+            (other,) = nodes - {node}
+            shares.setdefault(other, [0.0, 0.0])[node == LSB_NODE] += value
+    c_top = sum(a for a, _ in shares.values()) + bridge + wiring.top_stray
+    c_lsb = sum(b for _, b in shares.values()) + bridge + wiring.lsb_stray
+    weights = {net: c_lsb * a + bridge * b for net, (a, b) in shares.items()}
+    return weights, {"c_top": c_top, "c_lsb": c_lsb, "bridge": bridge}
 
 
 @dataclass
@@ -92,14 +198,18 @@ class ArrayNetlist:
     role: list              # ("msb", unit), ("lsb", bit), ("term", 0) or ("bridge", 0)
     top_stray: float
     lsb_stray: float
+    wiring: list = None     # (kind, index, node, F) from the wiring, which does not mismatch
 
     def array(self, values=None):
         values = self.values if values is None else values
         lead = values.shape[:-1]
         msb = np.zeros(lead + (MSB_UNITS,))
         lsb = np.zeros(lead + (LSB_BITS,))
+        msb_cross = np.zeros(MSB_UNITS)
+        lsb_cross = np.zeros(LSB_BITS)
         term = np.zeros(lead)
         bridge = np.zeros(lead)
+        term_cross = 0.0
         for column, (kind, index) in enumerate(self.role):
             if kind == "msb":
                 msb[..., index] += values[..., column]
@@ -109,7 +219,26 @@ class ArrayNetlist:
                 term = term + values[..., column]
             else:
                 bridge = bridge + values[..., column]
-        return SplitArray(msb, lsb, term, bridge, self.top_stray, self.lsb_stray)
+        for kind, index, node, value in self.wiring or []:
+            main = (kind == "msb") == (node == TOP)
+            if kind == "bridge":
+                bridge = bridge + value
+            elif kind == "msb":
+                if main:
+                    msb[..., index] += value
+                else:
+                    msb_cross[index] += value
+            elif kind == "lsb":
+                if main:
+                    lsb[..., index] += value
+                else:
+                    lsb_cross[index] += value
+            elif node == LSB_NODE:
+                term = term + value
+            else:
+                term_cross += value
+        return SplitArray(msb, lsb, term, bridge, self.top_stray, self.lsb_stray,
+                          msb_cross, lsb_cross, term_cross)
 
     def draw(self, count, seed):
         """Arrays with each MIM drawn from its own Gaussian, as the kit's mismatch model."""
@@ -119,22 +248,21 @@ class ArrayNetlist:
 
 
 def read_array(capacitors, mim):
-    """Sort the CAPDAC's capacitors into the split array; anything unplaced fails."""
+    """Sort the CAPDAC's capacitors into the split array; anything unplaced fails.
+
+    MIMs between TOP and an MSB net, LSBN and an LSB or terminating net, and LSBN
+    and TOP form the array and mismatch. Wiring on either node follows couplings().
+    """
     values, sigmas, role = [], [], []
-    top_stray = lsb_stray = 0.0
     msb_seen, lsb_count, term_count, bridge_count = set(), [0] * LSB_BITS, 0, 0
     for cap in capacitors:
-        nodes = set(cap.nodes)
         if not cap.is_mim:
-            if nodes == {TOP, GROUND}:
-                top_stray += cap.value
-            elif nodes == {LSB_NODE, GROUND}:
-                lsb_stray += cap.value
-            elif TOP in nodes or LSB_NODE in nodes:
-                raise ValueError(f"{cap.name}: wiring between {cap.nodes} is not modelled")
             continue
+        nodes = set(cap.nodes)
         if len(cap.nodes) != 2:
             raise ValueError(f"{cap.name}: a MIM needs two nodes")
+        if not nodes & {TOP, LSB_NODE}:
+            continue
         if nodes == {TOP, LSB_NODE}:
             kind, index = "bridge", 0
             bridge_count += 1
@@ -145,7 +273,7 @@ def read_array(capacitors, mim):
                 raise ValueError(f"{cap.name}: bottom plate {bottom} is no MSB unit's")
             msb_seen.add(unit)
             kind, index = "msb", unit
-        elif LSB_NODE in nodes:
+        else:
             (bottom,) = nodes - {LSB_NODE}
             bit = _index(bottom, "BL")
             if bottom == "BT":
@@ -156,8 +284,6 @@ def read_array(capacitors, mim):
                 lsb_count[bit] += 1
             else:
                 raise ValueError(f"{cap.name}: bottom plate {bottom} is no LSB group's")
-        else:
-            continue
         values.append(mim.capacitance(cap.width, cap.length))
         sigmas.append(mim.sigma(cap.width, cap.length))
         role.append((kind, index))
@@ -169,7 +295,13 @@ def read_array(capacitors, mim):
         raise ValueError(f"an LSB group is empty ({lsb_count} units, bit 0 first)")
     if term_count > 1:
         raise ValueError(f"{term_count} terminating units found")
-    return ArrayNetlist(np.array(values), np.array(sigmas), role, top_stray, lsb_stray)
+    found = couplings(capacitors)
+    wiring = [("bridge", 0, TOP, found.bridge)] if found.bridge else []
+    for net, (on_top, on_lsb) in sorted(found.nets.items()):
+        kind, index = bottom_plate(net)
+        wiring += [(kind, index, TOP, on_top), (kind, index, LSB_NODE, on_lsb)]
+    return ArrayNetlist(np.array(values), np.array(sigmas), role, found.top_stray,
+                        found.lsb_stray, wiring)
 
 
 def dnl_spread(netlist, count=10_000, seed=1, coverage=0.9987, chunk=1000):

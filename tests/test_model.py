@@ -181,3 +181,63 @@ def test_spice_numbers():
     assert kit.spice_number("1.5meg") == pytest.approx(1.5e6)
     with pytest.raises(ValueError):
         kit.spice_number("3x4")
+
+
+# Reading an extraction: 25 fF units, and by hand C_b = 25 + 1 = 26 fF and
+# C_L = (25 + 1) + 25 + 0.5 + 26 + 2 = 79.5 fF, so the weights C_L a + C_b b are
+# BM[0] 79.5 x 26, BM[1] 79.5 x 25 + 26 x 0.5, BL[0] 26 x 26 and BL[1] 26 x 25 fF2
+CASES = Path(__file__).parent / "cases"
+FLAT = kit.MimData(1e-15, 0.0, 0.0047)
+
+
+def test_extracted_weights_follow_the_reading_rule():
+    weights, totals = model.net_weights(kit.capacitors(CASES / "capdac_2x2.spice"), FLAT)
+    assert totals["bridge"] == pytest.approx(26e-15)
+    assert totals["c_lsb"] == pytest.approx(79.5e-15)
+    assert totals["c_top"] == pytest.approx(82e-15)
+    expected = {"BM[0]": 79.5 * 26, "BM[1]": 79.5 * 25 + 26 * 0.5, "BL[0]": 26 * 26, "BL[1]": 26 * 25}
+    assert set(weights) == set(expected)
+    for net, value in expected.items():
+        assert weights[net] == pytest.approx(value * 1e-30)
+
+
+def test_extracted_wiring_is_sorted_by_the_far_net():
+    found = model.couplings(kit.capacitors(CASES / "capdac_2x2.spice"))
+    assert found.bridge == pytest.approx(1e-15)
+    assert found.top_stray == pytest.approx(5e-15)
+    assert found.lsb_stray == pytest.approx(2e-15)
+    assert found.nets["BM[0]"] == pytest.approx([1e-15, 0.0])
+    assert found.nets["BM[1]"] == pytest.approx([0.0, 0.5e-15])
+    assert found.nets["BL[0]"] == pytest.approx([0.0, 1e-15])
+
+
+def test_wiring_to_a_moving_net_fails():
+    with pytest.raises(ValueError, match="T5"):
+        model.couplings(kit.capacitors(CASES / "capdac_stray_net.spice"))
+
+
+def test_bridge_edge_wiring_sets_the_carries(tmp_path):
+    # Without its edge wiring the bridge of the full array is 1 % short, and every
+    # carry steps by about 0.3 LSB; the reading adds it back
+    mim = kit.MimData(2e-15, 0.15, 0.0047)
+    path = write_netlist(tmp_path / "capdac.spice")
+    lines = path.read_text().replace("C_wlsb LSBN VSS 3f m=1",
+                                     "C_wlsb LSBN VSS 3f m=1\nCw0 TOP LSBN 0.27f").splitlines()
+    path.write_text("\n".join(lines) + "\n")
+    array = model.read_array(kit.capacitors(path), mim).array()
+    without = model.read_array(netlist_capacitors(tmp_path), mim).array()
+    assert float(array.bridge - without.bridge) == pytest.approx(0.27e-15)
+    assert model.worst(model.dnl(array.levels())) < model.worst(model.dnl(without.levels())) - 0.2
+
+
+def test_split_array_levels_agree_with_the_net_weights(tmp_path):
+    mim = kit.MimData(2e-15, 0.15, 0.0047)
+    path = write_netlist(tmp_path / "capdac.spice")
+    path.write_text(path.read_text().replace(".ends", "Cw0 TOP BL[2] 0.05f\nCw1 LSBN BM3 0.4f\n.ends"))
+    capacitors = kit.capacitors(path)
+    array = model.read_array(capacitors, mim).array()
+    weights, _ = model.net_weights(capacitors, mim)
+    total = sum(weights.values())
+    code = (1 << 5) * 4 + 0b00100
+    on = [f"BM{unit}" for unit in range(4)] + ["BL[2]"]
+    assert array.levels([code])[0] == pytest.approx(sum(weights[net] for net in on) / total)

@@ -125,22 +125,13 @@ N -280 -20 -280 0 {lab=RST}
 N -280 0 -280 20 {lab=RST}
 N -280 0 -160 0 {lab=RST}
 C {devices/lab_pin.sym} -160 0 0 1 {name=l5d sig_type=std_logic lab=RST}
-T {wire estimates} -760 420 0 0 0.3 0.3 {}
+T {references} -760 420 0 0 0.3 0.3 {}
 N -760 500 -600 500 {lab=VOUT}
 C {devices/lab_pin.sym} -600 500 0 1 {name=l7a sig_type=std_logic lab=VOUT}
-C {devices/capa.sym} -660 530 0 0 {name=C_wvout value=20f m=1}
-T {wire estimate} -620 540 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -660 560 0 0 {name=l7b sig_type=std_logic lab=VSS}
 N -760 620 -600 620 {lab=REFP}
 C {devices/lab_pin.sym} -600 620 0 1 {name=l7c sig_type=std_logic lab=REFP}
-C {devices/capa.sym} -660 650 0 0 {name=C_wrefp value=20f m=1}
-T {wire estimate} -620 660 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -660 680 0 0 {name=l7d sig_type=std_logic lab=VSS}
 N -760 740 -600 740 {lab=REFN}
 C {devices/lab_pin.sym} -600 740 0 1 {name=l7e sig_type=std_logic lab=REFN}
-C {devices/capa.sym} -660 770 0 0 {name=C_wrefn value=20f m=1}
-T {wire estimate} -620 780 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -660 800 0 0 {name=l7f sig_type=std_logic lab=VSS}
 N -760 860 -600 860 {lab=VREFA}
 C {devices/lab_pin.sym} -600 860 0 1 {name=l7g sig_type=std_logic lab=VREFA}
 T {thermometer half on TOP, 31 units} 440 -300 0 0 0.3 0.3 {}
@@ -244,9 +235,6 @@ T {standard Vt for low leakage at 125 C} 3380 -230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3400 -90 0 0 {name=l8f sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 3440 -90 0 1 {name=l8g sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3440 -60 0 1 {name=l8h sig_type=std_logic lab=VREFA}
-C {devices/capa.sym} 3500 -90 0 0 {name=C_wtop value=10f m=1}
-T {wire estimate} 3520 -40 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3500 -60 0 1 {name=l8i sig_type=std_logic lab=VSS}
 N 500 200 500 -220 {lab=T}
 N 500 -220 1160 -220 {lab=T}
 N 1160 -220 1160 130 {lab=T}
@@ -256,8 +244,8 @@ N 1160 330 1280 330 {lab=T}
 N 1280 330 1280 260 {lab=T}
 N 1280 260 1300 260 {lab=T}
 T {bridge} 3180 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 300 2 0 {name=Cbridge model=cap_mim_m3_1 W=3.58 L=3.45 MF=1 spiceprefix=X}
-T {(32 Cu + 3 fF LSBN wire)/31,} 3340 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 300 2 0 {name=Cbridge model=cap_mim_m3_1 W=3.56 L=3.45 MF=1 spiceprefix=X}
+T {(32 Cu + LSBN wiring)/31, sized on the extraction,} 3340 280 0 0 0.2 0.2 {}
 T {top plate on LSBN} 3340 300 0 0 0.2 0.2 {}
 N 3300 270 3300 -120 {lab=TOP}
 N 3300 330 3300 580 {lab=LSBN}
@@ -387,7 +375,6 @@ T {lvt passes up to 1 V, settles in ns,} 1500 1100 0 0 0.2 0.2 {}
 T {bit 4 W 1, bit 3 W 0.5, bits 2 to 0 minimum} 1500 1120 0 0 0.2 0.2 {}
 N 2300 580 3300 580 {lab=LSBN}
 N 3300 580 3440 580 {lab=LSBN}
-N 3440 580 3500 580 {lab=LSBN}
 C {devices/lab_pin.sym} 2400 580 0 0 {name=l9e sig_type=std_logic lab=LSBN}
 T {unit Cu, one instance each for matching} 2300 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 640 0 0 {name=CL4[15:0] model=cap_mim_m3_1 W=3.45 L=3.45 MF=1 spiceprefix=X}
@@ -431,6 +418,3 @@ T {same as the TOP reset} 3380 700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3400 610 0 0 {name=l9r sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 3440 610 0 1 {name=l9s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3440 640 0 1 {name=l9t sig_type=std_logic lab=VREFA}
-C {devices/capa.sym} 3500 610 0 0 {name=C_wlsb value=3f m=1}
-T {wire estimate} 3520 650 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3500 640 0 1 {name=l9u sig_type=std_logic lab=VSS}
