@@ -149,9 +149,9 @@ def couplings(capacitors):
             found.bridge += cap.value
             continue
         for node in (TOP, LSB_NODE):
-            if node not in nodes:
+            if node not in nodes or len(nodes) < 2:
                 continue
-            (other,) = nodes - {node} or {node}
+            (other,) = nodes - {node}
             if other in FIXED_NETS:
                 if node == TOP:
                     found.top_stray += cap.value
@@ -173,6 +173,7 @@ def net_weights(capacitors, mim):
     wiring = couplings(capacitors)
     shares = {net: list(pair) for net, pair in wiring.nets.items()}
     bridge = wiring.bridge
+    stray = {TOP: wiring.top_stray, LSB_NODE: wiring.lsb_stray}
     for cap in capacitors:
         if not cap.is_mim:
             continue
@@ -180,12 +181,15 @@ def net_weights(capacitors, mim):
         value = mim.capacitance(cap.width, cap.length)
         if nodes == {TOP, LSB_NODE}:
             bridge += value
-        elif nodes & {TOP, LSB_NODE}:
+        elif nodes & {TOP, LSB_NODE} and len(nodes) == 2:
             (node,) = nodes & {TOP, LSB_NODE}
             (other,) = nodes - {node}
-            shares.setdefault(other, [0.0, 0.0])[node == LSB_NODE] += value
-    c_top = sum(a for a, _ in shares.values()) + bridge + wiring.top_stray
-    c_lsb = sum(b for _, b in shares.values()) + bridge + wiring.lsb_stray
+            if other in FIXED_NETS:
+                stray[node] += value
+            else:
+                shares.setdefault(other, [0.0, 0.0])[node == LSB_NODE] += value
+    c_top = sum(a for a, _ in shares.values()) + bridge + stray[TOP]
+    c_lsb = sum(b for _, b in shares.values()) + bridge + stray[LSB_NODE]
     weights = {net: c_lsb * a + bridge * b for net, (a, b) in shares.items()}
     return weights, {"c_top": c_top, "c_lsb": c_lsb, "bridge": bridge}
 

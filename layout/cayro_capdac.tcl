@@ -351,15 +351,15 @@ foreach node [array names exit] {
     vbar m2 $exit($node) $track(C1,BM) $fany($node) 0.2
 }
 
-# Row centres, with room below the core for the LSB node's exit and above
-# it for the TOP bar, which is kept well above the top row so that those
-# units see about as much TOP as the others
+# Row centres, with room below the core for the LSB node's exit and a row
+# above it that stands for a next row under the TOP bar
 set rowy(-1) [expr {$yA + 1.925}]
 set rowy(0) [expr {$rowy(-1) + 3.85 + 2.6}]
 foreach r {1 2 3} { set rowy($r) [expr {$rowy(0) + 5.05*$r}] }
-set rowy(4) [expr {$rowy(3) + 3.85 + 5.3}]
+set rowy(4) [expr {$rowy(3) + 2*5.05 + 0.8}]
 set ybottom [expr {$rowy(0) - 3.225}]
-set ytop [expr {$rowy(3) + 1.925 + 3.9}]
+set ytop [expr {$rowy(3) + 5.05}]
+set ybar [expr {$ytop + 2.565}]
 
 # Place the units. Binary units are mirrored so that their bottom-plate
 # strips face away from the thermometer block and the binary nets stay clear
@@ -409,42 +409,58 @@ foreach c {-1 17} {
 }
 
 # TOP: a metal4 strip over each thermometer column, reaching below the bottom
-# row about as far as a gap between rows, joined by a bar above the top row.
+# row about as far as a gap between rows, joined by a bar one row above the
+# top row.
 # TOP leaves past column 16, runs round the top of the array, clear of the
 # binary block, and down its left side to the bridge and the reset.
 set ylow [expr {$rowy(0) - 1.925 - 1.5}]
 foreach c {8 9 10 11 12 13 14 15} {
-    vbar m4 [expr {[colx $c] - 0.3}] $ylow $ytop 1.2
+    vbar m4 [expr {[colx $c] - 0.3}] $ylow $ybar 1.2
 }
 set xg [expr {[colx 16] - 0.3}]
-vbar m4 $xg $ylow $ytop 1.2
+vbar m4 $xg $ylow $ybar 1.2
 foreach r {0 1 2 3} {
     rect m4 [expr {[colx 16] - 2.26}] [expr {$rowy($r) - 1.53}] [expr {[colx 16] + 0.8}] [expr {$rowy($r) + 1.53}]
 }
-hbar m4 $ytop [expr {[colx 8] - 0.9}] [expr {$xg + 0.6}] 0.8
+
+# Metal3 plates and bottom-plate strips on VSS, with TOP metal where top
+# plates would be, stand for a next column and a next row below the bar.
+# The plates are tied into the ring.
+foreach r {0 1 2 3} {
+    rect m3 [expr {[colx 16] - 2.655}] [expr {$rowy($r) - 1.925}] [expr {[colx 16] + 2.655}] [expr {$rowy($r) + 1.925}]
+    hbar m3 $rowy($r) [expr {[colx 16] + 2.6}] [expr {[colx 17] - 2.6}] 1.0
+}
+for {set c 8} {$c <= 16} {incr c} {
+    rect m4 [expr {[colx $c] - 2.26}] [expr {$ytop - 1.53}] [expr {[colx $c] + 0.8}] [expr {$ytop + 1.53}]
+    rect m4 [expr {[colx $c] + 2.155}] [expr {$ytop - 1.865}] [expr {[colx $c] + 2.635}] [expr {$ytop + 1.865}]
+    via3 [expr {[colx $c] + 2.395}] $ytop
+    rect m3 [expr {[colx $c] - 2.655}] [expr {$ytop - 1.925}] [expr {[colx $c] + 2.655}] [expr {$ytop + 1.925}]
+    hbar m3 $ytop [expr {[colx $c] + 2.6}] [expr {[colx [expr {$c+1}]] - ($c == 16 ? 0 : 2.6)}] 1.0
+}
+hbar m4 $ybar [expr {[colx 8] - 0.9}] [expr {$xg + 0.6}] 0.8
 set yloop [expr {$rowy(4) + 1.925 + 1.5}]
-set xexit [expr {[colx 16] + 2.0}]
-hbar m4 $ytop $xg [expr {$xexit + 0.5}] 0.8
-vbar m4 $xexit $ytop $yloop 1.0
+set xexit [expr {[colx 16] + 3.25}]
+hbar m4 $ybar $xg [expr {$xexit + 0.5}] 0.8
+vbar m4 $xexit $ybar $yloop 1.0
 set xT [expr {$xA - 9.0}]
 hbar m4 $yloop [expr {$xT - 0.5}] [expr {$xexit + 0.5}] 1.0
 
-# LSB node: a metal4 strip over each binary column, joined over the bottom
-# row on metal5, where the plates below shield it. Each via4 sits on the
-# strip above the bottom row, clear of the top plate's contacts.
-set yvia [expr {$rowy(0) + 2.525}]
+# LSB node: a metal4 strip over each binary column, joined over the third
+# row on metal5, where the plates below shield it and the dummies are far.
+# Each via4 sits on the strip between rows, clear of the top plate's contacts.
+set yvia [expr {$rowy(1) + 2.525}]
 foreach c {0 1 2 3 4 5 6 7} {
     set vx [expr {[colx $c] + 0.78}]
     vbar m4 $vx [expr {$rowy(0) - 1.53}] [expr {$rowy(3) + 1.53}] 2.2
     rect via4 [expr {$vx-0.59}] [expr {$yvia-0.59}] [expr {$vx+0.59}] [expr {$yvia+0.59}]
-    vbar m5 $vx $rowy(0) [expr {$yvia + 0.8}] 1.6
+    vbar m5 $vx [expr {$yvia - 0.8}] $rowy(2) 1.6
 }
-hbar m5 $rowy(0) [expr {[colx 0] + 0.78 - 0.8}] [expr {[colx 7] + 0.78 + 0.8}] 1.6
+hbar m5 $rowy(2) [expr {[colx 0] + 0.78 - 0.8}] [expr {[colx 7] + 0.78 + 0.8}] 1.6
 
 # Bridge beside the array, mirrored so that its bottom-plate strip faces the
 # TOP line and its top plate the LSB node's exit
 set xb [expr {$xA - 1.5 - 2.72}]
-gen cap_mim_m3_1 Cbridge $xb $rowy(0) w 3.56 l 3.45
+gen cap_mim_m3_1 Cbridge $xb $rowy(0) w 3.55 l 3.45
 select cell Cbridge
 sideways
 place Cbridge $xb $rowy(0)
@@ -495,7 +511,7 @@ foreach net {VOUT REFP REFN} {
     pin $net m3 [lindex $span(C1,$net,$net) 1] $track(C1,$net) 1
 }
 pin VREFA m3 [expr {$xT - 2.0}] $track(RU,VREFA) 1
-pin TOP m4 [expr {$xg}] $ytop 1
+pin TOP m4 [expr {$xg}] $ybar 1
 pin LSBN m4 [expr {$xL + 1.0}] $ybottom
 pin RST m3 1.2 $track(RD,RST)
 pin TRK m3 [lindex $span(C2,TRK,TRK) 1] $track(C2,TRK)

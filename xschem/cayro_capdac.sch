@@ -244,7 +244,7 @@ N 1160 330 1280 330 {lab=T}
 N 1280 330 1280 260 {lab=T}
 N 1280 260 1300 260 {lab=T}
 T {bridge} 3180 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 300 2 0 {name=Cbridge model=cap_mim_m3_1 W=3.56 L=3.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 300 2 0 {name=Cbridge model=cap_mim_m3_1 W=3.55 L=3.45 MF=1 spiceprefix=X}
 T {(32 Cu + LSBN wiring)/31, sized on the extraction,} 3340 280 0 0 0.2 0.2 {}
 T {top plate on LSBN} 3340 300 0 0 0.2 0.2 {}
 N 3300 270 3300 -120 {lab=TOP}

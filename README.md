@@ -69,7 +69,7 @@ Four planted faults are run as `[[fault]]` entries, and each is caught:
 |---|---|---|
 | `tia_cc_layout_short.patch` | the Cc units drawn a decade short in the layout script | `phase_margin`, 4.0 to 15.7 deg, and LVS in `signoff/cayro_tia.toml` |
 | `idac_boost_comp_missing.patch` | the boost compensation left out of the current DAC | `vi_phase_margin`, 39.2 to 43.2 deg |
-| `capdac_term_missing.patch` | the CAPDAC's terminating unit left out, which the model sees | `dnl`, 1.17 to 1.20 LSB (the nominal array gives -0.97 LSB) |
+| `capdac_term_missing.patch` | the CAPDAC's terminating unit left out of its layout script (before the CAPDAC was drawn, of its schematic) | `dnl`, 1.17 to 1.20 LSB with the schematic (the nominal array gives -0.97 LSB); see [CAPDAC layout](#capdac-layout) for the drawn cell |
 | `sar_repeat_period_long.patch` | the repeat period of the SAR control one cycle long | `logic_bench`, 11 of 16 cases fail |
 
 The run of `signoff/cayro.toml` took 21.8 minutes on 8 cores for its rows and 1.2 minutes for the faults. The longest single runs are the testmode runs (about 4.7 minutes each, 19 of them) and the two halves of the adc bench (about 6 minutes each at ss_cold with the cores shared). The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
@@ -86,8 +86,8 @@ You need ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netge
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the schematics, builds the logic for d_cosim, draws the amplifier layout, and runs the whole channel at typical. It prints the code, its ideal value, the time to a valid code and the supply current. |
-| `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample and `signoff run signoff/cayro_tia.toml` on the drawn amplifier, then prints `signoff/pending`. |
+| `make sim` | Netlists the schematics, builds the logic for d_cosim, draws the amplifier and CAPDAC layouts, and runs the whole channel at typical. It prints the code, its ideal value, the time to a valid code and the supply current. |
+| `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample, `signoff run signoff/cayro_tia.toml` on the drawn amplifier and `signoff run signoff/cayro_capdac.toml` on the drawn CAPDAC, then prints `signoff/pending`. |
 | `make logic` | Runs the SAR logic bench and the reset test in Icarus (see Logic). |
 | `make flow` | Synthesises, places, routes and times the SAR logic in the stock OpenROAD flow (`flow/run.sh`) and prints its violations, slack and power. The work area is `build/flow`. |
 | `make crossings` | Runs each block's shortest bench at the five crossings of supply, temperature and passive corners (`benches/crossings.toml`) and writes `doc/crossings.md`. It is not part of CI. |
@@ -138,7 +138,7 @@ Set TEST high and ZA to 128, release PD and read D when DONE rises (near code 51
 
 VOUT = VREFA + V0 - Rt (Is - ZA Iu),
 
-settling from the follower level with one time constant after the reset switch opens (cycle 6) until the hold edge (cycle 38). The split array gives the trial level of each code from its capacitors. With C_L the total on LSBN (the LSB groups, the terminating unit, the bridge Cb and its wiring), a bottom plate on TOP weighs C_L Cm and one on LSBN weighs Cb Cl, so the level of code c is (C_L Mon(c) + Cb Lon(c)) / (C_L Msum + Cb (Lsum + Cterm)) of REFP - REFN above REFN. The conversion is a successive approximation against those levels, with the comparator's offset divided by the array's attenuation onto TOP. Output noise is the `.noise` estimate of the noise bench.
+settling from the follower level with one time constant after the reset switch opens (cycle 6) until the hold edge (cycle 38). The split array gives the trial level of each code from its capacitors. With C_L the total on LSBN (the LSB groups, the terminating unit, the bridge Cb and its wiring), a bottom-plate net with capacitance a on TOP and b on LSBN weighs C_L a + Cb b, so the level of code c is the weight of the nets switched to REFP over the weight of every net that samples VOUT, the terminating unit's included, of REFP - REFN above REFN. The conversion is a successive approximation against those levels, with the comparator's offset divided by the array's attenuation onto TOP. Output noise is the `.noise` estimate of the noise bench.
 
 Its parameters come from runs that the model's own benches make at the corner they are given, through the corner's header and the cells' netlist (`cayro/model_bench.py`):
 
@@ -148,9 +148,9 @@ Its parameters come from runs that the model's own benches make at the corner th
 | Settling time constant | the same run, a fit of log abs(VOUT - final) on the first path's tail |
 | Comparator offset | `benches/model/comparator.sp`: the comparator with a floating TOP reset by the array's switch size and moved through 32 units of MIM before one strobe, bisected 14 times |
 | Noise | `benches/noise.sp` at 125 C, the temperature of the noise row |
-| Unit capacitors, bridge, wiring, mismatch | the CAPDAC's MIM and wiring capacitors read from the netlist, with the kit's area capacitance, edge bias and MIM matching constant read from the corner's parameter files |
+| Unit capacitors, bridge, wiring, mismatch | the CAPDAC's MIM and wiring capacitors read from the netlist, with the kit's area capacitance, edge bias and MIM matching constant read from the corner's parameter files. In an extraction a wiring capacitor between TOP and LSBN adds to the bridge (its plate edges come out that way, about 5 % of its value), one from either node to a bottom-plate net adds to that net's a or b, one to a net that holds still while converting (VSS, VDD, VREFA, REFP, REFN, VOUT, the TRACK and TOPRST lines and their buffered copies) adds to the node's stray, and any other fails the reading |
 
-`model_dnl` draws 10,000 arrays (fixed seed) with each MIM instance off by its own Gaussian, and prints the worst |DNL| over all codes that 99.87 % of them stay within (`dnl_3sigma_lsb`) and the DNL of the nominal array (`dnl_nominal_lsb`). `model_agree` predicts the first code after wake-up for the channel bench's stimulus (80 kOhm after release, ZA 156), then simulates the whole channel on transistors with the same deck, and prints the difference (`code_error_lsb`). `tests/test_model.py` checks the model against known answers: an ideal array has no DNL, a missing terminating unit gives -0.97 LSB and a bridge of one unit +0.94 LSB, a known gain and offset give a known code, and a missing or garbled kit file or netlist fails.
+`model_dnl` draws 10,000 arrays (fixed seed) with each MIM instance off by its own Gaussian, and prints the worst |DNL| over all codes that 99.87 % of them stay within (`dnl_3sigma_lsb`) and the DNL of the nominal array (`dnl_nominal_lsb`). `model_agree` predicts the first code after wake-up for the channel bench's stimulus (80 kOhm after release, ZA 156), then simulates the whole channel on transistors with the same deck, and prints the difference (`code_error_lsb`). `tests/test_model.py` checks the model against known answers: an ideal array has no DNL, a missing terminating unit gives -0.97 LSB and a bridge of one unit +0.94 LSB, a known gain and offset give a known code, and a missing or garbled kit file or netlist fails. A hand-written extraction of two MSB units, two LSB units and a bridge with its edge wiring (`tests/cases/capdac_2x2.spice`) gives the weights worked out by hand, and one whose TOP couples to a thermometer input fails.
 
 ## Logic
 
@@ -277,6 +277,44 @@ Before the amplifier got its layout key in `signoff/cayro.toml`, the channel ben
 
 The layout fault `tests/faults/tia_cc_layout_short.patch` draws each Cc unit 2.425 um by 24.25 um. `make layout` still builds, DRC still passes, and LVS fails on the capacitor's size (235.71 um2 in the layout against 2352.2 um2 in the schematic, the four units merged). `signoff extract` then writes no netlist, but `signoff sim` still extracts the faulty cell, and tia_loop gives 6.8 degrees at tt.
 
+## CAPDAC layout
+
+The capacitor DAC is drawn by `layout/cayro_capdac.tcl` in the same way as the amplifier, and `make layout` writes `build/layout/cayro_capdac.mag` and `build/layout/cayro_capdac.gds` beside it.
+
+![cayro_capdac layout](doc/cayro_capdac_layout.png)
+
+The 64 unit capacitors (cap_mim_m3_1, 3.45 um square) sit in four rows of sixteen inside a ring of dummy units, whose plates are shorted and tied to VSS. The right half holds the 31 thermometer units. Their order is chosen so that every unit's neighbours, diagonal ones included, belong to codes at least three steps away, and each partial sum of units stays near the centre of the half. The left half holds the binary groups (16, 8, 4, 2 and 1 units) and the terminating unit, mirrored so that their bottom-plate strips face away from the thermometer half. The bridge (W 3.55 um, L 3.45 um) and the two top-plate resets sit just left of the ring.
+
+TOP is one metal4 net. A strip over each thermometer column joins its top plates and a bar above the top row joins the strips. From there TOP leaves on the right and runs round the top of the ring and down its left side to the bridge and its reset, so it never passes the binary half. Every bottom plate leaves on a metal2 track of its own, beside its thermometer column and away from TOP, or under the LSB node's strip in the binary half. Below the array the tracks fan in on metal3 to a row of 37 slices, one a bottom-plate net in the order of the array's columns. A thermometer or binary slice holds the net's three switches and their drivers (an inverter and two NOR gates) in three device rows with their own track channels. The terminating unit's slice holds its two switches, and the TRACK and TOPRST buffers sit at the left end of the row. So that the last thermometer column and the top row see the same neighbours as the other units, a column of TOP metal over VSS plates stands right of the thermometer half and a row of it under the bar.
+
+| Check (`signoff run signoff/cayro_capdac.toml` at commit COMMIT) | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS against `build/xschem/cayro_capdac.spice` | match |
+| Area (`cayro_capdac.area_um2`) | 32,006 um2 |
+| Extracted wiring capacitance (`cayro_capdac.wiring_fF`) | 2,434 fF |
+| LSB node to fixed nets (`model_dnl.lsb_stray_ff`) | 9.24 fF |
+| Model DNL of the extracted array, nominal and 3 sigma (`capdac_dnl`), tt | -0.052 and 0.235 LSB |
+| The same at ss_cold | 0.078 and 0.261 LSB |
+| The same at ff_hot | -0.066 and 0.271 LSB |
+
+Magic puts about 1.7 fF of plate-edge capacitance beside each thermometer unit, between TOP and its bottom plate, which the model adds to the unit. The units of the top row get 0.05 fF more than the others (1.76 against 1.71 fF), which is 0.05 LSB of DNL. The LSB node holds 9.2 fF to fixed nets (9.0 fF to VSS and the substrate, 0.2 fF to VREFA), 2.1 fF to TOP that adds to the bridge, and about 1.8 fF beside each of its 32 units. Its wiring is over the planned 5 fF. Extractions of the script with one part left out put about 3.5 fF on the eight column strips, which cross 24 gaps of 1.2 um between units, 3 fF on the metal5 bar that joins the columns and 2.3 fF on the way out to the bridge and its reset. The bridge is sized on the extraction, so the nominal carries are right, and the stray, which does not follow the capacitor corner, moves the carries by about 0.04 LSB at the capacitor corners.
+
+The model reads the extracted array through the configuration's `model_dnl` bench, a command bench on the drawn cell alone. The locked row `capdac_dnl` holds its DNL to 0.8 LSB. The layout fault `tests/faults/capdac_term_missing.patch` leaves the terminating unit out of the layout script. It is caught in `signoff/cayro_capdac.toml` by `capdac_dnl` (1.13 to 1.21 LSB over the corners) and by LVS (37 capacitors in the layout against 38), and in `signoff/cayro.toml` by `dnl` (1.17 LSB at tt, `signoff sim signoff/cayro.toml model_dnl --corner tt --samples 0` on a patched copy, where the nominal array gives -0.97 LSB).
+
+Before the CAPDAC got its layout key in `signoff/cayro.toml`, these benches were run at tt with the schematic (without wire estimates) and with the drawn cell (`signoff sim signoff/cayro.toml BENCH --corner tt --samples 0 -j 1`, the schematic through `--schematic`):
+
+| Bench figure at tt | Schematic, no wire estimates | Drawn cell |
+|---|---|---|
+| `sampling.c_sampled_ff` | 1,689 fF | 2,122 fF |
+| `sampling.c_reset_ff` | 1,631 fF | 1,743 fF |
+| `model_dnl.dnl_3sigma_lsb` | 0.276 LSB | 0.235 LSB |
+| `model_dnl.dnl_nominal_lsb` | 0.050 LSB | -0.052 LSB |
+| `adc.offset_lsb`, first half | -0.46 LSB | ADCOFF |
+| `adc.error_lsb`, first half | 0.092 LSB | ADCERR |
+
+The sampled capacitance grows by about 430 fF, the capacitance of the bottom-plate tracks and the VOUT line to nets that hold still, which the amplifier now drives while tracking. The sampling bench reads the charge through the top-plate resets at the array's own VREFA source (`c_reset_ff`), because the extraction renumbers the reset switch that it used to probe.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -288,9 +326,9 @@ The layout fault `tests/faults/tia_cc_layout_short.patch` draws each Cc unit 2.4
 | `cayro/` | Python measurement code that the channel-level benches call after each run, and the channel model with its benches |
 | `tests/` | pytest tests of the measurement code and the model, and the planted faults in `tests/faults` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
-| `layout/` | Magic script that draws the amplifier core |
+| `layout/` | Magic scripts that draw the amplifier core and the CAPDAC |
 | `flow/` | Design configuration, constraints and run script of the SAR logic in the stock OpenROAD flow |
-| `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
+| `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png` and `doc/cayro_capdac_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
 | `tools/plot_results.py`, `tools/plot_datasheet.py` | Draw the README's and the datasheet's plots from the run folders of a whole signoff run and print the datasheet's current table (they need matplotlib, which CI does not install) |
 | `tools/datasheet_table.py` | Prints the datasheet's table of specification rows from a whole run's `values.csv` |
 | `doc/` | Datasheet, design review table and design notes |

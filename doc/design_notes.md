@@ -84,6 +84,22 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 **Preamplifier kept.** The comparator now has a static preamplifier with resistor loads in front of the latch. The W 8 L 18 pair became a W 36 L 4 pair of the same area, on a 2 uA tail that mirrors the amplifier's W 4 L 2 bias diode (the IBP port, on ib_tia in the channel), so its current follows the bias bank and stops in power-down. Each drain sees a 290 kOhm res_xhigh_po load to VSS, and a PMOS latch pair of W 8 L 2 reads the two drains at about 0.25 V. The TOP and INN nodes therefore see a pair whose source and drains hardly move at a strobe. The first cut kept the L 18 pair, which sat in strong inversion at W/L 0.44 and gave a gain of only 1.9 (an operating-point deck of the comparator alone at tt, 1 uA into the diode). In mismatch the offset then spread 8.7 LSB (sigma, 15 of 16 testmode samples) with codes up to 16.5 LSB from the sampled VOUT, because the W 4 L 1 latch pair's offset reached the input almost undivided. The W 36 L 4 pair runs in weak inversion with a gain of 4.1, and the latch pair grew to 16 um2. In `signoff sim signoff/cayro.toml testmode --corner tt --samples 16` (extracted amplifier) the offset sigma is 4.8 LSB, every code lies within 7.84 LSB of its sampled VOUT, and the error at code 768 less the error at code 512 has a standard deviation of 0.45 LSB (at most 0.91 LSB), against 2.8 LSB before. The comparator draws 2 uA more than before.
 
+## CAPDAC layout
+
+**Last run's view drawn over.** The second run of the layout script loaded the `cayro_capdac.mag` that the first had written and placed every device again on top of it, so Magic's DRC found thousands of errors. The script now deletes its own view before it loads the cell, and `make layout` removes the cell's `.mag` and `.gds` before the run rather than the whole folder, so that the two drawn cells can be built one after the other.
+
+**TOP beside the binary units.** The first TOP bar ran above the whole core and passed 0.9 um above the top row of binary units. The extraction put 0.69 fF between TOP and BL[4] and 0.28 fF on BL[3] and BL[2]. A binary net's share on TOP is weighed by C_L rather than by Cb, 32 times its share on LSBN, so 0.69 fF made bit 4 about 0.8 LSB heavy. TOP now leaves the thermometer half on the far side and runs round the top of the ring, and the binary units are mirrored so that their bottom-plate strips face away from the thermometer half. The largest binary share on TOP is now 0.04 fF.
+
+**Unequal plate edges.** In the first extraction the capacitance between TOP and a thermometer unit's bottom plate ran from 1.44 to 2.04 fF, a spread of 2 % of a unit, up to 0.7 LSB of DNL. The units of the bottom row had no TOP strip below them, the top row had the TOP bar close above, the last column had a dummy instead of the next column's top plates beside its bottom-plate strip, and the two units next to the bridge saw its TOP plate and the strap to it. The TOP strips now reach below the bottom row, the bar lies one row above the top row over VSS plates with TOP metal where top plates would be, a column of the same stands right of the last column, and the bridge sits outside the ring. The spread is 1.71 to 1.77 fF, and the nominal DNL of the extracted array is -0.05 LSB at tt with the bridge at W 3.55 um.
+
+**Via4 on a MIM top plate.** The first LSB-node bar on metal5 took its via4s on the units' top-plate contacts, which Magic refuses over the MIM contact cuts. Each via4 now sits on the column strip between two rows.
+
+**VSS into the corner dummy.** A metal3 track that ran along under the corner dummy's plate broke the 1.34 um spacing between a MIM top plate and other metal3. VSS now enters the plate from the side, as the ring's straps do.
+
+**LSB-node wiring of 9.2 fF.** The LSB node holds 9.2 fF to fixed nets against the planned 5 fF. With a metal4 bar along the gap below the core it held 10.3 fF to VSS. A metal5 bar over the units, gaps of 1.2 um instead of 1.5 um and the bar over the third row brought that to 9.0 fF. Extractions of the script with one part left out put 3.5 fF on the column strips, 3 fF on the metal5 bar and 2.3 fF on the way out to the bridge and its reset. Each link between units crosses a 1.2 um gap over the substrate, so 31 links cost several fF whichever metal joins them. The bridge is sized on the extraction, so the stray costs no nominal DNL, and it moves the carries by about 0.04 LSB at the capacitor corners. Getting under 5 fF needs fewer links over the substrate, for example larger binary groups or a shield under the gaps, and is left open.
+
+**Sampling bench probed a renumbered device.** `benches/sampling.sp` measured the charge through the TOP reset from the current of `@m.x1.xmrtop`, which the extraction renumbers, so the run gave no value. The array's VREFA now has its own source in the bench, and `c_reset_ff` is the charge through both top-plate resets.
+
 ## Model
 
 **Noise deck at 27 C.** Run through the model's header at tt and 27 C, the noise deck found a false operating point (VOUT at -0.25 V, `op_in_rails = 0`) and printed 0.014 mV. The row itself runs at 125 C, where the operating point is sound. The model now runs the deck at 125 C with a copy of the corner's header, fails when `op_in_rails` is not 1, and states its noise term as the 125 C `.noise` estimate.
