@@ -16,6 +16,7 @@ from cayro.measure import (channel_code, code_from_bits, code_is_valid, converte
 from cayro.waveform import Waveforms, stimulus
 
 BITS = [f"v(d{k})" for k in range(9, -1, -1)]
+SAMPLE_LEAD = 20e-9
 
 
 def results(wave, vdd, release, toprst="v(xdut.xsar.toprst)", vout="v(xdut.vout)"):
@@ -36,7 +37,9 @@ def results(wave, vdd, release, toprst="v(xdut.xsar.toprst)", vout="v(xdut.vout)
         if value_at(t, done, read) < vdd / 2:
             raise ValueError(f"DONE is low {read * 1e6:.2f} us after a conversion")
         code = code_from_bits([value_at(t, wave[bit], read) for bit in BITS], vdd)
-        sampled = value_at(t, wave[vout], hold)
+        # Read VOUT just before the edge: the resets' own kick at the edge dies
+        # within a few ns, long before the bottom plates leave VOUT
+        sampled = value_at(t, wave[vout], hold - SAMPLE_LEAD)
         refs = [value_at(t, wave[name], hold) for name in ("v(vrefa)", "v(refp)", "v(refn)")]
         found.append({"hold": hold, "ready": ready, "code": code, "vout": sampled, "refs": refs})
         after = hold + design.CLOCK_PERIOD

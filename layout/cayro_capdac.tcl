@@ -342,7 +342,10 @@ foreach item $nets {
         if {$b - $a < 0.7} { hbar m2 $fany($node) $a $b 0.45 }
     }
 }
-set yA [expr {$rowtop + 1.0 + 0.8*[llength $ends] + 3.0}]
+# The reset's RST track runs left of the array at its bottom; it stays beyond
+# Magic's 8 um coupling halo from the fan-in, whose tracks follow VOUT while
+# tracking, so that the TOPRST edge does not kick the sampled input
+set yA [expr {$rowtop + 1.0 + 0.8*[llength $ends] + 9.0}]
 
 # Bring each slice's bottom plate up from its C1 segment
 foreach node [array names exit] {
