@@ -283,37 +283,38 @@ The capacitor DAC is drawn by `layout/cayro_capdac.tcl` in the same way as the a
 
 ![cayro_capdac layout](doc/cayro_capdac_layout.png)
 
-The 64 unit capacitors (cap_mim_m3_1, 3.45 um square) sit in four rows of sixteen inside a ring of dummy units, whose plates are shorted and tied to VSS. The right half holds the 31 thermometer units. Their order is chosen so that every unit's neighbours, diagonal ones included, belong to codes at least three steps away, and each partial sum of units stays near the centre of the half. The left half holds the binary groups (16, 8, 4, 2 and 1 units) and the terminating unit, mirrored so that their bottom-plate strips face away from the thermometer half. The bridge (W 3.55 um, L 3.45 um) and the two top-plate resets sit just left of the ring.
+The 64 unit capacitors (cap_mim_m3_1, 3.45 um square) sit in four rows of sixteen inside a ring of dummy units, whose plates are shorted and tied to VSS. The dummies are not in the schematic, and LVS drops them as shorted devices. The right half holds the 31 thermometer units. Their order is chosen so that every unit's neighbours, diagonal ones included, belong to codes at least three steps away, and each partial sum of units stays near the centre of the half. The left half holds the binary groups (16, 8, 4, 2 and 1 units) and the terminating unit, mirrored so that their bottom-plate strips face away from the thermometer half. The bridge (W 3.55 um, L 3.45 um) and the two top-plate resets sit just left of the ring.
 
-TOP is one metal4 net. A strip over each thermometer column joins its top plates and a bar above the top row joins the strips. From there TOP leaves on the right and runs round the top of the ring and down its left side to the bridge and its reset, so it never passes the binary half. Every bottom plate leaves on a metal2 track of its own, beside its thermometer column and away from TOP, or under the LSB node's strip in the binary half. Below the array the tracks fan in on metal3 to a row of 37 slices, one a bottom-plate net in the order of the array's columns. A thermometer or binary slice holds the net's three switches and their drivers (an inverter and two NOR gates) in three device rows with their own track channels. The terminating unit's slice holds its two switches, and the TRACK and TOPRST buffers sit at the left end of the row. So that the last thermometer column and the top row see the same neighbours as the other units, a column of TOP metal over VSS plates stands right of the thermometer half and a row of it under the bar.
+TOP is one metal4 net. A strip over each thermometer column joins its top plates and a bar one row above the top row joins the strips. From there TOP leaves on the right and runs round the top of the ring and down its left side to the bridge and its reset, so it never passes the binary half. Every bottom plate leaves on a metal2 track of its own, beside its thermometer column and away from TOP, or under the LSB node's strip in the binary half. Below the array the tracks fan in on metal3 to a row of 37 slices, one a bottom-plate net in the order of the array's columns. A thermometer or binary slice holds the net's three switches and their drivers (an inverter and two NOR gates) in three device rows with their own track channels. The terminating unit's slice holds its two switches, and the TRACK and TOPRST buffers sit at the left end of the row. So that the last thermometer column and the top row see the same neighbours as the other units, a column of TOP metal over VSS plates stands right of the thermometer half and a row of it under the bar.
 
-| Check (`signoff run signoff/cayro_capdac.toml` at commit COMMIT) | Result |
+| Check (`signoff run signoff/cayro_capdac.toml` at commit 3bfc2b6) | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS against `build/xschem/cayro_capdac.spice` | match |
-| Area (`cayro_capdac.area_um2`) | 32,006 um2 |
-| Extracted wiring capacitance (`cayro_capdac.wiring_fF`) | 2,434 fF |
+| Area (`cayro_capdac.area_um2`) | 34,303 um2 |
+| Extracted wiring capacitance (`cayro_capdac.wiring_fF`) | 2,464 fF |
 | LSB node to fixed nets (`model_dnl.lsb_stray_ff`) | 9.24 fF |
-| Model DNL of the extracted array, nominal and 3 sigma (`capdac_dnl`), tt | -0.052 and 0.235 LSB |
-| The same at ss_cold | 0.078 and 0.261 LSB |
-| The same at ff_hot | -0.066 and 0.271 LSB |
+| Model DNL of the extracted array, nominal and 3 sigma (`capdac_dnl`), tt | -0.052 and 0.232 LSB |
+| The same at ss_cold | 0.078 and 0.254 LSB |
+| The same at ff_hot | -0.066 and 0.272 LSB |
 
 Magic puts about 1.7 fF of plate-edge capacitance beside each thermometer unit, between TOP and its bottom plate, which the model adds to the unit. The units of the top row get 0.05 fF more than the others (1.76 against 1.71 fF), which is 0.05 LSB of DNL. The LSB node holds 9.2 fF to fixed nets (9.0 fF to VSS and the substrate, 0.2 fF to VREFA), 2.1 fF to TOP that adds to the bridge, and about 1.8 fF beside each of its 32 units. Its wiring is over the planned 5 fF. Extractions of the script with one part left out put about 3.5 fF on the eight column strips, which cross 24 gaps of 1.2 um between units, 3 fF on the metal5 bar that joins the columns and 2.3 fF on the way out to the bridge and its reset. The bridge is sized on the extraction, so the nominal carries are right, and the stray, which does not follow the capacitor corner, moves the carries by about 0.04 LSB at the capacitor corners.
 
-The model reads the extracted array through the configuration's `model_dnl` bench, a command bench on the drawn cell alone. The locked row `capdac_dnl` holds its DNL to 0.8 LSB. The layout fault `tests/faults/capdac_term_missing.patch` leaves the terminating unit out of the layout script. It is caught in `signoff/cayro_capdac.toml` by `capdac_dnl` (1.13 to 1.21 LSB over the corners) and by LVS (37 capacitors in the layout against 38), and in `signoff/cayro.toml` by `dnl` (1.17 LSB at tt, `signoff sim signoff/cayro.toml model_dnl --corner tt --samples 0` on a patched copy, where the nominal array gives -0.97 LSB).
+The model reads the extracted array through the configuration's `model_dnl` bench, a command bench on the drawn cell alone. The locked row `capdac_dnl` holds its DNL to 0.8 LSB. The layout fault `tests/faults/capdac_term_missing.patch` leaves the terminating unit out of the layout script. It is caught in `signoff/cayro_capdac.toml` by `capdac_dnl` (1.13 to 1.22 LSB over the corners) and by LVS (37 capacitors in the layout against 38), and in `signoff/cayro.toml` by `dnl` (1.17 LSB at tt, `signoff sim signoff/cayro.toml model_dnl --corner tt --samples 0` on a patched copy, where the nominal array gives -0.97 LSB).
 
-Before the CAPDAC got its layout key in `signoff/cayro.toml`, these benches were run at tt with the schematic (without wire estimates) and with the drawn cell (`signoff sim signoff/cayro.toml BENCH --corner tt --samples 0 -j 1`, the schematic through `--schematic`):
+Before the CAPDAC got its layout key in `signoff/cayro.toml`, these benches were run at tt with the schematic (without wire estimates) and with the drawn cell (`signoff sim signoff/cayro.toml BENCH --corner tt --samples 0 -j 1`, the adc bench with `--at half=1`, the schematic without the key or, for sampling, with `--schematic`). Both adc runs are read with the sampled VOUT taken 20 ns before the hold edge (see the design notes):
 
 | Bench figure at tt | Schematic, no wire estimates | Drawn cell |
 |---|---|---|
-| `sampling.c_sampled_ff` | 1,689 fF | 2,122 fF |
+| `sampling.c_sampled_ff` | 1,689 fF | 2,130 fF |
 | `sampling.c_reset_ff` | 1,631 fF | 1,743 fF |
-| `model_dnl.dnl_3sigma_lsb` | 0.276 LSB | 0.235 LSB |
+| `model_dnl.dnl_3sigma_lsb` | 0.276 LSB | 0.232 LSB |
 | `model_dnl.dnl_nominal_lsb` | 0.050 LSB | -0.052 LSB |
-| `adc.offset_lsb`, first half | -0.46 LSB | ADCOFF |
-| `adc.error_lsb`, first half | 0.092 LSB | ADCERR |
+| `loop.pm_deg` | 84.7 deg | 83.9 deg |
+| `adc.offset_lsb`, first half | -0.49 LSB | -0.50 LSB |
+| `adc.error_lsb`, first half | 0.005 LSB | 0.036 LSB |
 
-The sampled capacitance grows by about 430 fF, the capacitance of the bottom-plate tracks and the VOUT line to nets that hold still, which the amplifier now drives while tracking. The sampling bench reads the charge through the top-plate resets at the array's own VREFA source (`c_reset_ff`), because the extraction renumbers the reset switch that it used to probe.
+The 17 codes of the adc run are the same in both. The sampled capacitance grows by about 440 fF, the capacitance of the bottom-plate tracks and the VOUT line to nets that hold still, which the amplifier now drives while tracking, and the amplifier loses 0.8 degrees of phase margin at tt. The wake bench, which sees the same load, was not rerun. The sampling bench reads the charge through the top-plate resets at the array's own VREFA source (`c_reset_ff`), because the extraction renumbers the reset switch that it used to probe.
 
 ## Layout of the repository
 

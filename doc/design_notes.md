@@ -98,6 +98,8 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 **LSB-node wiring of 9.2 fF.** The LSB node holds 9.2 fF to fixed nets against the planned 5 fF. With a metal4 bar along the gap below the core it held 10.3 fF to VSS. A metal5 bar over the units, gaps of 1.2 um instead of 1.5 um and the bar over the third row brought that to 9.0 fF. Extractions of the script with one part left out put 3.5 fF on the column strips, 3 fF on the metal5 bar and 2.3 fF on the way out to the bridge and its reset. Each link between units crosses a 1.2 um gap over the substrate, so 31 links cost several fF whichever metal joins them. The bridge is sized on the extraction, so the stray costs no nominal DNL, and it moves the carries by about 0.04 LSB at the capacitor corners. Getting under 5 fF needs fewer links over the substrate, for example larger binary groups or a shield under the gaps, and is left open.
 
+**ADC error read at the hold edge.** With the drawn CAPDAC the adc bench's first half at tt gave an error of 1.69 LSB about its mean against 0.09 LSB with the schematic, with the same 17 codes. The post-processing read the sampled VOUT at the instant TOPRST crosses half the supply, where the resets' own charge kicks VOUT by up to 1 mV through the tracking switches for a few ns. The kick is gone 10 ns later, long before the bottom plates leave VOUT, so the array converts the settled value. `cayro/post.py` now reads VOUT 20 ns before the edge. The same runs then give 0.005 LSB with the schematic and 0.036 LSB with the drawn cell. The RST track of the resets was also moved beyond Magic's 8 um coupling halo from the fan-in tracks, although the extraction showed no coupling between them.
+
 **Sampling bench probed a renumbered device.** `benches/sampling.sp` measured the charge through the TOP reset from the current of `@m.x1.xmrtop`, which the extraction renumbers, so the run gave no value. The array's VREFA now has its own source in the bench, and `c_reset_ff` is the charge through both top-plate resets.
 
 ## Model
