@@ -74,7 +74,7 @@ $(COSIM): rtl/cayro_sar_ctrl.sv rtl/cayro_sar_cosim.sv
 
 cosim: $(COSIM)
 
-# Draw the drawn cells in Magic from their scripts
+# Draw each laid-out cell in Magic from its script
 LAYOUTS := cayro_tia cayro_capdac
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
