@@ -12,6 +12,9 @@ SBIAS = 0.7
 
 UNIT_CURRENT = (VISET - VREFA) / (REFERENCE_STEPS * SET_RESISTANCE)
 
+# Earliest instant after release from which the wake bench reads a slow tail
+TAIL_FROM = 25e-6
+
 RESULT_CYCLES_AFTER_HOLD = 11
 CLOCK_PERIOD = 1e-6
 

@@ -1,7 +1,8 @@
 """Channel measurements
 
-Figures taken from simulated waveforms: settling time, codes read from logic
-outputs, the ideal code of an amplifier voltage, and the validity of a code.
+Figures taken from simulated waveforms: settling time, the amplitude of a slow
+tail, codes read from logic outputs, the ideal code of an amplifier voltage, and
+the validity of a code.
 """
 import numpy as np
 
@@ -54,6 +55,20 @@ def settling_time(t, v, tolerance, start, final=None):
     t0, t1, e0, e1 = t[k], t[k + 1], error[k], error[k + 1]
     crossing = t0 + (t1 - t0) * e0 / (e0 - e1)
     return crossing - start
+
+
+def tail_amplitude(t, v, start):
+    """Largest distance of v from its last sample, from start to the end.
+
+    The value at start is interpolated, so a tail is read from that instant even
+    between samples.
+    """
+    t, v = _checked(t, v)
+    if not t[0] <= start < t[-1]:
+        raise ValueError("start lies outside the waveform")
+    later = t > start
+    window = np.concatenate(([np.interp(start, t, v)], v[later]))
+    return float(np.abs(window - v[-1]).max())
 
 
 def first_crossing(t, v, level, rising=True, after=None):

@@ -12,7 +12,8 @@ import numpy as np
 
 from cayro import design
 from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error,
-                           first_crossing, ideal_code, settling_time, value_at, worst)
+                           first_crossing, ideal_code, settling_time, tail_amplitude, value_at,
+                           worst)
 from cayro.waveform import Waveforms, stimulus
 
 BITS = [f"v(d{k})" for k in range(9, -1, -1)]
@@ -144,7 +145,16 @@ def wake(folder, vdd):
         rails(wave, vdd, [name])
         times[step] = settling_time(wave.t, wave[name], 0.25e-3, release)
         print(f"t_settle_{step}_us = {times[step] * 1e6:.3f}")
-    print(f"t_settle_us = {worst(times.values()) * 1e6:.3f}")
+    settled = worst(times.values())
+    print(f"t_settle_us = {settled * 1e6:.3f}")
+
+    # Slow tail of the DAC current on the test copy, whose VOUT hardly moves. It is
+    # read from 25 us, or from t_settle_us where the amplifier itself settles later.
+    rails(wave, vdd, ["v(vout_test)"])
+    start = release + max(design.TAIL_FROM, settled)
+    print(f"t_tail_from_us = {(start - release) * 1e6:.3f}")
+    tail = tail_amplitude(wave.t, wave["v(vout_test)"], start)
+    print(f"tail_mv = {tail * 1e3:.4f}")
 
     # Peak reference current while the follower holds SUM
     window = (wave.t >= release) & (wave.t <= release + given["t_reset_open"])

@@ -6,7 +6,8 @@ import pytest
 
 from cayro import design
 from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error,
-                           first_crossing, ideal_code, settling_time, value_at, worst)
+                           first_crossing, ideal_code, settling_time, tail_amplitude, value_at,
+                           worst)
 from cayro.waveform import Waveforms, stimulus
 
 
@@ -74,6 +75,37 @@ def test_garbled_waveform_fails(broken):
         v = v[:-5]
     with pytest.raises(ValueError):
         settling_time(t, v, 0.25e-3, 1e-6)
+
+
+def test_tail_of_a_slow_exponential():
+    # A fast step that has died out by 25 us, plus a 0.2 mV tail of 9 us
+    t = np.linspace(0, 65e-6, 6501)
+    fast = np.where(t < 5e-6, 0.0, -0.2 * np.exp(-(t - 5e-6) / 1e-6))
+    slow = np.where(t < 5e-6, 0.0, -0.2e-3 * np.exp(-(t - 5e-6) / 9e-6))
+    v = 0.6 + fast + slow
+    expected = 0.2e-3 * (np.exp(-25 / 9) - np.exp(-60 / 9))
+    assert tail_amplitude(t, v, 30e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_tail_reads_an_undershoot_after_the_start():
+    # The error crosses zero and comes back as an undershoot of 0.3 mV at 40 us
+    t = np.linspace(0, 60e-6, 601)
+    v = 0.5 + 1e-3 * np.exp(-t / 2e-6) - 0.3e-3 * np.exp(-((t - 40e-6) / 5e-6) ** 2)
+    assert tail_amplitude(t, v, 25e-6) == pytest.approx(0.3e-3, rel=1e-3)
+
+
+def test_tail_interpolates_its_start():
+    t = np.array([0.0, 10e-6, 20e-6, 30e-6])
+    v = np.array([4e-3, 2e-3, 0.0, 0.0])
+    # Halfway between the samples at 10 and 20 us the ramp stands at 1 mV
+    assert tail_amplitude(t, v, 15e-6) == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("start", [-1e-6, 40e-6, 60e-6])
+def test_tail_start_outside_the_waveform_fails(start):
+    t, v = exponential(1e-6, 0.1)
+    with pytest.raises(ValueError):
+        tail_amplitude(t, v, start)
 
 
 def test_crossing_directions_differ():
