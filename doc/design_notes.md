@@ -66,6 +66,30 @@ Each entry is a failure met while building the channel, with its cause and the f
 
 **Start-up reading rang.** Trapezoidal integration made the series current readings alternate every step, so the start-up bench uses `method=gear`.
 
+**Slow tail after the boost release.** In the wake runs at ff_hot the output error crossed zero near 15 us and then hovered at 0.1 to 0.3 mV until about 45 us, so wake_time (20.0 us there) hung on whether that tail stayed inside the 0.25 mV band. A copy of the wake deck that saves the inner nodes, run to 150 us after release at the three corners, showed that the bias bank's outputs (NG, IB_TIA, IB_VI) settle to within 7 uV by 20 us, while ISET stays high and creeps back, with the gate line and the cascode bias VC following it at a fifth of its size or less. It stands 0.069, 0.081 and 0.041 mV above its final value at 25 us at tt, ss_cold and ff_hot, and 0.018, 0.020 and 0.004 mV at 50 us. The decay slows as it goes, from a local time constant of 8 to 10 us near 20 us to 15 to 40 us after 50 us. Every unit copies the reference, so the DAC current falls short by the ISET error over Rset in both sensor copies alike, and VOUT carries it. At tt the wake bench's test copy (below) stands 0.19 mV low at 25 us. The currents were read from node voltages, because series ammeters in that deck drifted by up to 0.2 uA while the node voltages around them stood still.
+
+The boost loads XM3B and XM4B caused it. They were switched at their sources, so when BST fell their sources floated while both gates stayed on NM. The sources then crept up (S3B by 2.7 mV/us at 20 us and 1.3 mV/us at 35 us at tt) while the two devices kept conducting a dying subthreshold current. The V-to-I amplifier's mirror followed that current, and the loop put the resulting input offset on ISET. In copies of the deck at tt, deleting XM3B and XM4B left ISET within 5 uV of its final value from 15 us on. Deleting the boost tail XMBT, whose source BSRC floats too but whose current is common mode, or the boost compensation XSWB left the tail about as it was.
+
+The boost loads are now switched at their gates. Their sources sit on VSS, XSGB joins their gates (NMB) to NM while BST is high, and XPGB grounds NMB once the boost ends. A new inverter (XIGP, XIGN) drives XPGB from BST, so XSGB opens before XPGB closes and NM is never pulled to ground through both. Nothing floats after the release, and the loads are off within a gate delay. The figures below come from `signoff sim signoff/cayro.toml wake vi_loop noise startup loop --corner tt,ss_cold,ff_hot --samples 0 -j 2` and `signoff sim signoff/cayro.toml testmode --corner tt --samples 0`, with the extracted amplifier and the other cells as schematics, run on the circuit before and after the change with the same benches.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| `wake.t_settle_us` | 23.65 | 25.21 | 32.76 | 34.01 | 19.57 | 17.64 |
+| `wake.tail_mv` | 0.185 | 0.002 | 0.127 | 0.017 | 0.111 | 0.004 |
+| `vi_loop.pm_normal_deg` | 67.9 | 69.8 | 68.8 | 70.8 | 67.5 | 69.3 |
+| `vi_loop.pm_boost_deg` | 71.7 | 71.7 | 71.4 | 71.4 | 72.5 | 72.5 |
+| `noise.vout_rms_mv` (125 C) | 0.334 | 0.334 | 0.327 | 0.327 | 0.343 | 0.343 |
+| `startup.t_start_us` | 1.17 | 1.20 | 1.42 | 1.46 | 0.97 | 0.98 |
+| `loop.pm_deg` | 84.6 | 84.6 | 87.8 | 87.8 | 79.7 | 79.7 |
+| `testmode.code_diff` | 256 | 256 | | | | |
+| `testmode.vout_low_mv`, `vout_high_mv` | 600.11, 725.10 | 600.17, 725.11 | | | | |
+
+Wake-up is now set by the amplifier's own settling at every corner. The tail had pulled the up step's error toward zero at tt and ss_cold, so without it wake-up takes 1.6 us and 1.3 us longer there, and the 34.0 us at ss_cold keeps 6.0 us under the 40 us row. At ff_hot it is 1.9 us shorter. The first test-mode conversion, sampled about 40 us after release, now finds VOUT 0.06 mV higher (with the old circuit the wake bench's test copy stood 0.03 mV low at 40 us). In the normal state the V-to-I loop gains about 2 degrees, because NM no longer carries the gates of the idle loads. The added inverter raises the power-down current at ff_hot from 0.0091 to 0.0092 uA (`signoff sim signoff/cayro.toml powerdown --corner ff_hot`). The planted boost fault still removes XSWB and XRB (its hunk moved down by 20 lines) and gives 39.2 to 43.2 degrees in vi_loop. At the five crossings of `benches/crossings.toml` (`signoff sim benches/crossings.toml wake --corner CROSSINGS --samples 0 -j 2`), wake-up takes 17.6 to 33.0 us and `tail_mv` stays under 0.005 mV.
+
+**Wake bench 0.1 mV off at the default tolerance.** The wake deck ran at ngspice's default reltol of 1e-3. The down step's VOUT at ff_hot stood 0.19 mV below its final value at 25 us, against 0.10 mV at reltol 1e-4 and 1e-5, and adding a third copy to the deck moved the down step's t_settle at tt from 23.71 to 25.34 us with no change to any circuit (23.43 us at 1e-5). The deck now sets reltol to 1e-4 and lets steps grow to 100 ns. Against reltol 1e-5 with 20 ns steps, `t_settle_us` then agrees within 0.05 us (each step within 0.14 us) and the tail within 2 % at the three corners, and a corner takes 40 to 46 s of one core, against about 65 s for the old deck with two copies.
+
+**Reading the tail.** The wake bench has a third copy in test mode at ZeroAdj 128, with its own VISET, VREFA and SBIAS sources. Rtest is two segments and Rset ten segments of the same resistor, and SBIAS - VREFA is a fifth of VISET - VREFA, so Rtest draws the DAC current of ZeroAdj 128 at every corner and the copy's VOUT settles within 7 mV of VREFA. What is left on it is the settling of the DAC current. `tail_mv` is the largest distance of that VOUT from its last sample, read from 25 us after release, or from `t_settle_us` where the stepped copies settle later. At ss_cold the gate line is still slewing when RSTSW opens (ISET 70 mV high at 8.5 us), and the amplifier works off the resulting 29 mV dip with its own time constant of about 3.3 us, which leaves 0.26 mV at 25 us. That is main settling, which `t_settle_us` already measures, so it is not read as a tail. The last sample stands for the final value, as in `t_settle_us`, so a tail slower than the run reads low. The old circuit's tail at tt still had a fifth of its 25 us size at 60 us. The project's row `wake_tail` holds `tail_mv` to half the band, 0.125 mV.
+
 ## CAPDAC and comparator
 
 **Kickback offset.** With a W 2 L 0.35 tail, a code 0.57 mV below the threshold still read high. TOP reaches its capacitors through switches and the 100 Ohm reference sources while INN is a plain capacitor, so a fast common-mode kick turns differential. A weak L 8 tail slows the kick and brings the systematic offset at tt to +0.06 mV.
