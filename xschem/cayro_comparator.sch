@@ -73,8 +73,9 @@ C {devices/capa.sym} 800 -230 0 0 {name=C_winn value=5f m=1}
 T {wire estimate} 780 -180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 -200 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {latch} 1000 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -480 0 0 {name=Mtail W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {latch tail, weak so the latch kicks the preamplifier outputs gently} 1000 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -480 0 0 {name=Mtail W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {latch tail, strong so the latch regenerates within tens of ns at ss_cold;} 1000 -580 0 0 0.2 0.2 {}
+T {the preamplifier keeps its kick off TOP and INN} 1000 -560 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1080 -480 0 0 {name=l20 sig_type=std_logic lab=CKB}
 C {devices/lab_pin.sym} 1120 -510 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 -480 0 1 {name=l22 sig_type=std_logic lab=VDD}
@@ -162,75 +163,127 @@ C {devices/capa.sym} 1340 40 0 0 {name=C_woutp value=2f m=1}
 T {wire estimate} 1300 90 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1340 10 0 1 {name=l52 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1340 70 0 1 {name=l53 sig_type=std_logic lab=VSS}
-T {set-reset latch} 2000 -660 0 0 0.3 0.3 {}
-T {Clear Q while TOPRST is high. Without it a latch that never saw a strobe} 2000 -620 0 0 0.2 0.2 {}
-T {can sit at its symmetric point and draw tens of uA in power-down.} 2000 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 -480 0 0 {name=MPsr W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {clear input, L 0.35 for low leakage} 2170 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 -400 0 0 {name=MPsa W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {NOR, same load on both latch outputs} 2170 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 -320 0 0 {name=MPsb W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {NOR, same load on both latch outputs} 2170 -330 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2060 -510 0 1 {name=l54 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2060 -480 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2060 -400 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2060 -320 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 -480 0 0 {name=l58 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 2020 -400 0 0 {name=l59 sig_type=std_logic lab=OUTM}
-C {devices/lab_pin.sym} 2020 -320 0 0 {name=l60 sig_type=std_logic lab=QB}
-N 2060 -450 2060 -430 {lab=QR}
-N 2060 -370 2060 -350 {lab=QM}
-C {devices/lab_pin.sym} 2060 -440 0 0 {name=l61 sig_type=std_logic lab=QR}
-C {devices/lab_pin.sym} 2060 -360 0 0 {name=l62 sig_type=std_logic lab=QM}
-N 2060 -290 2060 -250 {lab=Q}
-N 2060 -250 2060 -160 {lab=Q}
-N 2060 -250 2180 -250 {lab=Q}
-N 2180 -250 2300 -250 {lab=Q}
-N 2180 -250 2180 -160 {lab=Q}
-N 2300 -250 2300 -160 {lab=Q}
-C {devices/lab_pin.sym} 2240 -250 0 1 {name=l63 sig_type=std_logic lab=Q}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 -130 0 0 {name=MNsa W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NOR, minimum} 2010 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 -130 0 0 {name=MNsb W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NOR, minimum} 2130 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 -130 0 0 {name=MNsr W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {clear, minimum} 2250 -50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2020 -130 0 0 {name=l64 sig_type=std_logic lab=OUTM}
-C {devices/lab_pin.sym} 2140 -130 0 0 {name=l65 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 2260 -130 0 0 {name=l66 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} 2060 -130 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2060 -100 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2180 -130 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2180 -100 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2300 -130 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2300 -100 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=MPra W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {NOR, same load on both latch outputs} 2460 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -320 0 0 {name=MPrb W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {NOR, same load on both latch outputs} 2600 -340 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2520 -430 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2520 -400 0 1 {name=l74 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2520 -320 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2480 -400 0 0 {name=l76 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 2480 -320 0 0 {name=l77 sig_type=std_logic lab=Q}
-N 2520 -370 2520 -350 {lab=QBM}
-C {devices/lab_pin.sym} 2520 -360 0 0 {name=l78 sig_type=std_logic lab=QBM}
-N 2520 -290 2520 -250 {lab=QB}
-N 2520 -250 2520 -160 {lab=QB}
-N 2520 -250 2640 -250 {lab=QB}
-N 2640 -250 2640 -160 {lab=QB}
-N 2640 -250 2800 -250 {lab=QB}
-C {devices/lab_pin.sym} 2720 -250 0 1 {name=l79 sig_type=std_logic lab=QB}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -130 0 0 {name=MNra W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NOR, minimum} 2470 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 -130 0 0 {name=MNrb W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {NOR, minimum} 2590 -50 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2480 -130 0 0 {name=l80 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 2600 -130 0 0 {name=l81 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 2520 -130 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2520 -100 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2640 -130 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2640 -100 0 1 {name=l85 sig_type=std_logic lab=VSS}
+T {output latch} 2000 -700 0 0 0.3 0.3 {}
+T {Each latch output drives one inverter, so both see the same load whatever the latch holds.} 2000 -670 0 0 0.2 0.2 {}
+T {UNDEC clears Q from the start of every strobe until the latch decides, so a strobe} 2000 -650 0 0 0.2 0.2 {}
+T {that never resolves reads low and never repeats the decision before it.} 2000 -630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -560 0 0 {name=MPbp W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -560 0 0 {name=l201 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 2060 -590 0 1 {name=l202 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2060 -530 0 1 {name=l203 sig_type=std_logic lab=OUTPB}
+C {devices/lab_pin.sym} 2060 -560 0 1 {name=l204 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 -460 0 0 {name=MNbp W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -460 0 0 {name=l205 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 2060 -490 0 1 {name=l206 sig_type=std_logic lab=OUTPB}
+C {devices/lab_pin.sym} 2060 -430 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2060 -460 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -560 0 0 {name=MPbm W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -560 0 0 {name=l209 sig_type=std_logic lab=OUTM}
+C {devices/lab_pin.sym} 2220 -590 0 1 {name=l210 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2220 -530 0 1 {name=l211 sig_type=std_logic lab=OUTMB}
+C {devices/lab_pin.sym} 2220 -560 0 1 {name=l212 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -460 0 0 {name=MNbm W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -460 0 0 {name=l213 sig_type=std_logic lab=OUTM}
+C {devices/lab_pin.sym} 2220 -490 0 1 {name=l214 sig_type=std_logic lab=OUTMB}
+C {devices/lab_pin.sym} 2220 -430 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 -460 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {matched buffers, minimum; PMOS L 0.35 for low leakage} 2000 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -560 0 0 {name=MPu1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2360 -560 0 0 {name=l217 sig_type=std_logic lab=CLKC}
+C {devices/lab_pin.sym} 2400 -590 0 1 {name=l218 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 -530 0 1 {name=l219 sig_type=std_logic lab=UNDEC}
+C {devices/lab_pin.sym} 2400 -560 0 1 {name=l220 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -560 0 0 {name=MPu2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2480 -560 0 0 {name=l221 sig_type=std_logic lab=OUTPB}
+C {devices/lab_pin.sym} 2520 -590 0 1 {name=l222 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 -530 0 1 {name=l223 sig_type=std_logic lab=UNDEC}
+C {devices/lab_pin.sym} 2520 -560 0 1 {name=l224 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 -560 0 0 {name=MPu3 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -560 0 0 {name=l225 sig_type=std_logic lab=OUTMB}
+C {devices/lab_pin.sym} 2640 -590 0 1 {name=l226 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2640 -530 0 1 {name=l227 sig_type=std_logic lab=UNDEC}
+C {devices/lab_pin.sym} 2640 -560 0 1 {name=l228 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 -520 0 0 {name=MNu1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -520 0 0 {name=l229 sig_type=std_logic lab=CLKC}
+C {devices/lab_pin.sym} 2760 -550 0 1 {name=l230 sig_type=std_logic lab=UNDEC}
+C {devices/lab_pin.sym} 2760 -490 0 1 {name=l231 sig_type=std_logic lab=UN1}
+C {devices/lab_pin.sym} 2760 -520 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 -440 0 0 {name=MNu2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -440 0 0 {name=l233 sig_type=std_logic lab=OUTPB}
+C {devices/lab_pin.sym} 2760 -470 0 1 {name=l234 sig_type=std_logic lab=UN1}
+C {devices/lab_pin.sym} 2760 -410 0 1 {name=l235 sig_type=std_logic lab=UN2}
+C {devices/lab_pin.sym} 2760 -440 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 -360 0 0 {name=MNu3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -360 0 0 {name=l237 sig_type=std_logic lab=OUTMB}
+C {devices/lab_pin.sym} 2760 -390 0 1 {name=l238 sig_type=std_logic lab=UN2}
+C {devices/lab_pin.sym} 2760 -330 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2760 -360 0 1 {name=l240 sig_type=std_logic lab=VSS}
+T {UNDEC, NAND of CLKC and both buffers, minimum; it uses CLKC ahead of CKB,} 2360 -320 0 0 0.2 0.2 {}
+T {so it opens three gate delays before the latch resets} 2360 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -200 0 0 {name=MPq1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -200 0 0 {name=l241 sig_type=std_logic lab=OUTPB}
+C {devices/lab_pin.sym} 2060 -230 0 1 {name=l242 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2060 -170 0 1 {name=l243 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2060 -200 0 1 {name=l244 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 -200 0 0 {name=MPq2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2140 -200 0 0 {name=l245 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2180 -230 0 1 {name=l246 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2180 -170 0 1 {name=l247 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2180 -200 0 1 {name=l248 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -100 0 0 {name=MNq1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -100 0 0 {name=l249 sig_type=std_logic lab=OUTPB}
+C {devices/lab_pin.sym} 2120 -130 0 1 {name=l250 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2120 -70 0 1 {name=l251 sig_type=std_logic lab=QN1}
+C {devices/lab_pin.sym} 2120 -100 0 1 {name=l252 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -20 0 0 {name=MNq2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -20 0 0 {name=l253 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2120 -50 0 1 {name=l254 sig_type=std_logic lab=QN1}
+C {devices/lab_pin.sym} 2120 10 0 1 {name=l255 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 -20 0 1 {name=l256 sig_type=std_logic lab=VSS}
+T {set side, NAND, minimum} 2000 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -200 0 0 {name=MPb0 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 -200 0 0 {name=l257 sig_type=std_logic lab=OUTMB}
+C {devices/lab_pin.sym} 2320 -230 0 1 {name=l258 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 -170 0 1 {name=l259 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2320 -200 0 1 {name=l260 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 -200 0 0 {name=MPb1 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -200 0 0 {name=l261 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2440 -230 0 1 {name=l262 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2440 -170 0 1 {name=l263 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2440 -200 0 1 {name=l264 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 -200 0 0 {name=MPb2 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -200 0 0 {name=l265 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 2560 -230 0 1 {name=l266 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2560 -170 0 1 {name=l267 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2560 -200 0 1 {name=l268 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2660 -200 0 0 {name=MPb3 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2640 -200 0 0 {name=l269 sig_type=std_logic lab=UNDEC}
+C {devices/lab_pin.sym} 2680 -230 0 1 {name=l270 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2680 -170 0 1 {name=l271 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2680 -200 0 1 {name=l272 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 -100 0 0 {name=MNb0 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 -100 0 0 {name=l273 sig_type=std_logic lab=OUTMB}
+C {devices/lab_pin.sym} 2800 -130 0 1 {name=l274 sig_type=std_logic lab=QB}
+C {devices/lab_pin.sym} 2800 -70 0 1 {name=l275 sig_type=std_logic lab=QBN1}
+C {devices/lab_pin.sym} 2800 -100 0 1 {name=l276 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 -20 0 0 {name=MNb1 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 -20 0 0 {name=l277 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2800 -50 0 1 {name=l278 sig_type=std_logic lab=QBN1}
+C {devices/lab_pin.sym} 2800 10 0 1 {name=l279 sig_type=std_logic lab=QBN2}
+C {devices/lab_pin.sym} 2800 -20 0 1 {name=l280 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 60 0 0 {name=MNb2 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 60 0 0 {name=l281 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 2800 30 0 1 {name=l282 sig_type=std_logic lab=QBN2}
+C {devices/lab_pin.sym} 2800 90 0 1 {name=l283 sig_type=std_logic lab=QBN3}
+C {devices/lab_pin.sym} 2800 60 0 1 {name=l284 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 140 0 0 {name=MNb3 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 140 0 0 {name=l285 sig_type=std_logic lab=UNDEC}
+C {devices/lab_pin.sym} 2800 110 0 1 {name=l286 sig_type=std_logic lab=QBN3}
+C {devices/lab_pin.sym} 2800 170 0 1 {name=l287 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2800 140 0 1 {name=l288 sig_type=std_logic lab=VSS}
+T {reset side, NAND, minimum; RSTB clears Q while TOPRST is high, so a latch} 2300 240 0 0 0.2 0.2 {}
+T {that never saw a strobe cannot sit at its symmetric point in power-down} 2300 260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2800 -250 0 0 {name=l289 sig_type=std_logic lab=QB}
 T {output driver} 2780 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2840 -300 0 0 {name=MPo W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {output driver, L 0.35 for low leakage} 2780 -380 0 0 0.2 0.2 {}
