@@ -10,6 +10,7 @@ Cayro channel, test mode
 .include spice/cayro_sar.spice
 .include spice/cayro_channel.spice
 .include benches/bench_sources.spice
+.include benches/strobe_steps.spice
 * The logic library sits in the build; its outputs change 1 ns after an input
 .model cayro_sar_logic d_cosim simulation="$ROOT/build/cosim/cayro_sar_cosim.so" delay=1n
 

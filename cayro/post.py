@@ -137,6 +137,15 @@ def adc(folder, vdd):
     print(f"offset_lsb = {offset:.3f}")
     print(f"error_lsb = {error:.3f}")
 
+    # Compare each history case after an input far below and far above
+    if int(given["half"]) == 3:
+        disagree = 0
+        for below, above in ((1, 3), (5, 7), (9, 11), (13, 15)):
+            codes = found[below]["code"], found[above]["code"]
+            print(f"history input {below + 1} and {above + 1}: codes {codes[0]} and {codes[1]}")
+            disagree += codes[0] != codes[1]
+        print(f"history_disagree = {disagree}")
+
 
 def wake(folder, vdd):
     wave = Waveforms(folder / "wake.txt")

@@ -2,7 +2,8 @@ Cayro model, comparator offset block run
 
 * TOP is a floating node reset to VREFA with the array's own switch size, then
 * moved by a step through the array's sampled capacitance (32 units) just before
-* one strobe. A bisection on the step finds where the decision turns.
+* one strobe. A bisection on the step finds where the decision turns. The step
+* is held under 0.5 ns, so that the latch's regeneration is integrated truly.
 .param step=0 t_open=2u t_step=2.5u t_strobe=3u
 .csparam half_vdd={vdd/2}
 
@@ -47,7 +48,7 @@ while trials < 14
   let middle = (low + high) / 2
   alterparam step = $&middle
   reset
-  tran 5n 3.45u
+  tran 0.1n 3.45u 0 0.5n
   meas tran decision find v(cmpout) at=3.4u
   meas tran difference find v(top) at=2.99u
   meas tran reference find v(xdut.inn) at=2.99u
