@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from cayro import design
-from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error,
+from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error, decision,
                            first_crossing, ideal_code, settling_time, tail_amplitude, value_at,
                            worst)
 from cayro.waveform import Waveforms, stimulus
@@ -239,3 +239,43 @@ def test_converter_worst_error_in_either_order(order):
 def test_converter_with_a_missing_or_garbled_input_fails(codes, ideals):
     with pytest.raises((ValueError, TypeError)):
         converter_error(codes, ideals)
+
+
+def latch(resolve_ns, high, out_start, vdd=1.8):
+    """A strobe at 100 ns whose latch pair splits at resolve_ns after it, read at 600 ns."""
+    t = np.linspace(0, 700e-9, 7001)
+    after = t >= (100 + resolve_ns) * 1e-9
+    rising = np.where(after, vdd, 0.0)
+    plus, minus = (rising, np.zeros_like(t)) if high else (np.zeros_like(t), rising)
+    out = np.where(t < 100e-9, out_start, 0.0)
+    out = np.where(after, vdd if high else 0.0, out)
+    return t, out, plus, minus
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_decision_time_of_a_clean_decision(high):
+    t, out, plus, minus = latch(40, high, out_start=0.0 if high else 1.8)
+    right, elapsed = decision(t, out, plus, minus, 100e-9, 600e-9, 1.8, high)
+    assert right
+    assert elapsed == pytest.approx(40e-9, abs=0.2e-9)
+
+
+def test_an_unresolved_strobe_is_wrong_even_where_the_output_looks_right():
+    t = np.linspace(0, 700e-9, 7001)
+    flat = np.full_like(t, 0.3)
+    right, elapsed = decision(t, np.zeros_like(t), flat, flat, 100e-9, 600e-9, 1.8, False)
+    assert not right and elapsed is None
+
+
+def test_a_decision_of_the_wrong_sign_is_wrong():
+    t, out, plus, minus = latch(40, high=False, out_start=1.8)
+    right, _ = decision(t, out, plus, minus, 100e-9, 600e-9, 1.8, True)
+    assert not right
+
+
+def test_strobe_steps_file_matches_its_generator(tmp_path, monkeypatch):
+    import tools.strobe_steps as generator
+    committed = generator.TARGET.read_text()
+    monkeypatch.setattr(generator, "TARGET", tmp_path / "strobe_steps.spice")
+    generator.main()
+    assert (tmp_path / "strobe_steps.spice").read_text() == committed
