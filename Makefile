@@ -8,14 +8,29 @@ CELLS := cayro_tia cayro_idac cayro_bias cayro_comparator cayro_capdac
 XSCHEM_RC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/cayro_sar_cosim.so
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= python3
+RUN ?= build/signoff/cayro/spec
 
-.PHONY: all netlist cosim sim test crossings clean layout logic flow
+# The benches' scripts run as python3, so the project's environment comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all netlist cosim sim test crossings clean layout logic flow plots venv
 
 all: netlist cosim layout
 
+# Make the project's Python environment from the pinned packages
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # Run the whole channel at typical and print its code
-sim: all
+sim: all venv
 	signoff sim signoff/cayro.toml channel --corner tt
 
 # Run the SAR logic bench and reset test in Icarus
@@ -23,7 +38,7 @@ logic:
 	signoff sim signoff/cayro.toml logic_bench logic_reset --corner tt --out build/logic
 
 # Check the measurement code, then sign off every configuration and show what is still open
-test: all
+test: all venv
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	signoff run signoff/cayro.toml || status=1; \
@@ -33,6 +48,11 @@ test: all
 	cat signoff/pending; \
 	exit $$status
 
+# Draw the README's plots from a whole run, and each drawn cell's layout
+plots: venv layout
+	$(PYTHON) tools/plot_results.py $(RUN) doc
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) tools/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png; done
+
 # Route and time the SAR logic in the stock flow, into build/flow
 flow:
 	sh flow/run.sh
@@ -40,7 +60,7 @@ flow:
 # Run each block's shortest bench at the five corner crossings and tabulate them
 CROSSING_CORNERS := ff_lv_hot_rclow,ss_lv_cold_rclow,ff_hv_hot_rchigh,ss_lv_hot_rchigh,ff_hv_cold_rclow
 CROSSING_BENCHES := startup vi_loop loop wake noise powerdown testmode adc
-crossings: all
+crossings: all venv
 	mkdir -p build && git rev-parse --short HEAD > build/crossings.commit
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 --out build/crossings | tee build/crossings.log

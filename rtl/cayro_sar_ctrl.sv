@@ -22,6 +22,11 @@ module cayro_sar_ctrl #(
     localparam int LAST_CYCLE = HOLD_CYCLE + REPEAT_CYCLES - 1;
     localparam int RESULT_CYCLE = HOLD_CYCLE + 11;
 
+    // The array's drivers take the first trial while it tracks, so that none
+    // switches at the hold edge and the charge left on TOP is the same after
+    // every code
+    localparam logic [9:0] FIRST_TRIAL = 10'b10_0000_0000;
+
     logic       pd_meta, pd_sync;
     logic       running;
     logic [6:0] cycle;
@@ -71,17 +76,16 @@ module cayro_sar_ctrl #(
             rstsw <= 1'b1;
             hold <= 1'b0;
             bitphase <= 1'b0;
-            code <= '0;
+            code <= FIRST_TRIAL;
         end else if (pd_sync) begin
             rstsw <= 1'b1;
             hold <= 1'b0;
             bitphase <= 1'b0;
-            code <= '0;
+            code <= FIRST_TRIAL;
         end else begin
             rstsw <= running ? (cycle_next < 7'(RELEASE_CYCLE)) : 1'b1;
             if (running && cycle_next == 7'(HOLD_CYCLE)) begin
                 hold <= 1'b1;
-                code <= 10'b10_0000_0000;
             end else if (running && cycle_next > 7'(HOLD_CYCLE) && cycle_next < 7'(RESULT_CYCLE)) begin
                 bitphase <= 1'b1;
                 if (cycle_next > 7'(HOLD_CYCLE + 1)) begin
@@ -91,6 +95,7 @@ module cayro_sar_ctrl #(
             end else if (running && cycle_next == 7'(RESULT_CYCLE)) begin
                 hold <= 1'b0;
                 bitphase <= 1'b0;
+                code <= FIRST_TRIAL;
             end
         end
     end

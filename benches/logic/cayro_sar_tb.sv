@@ -179,6 +179,8 @@ module cayro_sar_tb;
             step();
             check(done === 1'b0, $sformatf("%s: DONE high at cycle %0d", label, cycle));
             check(d === d_before, $sformatf("%s: D %0d before the result at cycle %0d", label, d, cycle));
+            check(toprst === 1'b0 || trial_code() == 512,
+                  $sformatf("%s: trial code %0d while tracking at cycle %0d", label, trial_code(), cycle));
         end
         step();
         check(done === 1'b1, $sformatf("%s: DONE low at cycle %0d", label, cycle));
@@ -196,6 +198,8 @@ module cayro_sar_tb;
         repeat (REPEAT - 1) begin
             step();
             check(d === d_before, $sformatf("%s: D changed early at cycle %0d", label, cycle));
+            check(toprst === 1'b0 || trial_code() == 512,
+                  $sformatf("%s: trial code %0d while tracking at cycle %0d", label, trial_code(), cycle));
             check(done === 1'b1, $sformatf("%s: DONE low at cycle %0d", label, cycle));
         end
         step();
@@ -204,14 +208,14 @@ module cayro_sar_tb;
         check(strobes_in_last == 10, $sformatf("%s: %0d strobes", label, strobes_in_last));
     endtask
 
-    // Outputs while the sequencer is held in reset
+    // Outputs while the sequencer is held in reset; the drivers hold the first trial
     task automatic check_idle(input string label, input bit cleared);
         check(rstsw === 1'b1, $sformatf("%s: RSTSW low", label));
         check(toprst === 1'b1, $sformatf("%s: TOPRST low", label));
         check(track === 1'b1, $sformatf("%s: TRACK low", label));
         check(cmpclk === 1'b0, $sformatf("%s: CMPCLK high", label));
         check(done === 1'b0, $sformatf("%s: DONE high", label));
-        check(therm === 31'd0 && lsb === 5'd0, $sformatf("%s: trial code %0d", label, trial_code()));
+        check(therm === 31'h0000_ffff && lsb === 5'd0, $sformatf("%s: trial code %0d", label, trial_code()));
         if (cleared)
             check(d === 10'd0, $sformatf("%s: D %0d not cleared", label, d));
     endtask
