@@ -137,3 +137,38 @@ The first transistor circuit was run at the three corners, at five crossings of 
      - moderate
      - Larger DAC units first, then the boost compensation and the reset-switch release cycle, with wake_time kept 4 us under its limit, and the ADC held to 0.5 LSB per code.
      - ``testmode`` 3 sigma, ``vi_loop`` and ``wake`` at every corner.
+   * - 23
+     - At ss_cold the comparator kept bit 1 of an input at code 100.5 in 2 of 6 conversions, and codes moved with the history, the solver and the step cap.
+     - serious
+     - The decisions were the simulator's: a latch integrated in steps longer than its regeneration time constant comes out with either sign. The benches that convert hold the step short at every strobe, the latch tail is strong enough to decide in tens of ns, and the output latch is cleared at each strobe until the latch decides. The first trial now sits on the array's drivers through tracking, so no driver switches at the hold edge.
+     - ``comparator`` bench (``comparator_decision_time`` and ``comparator_wrong_decisions`` rows), the adc bench's history cases (``adc_history`` row), ``adc_code_error`` at every corner, and the logic bench's check of the trial code while the array tracks.
+   * - 24
+     - The pending reason of adc_code_error called part of each miss the rounding of midpoint inputs, while the converter truncates and each 1-LSB miss is a transition moved by half an LSB or more.
+     - moderate
+     - The reason was removed with the miss.
+     - ``signoff/pending``.
+   * - 25
+     - At ff 1.62 V 125 C the test-mode difference over 16 samples spanned 251 to 259, one sample outside the stretch window.
+     - moderate
+     - The comparator repair of row 23.
+     - Not rerun at that crossing with the repaired comparator (``make crossings`` was not run for this landing).
+   * - 26
+     - In the wake runs at ff_hot the error hovered at 0.1 to 0.3 mV from 15 us to 45 us, so wake_time hung on that tail.
+     - moderate
+     - The V-to-I amplifier's boost loads are switched at their gates, so no source floats and creeps after the boost.
+     - ``wake`` bench tail figure (``wake_tail`` row) at every corner, from a test-mode copy of the path.
+   * - 27
+     - Extraction puts about 5 % of a MIM's value beside it as plate-edge parasitics, and the bridge's edge joins TOP and the LSB node.
+     - serious
+     - The model reads every capacitor on TOP and the LSB node from the extraction, adds one between them to the bridge, weighs a bottom-plate net as C_L a + Cb b, adds one to a fixed net to the node's stray, and fails on any other.
+     - Known-answer tests in ``tests/test_model.py`` and ``capdac_dnl`` on the extracted array in ``signoff/cayro_capdac.toml``.
+   * - 28
+     - capdac_term_missing and idac_boost_comp_missing patch schematics, so each stops acting once its cell is drawn.
+     - serious
+     - capdac_term_missing moved into the CAPDAC's layout script. idac_boost_comp_missing stays on the DAC's schematic while the DAC is not drawn.
+     - The ``[[fault]]`` entries of ``signoff/cayro.toml`` and ``signoff/cayro_capdac.toml``.
+   * - 29
+     - A planted fault in the drawn comparator is needed once it is extracted.
+     - moderate
+     - The INN capacitor drawn a size short in the comparator's layout script.
+     - ``lvs`` in ``signoff/cayro_comparator.toml``.

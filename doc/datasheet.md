@@ -46,6 +46,10 @@ Cycle 0 is the first rising CLK edge after the two-flop synchroniser has seen PD
 
 Discard the first D update after a change of ZA or TEST, because the change can land late in the tracking window while DONE stays high. Read the second update after the change (64 cycles later), or restart the channel through PD.
 
+PD passes through the same two-flop synchroniser when it rises, so the sequencer stops on the second rising CLK edge after PD goes high. A conversion whose result is due within those two cycles completes: D takes the new result and DONE pulses high for one cycle while PD is already high, then falls. A conversion in flight further from its result is abandoned, and D keeps the last complete result.
+
+The sensor current must be steady through the tracking window. VOUT follows a change of the sensor current with the amplifier's closed-loop settling, whose time constant after the reset switch opens is 0.87 us at tt, 3.12 us at ss_cold and 1.85 us at ff_hot in the model (`model_agree`, whole run at 3fc97e2). At those time constants a full-range step (250 mV at VOUT) settles to half an LSB in 6.9 time constants, so a change later than cycle 31 at tt, 16 at ss_cold and 25 at ff_hot is not settled at the hold (cycle 38). A sensor step is slower than that release: a 25 % step at cycle 30 of tracking at tt converted to 469 against 449 when settled (VOUT 10 mV short at the hold, a channel run at the third design review). Treat the code of a conversion during which the sensor moved as unusable, as after a change of ZA or TEST.
+
 ## Tester procedure
 
 1. Set TEST high and ZA to 128, release PD and read D when DONE rises.

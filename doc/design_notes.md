@@ -108,6 +108,12 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 **Preamplifier kept.** The comparator now has a static preamplifier with resistor loads in front of the latch. The W 8 L 18 pair became a W 36 L 4 pair of the same area, on a 2 uA tail that mirrors the amplifier's W 4 L 2 bias diode (the IBP port, on ib_tia in the channel), so its current follows the bias bank and stops in power-down. Each drain sees a 290 kOhm res_xhigh_po load to VSS, and a PMOS latch pair of W 8 L 2 reads the two drains at about 0.25 V. The TOP and INN nodes therefore see a pair whose source and drains hardly move at a strobe. The first cut kept the L 18 pair, which sat in strong inversion at W/L 0.44 and gave a gain of only 1.9 (an operating-point deck of the comparator alone at tt, 1 uA into the diode). In mismatch the offset then spread 8.7 LSB (sigma, 15 of 16 testmode samples) with codes up to 16.5 LSB from the sampled VOUT, because the W 4 L 1 latch pair's offset reached the input almost undivided. The W 36 L 4 pair runs in weak inversion with a gain of 4.1, and the latch pair grew to 16 um2. In `signoff sim signoff/cayro.toml testmode --corner tt --samples 16` (extracted amplifier) the offset sigma is 4.8 LSB, every code lies within 7.84 LSB of its sampled VOUT, and the error at code 768 less the error at code 512 has a standard deviation of 0.45 LSB (at most 0.91 LSB), against 2.8 LSB before. The comparator draws 2 uA more than before.
 
+**Decisions that depended on the time step.** At review the ADC alone kept a wrong bit at ss_cold in 2 of 6 identical conversions, with TOP 561 uV above INN before the strobe, and codes moved with the solver and the step cap. The comparator bench (`benches/comparator.sp`, comparator alone) showed the same: with a 5 ns step cap the trip point of a second strobe moved by up to 5 LSB with the decision before it at ff_hot, and came out differently after a one-device edit of the netlist. With the step held under 1 ns the same circuit gave one trip point within 0.03 LSB at every corner, whatever came before. The latch regenerates with a time constant of a few ns, and an implicit integration step longer than about twice that time constant gives the growing difference the wrong sign, so the decision was the simulator's. Gear integration did not help, and `trtol=1` or `reltol=1e-4` left errors of 0.1 to 0.2 LSB and did not shorten the steps in the adc bench. The benches that convert now include `benches/strobe_steps.spice` (written by `tools/strobe_steps.py`), a source whose breakpoints every 2 ns through the first 60 ns of each bit cycle's strobe hold the step short where the latch decides, and leave it free elsewhere. The comparator bench holds its step under 0.5 ns throughout. With the breakpoints, the adc bench's history cases at ss_cold gave the same 17 codes and sampled inputs under KLU with a 20 ns cap, under KLU with a 40 ns cap and under the default solver with a 20 ns cap (`signoff sim` of `adc` with `--at half=3`, copies of the deck for the other two, schematic comparator and drawn CAPDAC). The adc bench now runs with a 40 ns cap.
+
+**Slow latch and an output latch that could keep a decision.** The weak L 8 latch tail made the latch decide 20 uV at TOP in 187 ns at ss_cold, within the 250 ns left before the logic reads it but with little margin, and the set-reset latch kept its state through any strobe whose outputs did not both cross its threshold. Its NOR inputs also loaded the two latch outputs differently, by the state it held. The tail became W 1 L 0.5, so the same decision takes 42 ns at ss_cold, 10 ns at tt and 5 ns at ff_hot (`signoff sim signoff/cayro.toml comparator --corner tt,ss_cold,ff_hot`, schematic). Each latch output now drives one matched inverter, and a NAND latch behind them is cleared from the start of every strobe until the latch decides (UNDEC, from CLKC ahead of the three-inverter clock buffer, so it lets go before the latch resets). A strobe that never resolves therefore reads low and never repeats the decision before it. The preamplifier keeps the stronger latch's kick off TOP and INN.
+
+**History left on TOP at the hold.** With the comparator repaired, one of the adc bench's history pairs still disagreed at ff_hot (inputs 0.17 LSB below the carry at code 480 read 480 after code 20 and 479 after code 1000). TOP less INN at the first strobe was 40 to 60 uV higher after the high input, with the same VOUT and the same TOP and INN before the hold. The logic loaded the first trial into the array's drivers on the same edge that opened the top-plate resets, so the number of drivers that switched, and their kick onto the bottom plates through the track switches, followed the previous code while TOP was being released. The logic now loads the first trial at the result of each conversion and in reset, so the drivers hold it through tracking and none switches at the hold edge. The two first-strobe differences now agree within 1.2 uV, every history pair agrees at tt and ff_hot, and the nominal ADC offset moved from -0.46 to -0.26 LSB (`signoff sim signoff/cayro.toml adc --corner tt,ff_hot --at half=3`). The logic bench checks the trial code while the array tracks.
+
 ## CAPDAC layout
 
 **Last run's view drawn over.** The second run of the layout script loaded the `cayro_capdac.mag` that the first had written and placed every device again on top of it, so Magic's DRC found thousands of errors. The script now deletes its own view before it loads the cell, and `make layout` removes the cell's `.mag` and `.gds` before the run rather than the whole folder, so that the two drawn cells can be built one after the other.
