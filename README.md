@@ -82,7 +82,7 @@ The plots are drawn by `tools/plot_results.py` from the run folders of the same 
 
 ## Use
 
-You need ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netgen, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys, GNU make, Python 3 with numpy and pytest, the SKY130 PDK in `$PDK_ROOT`, and `signoff`, the sign-off command that the project relies on. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which `make test` prints.
+You need ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netgen, OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys, GNU make, Python 3 with its venv module, the SKY130 PDK in `$PDK_ROOT`, and `signoff`, the sign-off command that the project relies on. The Makefile makes its own Python environment in `build/venv` from `requirements.txt` (numpy, pytest and matplotlib, pinned), and runs the benches' scripts from it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which `make test` prints.
 
 | Command | What it does |
 |---|---|
@@ -91,8 +91,9 @@ You need ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netge
 | `make logic` | Runs the SAR logic bench and the reset test in Icarus (see Logic). |
 | `make flow` | Synthesises, places, routes and times the SAR logic in the stock OpenROAD flow (`flow/run.sh`) and prints its violations, slack and power. The work area is `build/flow`. |
 | `make crossings` | Runs each block's shortest bench at the five crossings of supply, temperature and passive corners (`benches/crossings.toml`) and writes `doc/crossings.md`. It is not part of CI. |
+| `make plots` | Draws the README's result plots from the folders of a whole `signoff run signoff/cayro.toml` (`RUN=build/signoff/cayro/spec`) and a PNG of each drawn cell's layout. |
 
-`.ci/run` installs what these use (make, numpy, pytest) and runs `make test`.
+`.ci/run` installs what these use (make, and python3-venv where the system's Python lacks it) and runs `make test`.
 
 ## Ports
 
@@ -330,7 +331,7 @@ The 17 codes of the adc run are the same in both. The sampled capacitance grows 
 | `layout/` | Magic scripts that draw the amplifier core and the CAPDAC |
 | `flow/` | Design configuration, constraints and run script of the SAR logic in the stock OpenROAD flow |
 | `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png` and `doc/cayro_capdac_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
-| `tools/plot_results.py`, `tools/plot_datasheet.py` | Draw the README's and the datasheet's plots from the run folders of a whole signoff run and print the datasheet's current table (they need matplotlib, which CI does not install) |
+| `tools/plot_results.py`, `tools/plot_datasheet.py` | Draw the README's and the datasheet's plots from the run folders of a whole signoff run and print the datasheet's current table (`make plots` runs them in the project's environment) |
 | `tools/datasheet_table.py` | Prints the datasheet's table of specification rows from a whole run's `values.csv` |
 | `doc/` | Datasheet, design review table and design notes |
 
