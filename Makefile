@@ -75,7 +75,7 @@ $(COSIM): rtl/cayro_sar_ctrl.sv rtl/cayro_sar_cosim.sv
 cosim: $(COSIM)
 
 # Draw each laid-out cell in Magic from its script
-LAYOUTS := cayro_tia cayro_capdac
+LAYOUTS := cayro_tia cayro_capdac cayro_comparator
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl

@@ -38,9 +38,6 @@ C {devices/lab_pin.sym} 120 -260 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 340 -260 0 0 {name=l7 sig_type=std_logic lab=VDD}
 N -60 -260 0 -260 {lab=INP}
 N 0 -260 80 -260 {lab=INP}
-C {devices/capa.sym} 0 -230 0 0 {name=C_winp value=2f m=1}
-T {wire estimate} -80 -180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 0 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 N 120 -230 120 -170 {lab=PXP}
 N 340 -230 340 -170 {lab=PXN}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l9 sig_type=std_logic lab=PXP}
@@ -56,7 +53,6 @@ C {devices/lab_pin.sym} 340 -110 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {reference input} 460 -400 0 0 0.3 0.3 {}
 N 380 -260 600 -260 {lab=INN}
 N 600 -260 700 -260 {lab=INN}
-N 700 -260 800 -260 {lab=INN}
 C {devices/lab_pin.sym} 480 -260 0 0 {name=l15 sig_type=std_logic lab=INN}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -200 0 0 {name=Mrinn W=0.42 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {copy of the TOP reset switch} 460 -360 0 0 0.2 0.2 {}
@@ -69,9 +65,6 @@ N 600 -140 640 -140 {lab=VREFA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -230 0 0 {name=Cinn model=cap_mim_m3_1 W=20.27 L=20.27 MF=1 spiceprefix=X}
 T {834 fF, equals 32 Cu plus the TOP wire less the INN wire} 680 -110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 -200 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 800 -230 0 0 {name=C_winn value=5f m=1}
-T {wire estimate} 780 -180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 800 -200 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {latch} 1000 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -480 0 0 {name=Mtail W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {latch tail, strong so the latch regenerates within tens of ns at ss_cold;} 1000 -580 0 0 0.2 0.2 {}
@@ -155,14 +148,6 @@ N 1220 -190 1360 -190 {lab=OUTP}
 C {devices/lab_pin.sym} 1400 -160 0 1 {name=l47 sig_type=std_logic lab=CKB}
 C {devices/lab_pin.sym} 1360 -160 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1360 -130 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 900 40 0 0 {name=C_woutm value=2f m=1}
-T {wire estimate} 860 90 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 900 10 0 0 {name=l50 sig_type=std_logic lab=OUTM}
-C {devices/lab_pin.sym} 900 70 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1340 40 0 0 {name=C_woutp value=2f m=1}
-T {wire estimate} 1300 90 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1340 10 0 1 {name=l52 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1340 70 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {output latch} 2000 -700 0 0 0.3 0.3 {}
 T {Each latch output drives one inverter, so both see the same load whatever the latch holds.} 2000 -670 0 0 0.2 0.2 {}
 T {UNDEC clears Q from the start of every strobe until the latch decides, so a strobe} 2000 -650 0 0 0.2 0.2 {}
