@@ -71,22 +71,23 @@ proc gen {device name cx cy args} {
 
 # Tracks above the device row (sources, drains, the upper pair row) and
 # below it (gates and the lower pair row). The preamplifier's nets lie next
-# to the devices and the logic's farthest from them. Each latch net has
-# tracks beside it that do not reach its span, so that the two sides of the
-# latch see the same load and no clock line.
+# to the devices and the logic's farthest from them. INP and INN, and each
+# pair of latch nets, have mirrored neighbours, tracks that do not reach
+# their span or empty slots (-), because a fF of difference between XP and
+# XN or between OUTP and OUTM moves the trip point by several LSB.
 array set track {}
 array set span {}
 set pitch 0.9
 set y 15.5
-foreach net {INP PTAIL INN PXP PXN XP VREFA XN UN1 TAIL UN2 OUTP OUTM QN1 VSS VDD
-             CKB CK1 CK2 RSTB RST OUTPB OUTMB UNDEC Q QB QBN1 QBN2 QBN3 OUT} {
+foreach net {PXN UN1 INP PTAIL INN UN2 PXP - XP VREFA XN - - TAIL - - OUTP OUTM - -
+             VSS VDD CKB CK1 CK2 RSTB RST OUTPB OUTMB UNDEC Q QN1 QB QBN1 QBN2 QBN3 OUT} {
     set track(up,$net) $y
     set y [expr {$y + $pitch}]
 }
 set uptop [expr {$y - $pitch}]
 set y -15.5
-foreach net {INP PTAIL IBP PXP OUTM OUTP PXN INN CKB CLKC CK1 CK2 TOPRST RSTB
-             OUTPB OUTMB UNDEC Q QB RST} {
+foreach net {PXN OUTM INP PTAIL INN OUTP PXP - - TOPRST CLKC CKB CK1 CK2 RSTB
+             OUTPB OUTMB UNDEC Q QB RST IBP} {
     set track(dn,$net) $y
     set y [expr {$y - $pitch}]
 }
@@ -189,7 +190,7 @@ mos pfet_01v8 Mcpp 2 0.5 1 93.6 0 XP OUTM OUTP
 mos pfet_01v8 Mcpn 2 0.5 1 96.1 0 OUTP XN OUTM
 rect nwell 66.0 -3.0 97.5 4.3
 tap nsd 66.4 3.3 97.3 3.8
-stub up VDD 97.0 3.55
+stub up VDD 66.55 3.55
 
 # Draw the latch resets and the cross-coupled NMOS pair, mirrored
 foreach {name w l cx s d g} {
@@ -245,7 +246,8 @@ set right [expr {$x}]
 
 # Place RLP (P) and RLN (N) as six series segments each, interdigitated in one
 # row of 16 with two dummies at each end: D D P N N P P N N P P N N P D D
-set rx 35.0
+# Each output drop falls between two of the pair's stubs
+set rx 33.615
 set ry [expr {$uptop + 1.0 + 21.7}]
 gen res_xhigh_po_1p41 RA $rx $ry l 33.82 nx 16 guard 1
 proc rpos {i} { global rx; return [expr {$rx + ($i - 7.5)*1.89}] }
@@ -301,6 +303,16 @@ foreach net {VDD VSS INP VREFA} { reach up $net [expr {$left + 0.3}] }
 reach dn IBP [expr {$left + 0.3}]
 foreach net {CLKC TOPRST} { reach dn $net [expr {$right - 0.3}] }
 reach up OUT [expr {$right - 0.3}]
+
+# Give both nets of each matched pair tracks of the same length
+foreach {a b} {PXP PXN XP XN OUTP OUTM} {
+    foreach ch {up dn} {
+        if {![info exists span($ch,$a)] || ![info exists span($ch,$b)]} continue
+        set both [concat $span($ch,$a) $span($ch,$b)]
+        set span($ch,$a) [list [tcl::mathfunc::min {*}$both] [tcl::mathfunc::max {*}$both]]
+        set span($ch,$b) $span($ch,$a)
+    }
+}
 
 # Draw the tracks
 foreach key [array names span] {
