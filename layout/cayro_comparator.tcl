@@ -314,6 +314,12 @@ foreach {a b} {PXP PXN XP XN OUTP OUTM} {
     }
 }
 
+# Lengthen the lighter track of two pairs to even out the loads that the
+# layout leaves unequal
+foreach {key length} {dn,OUTM 13.0 up,XP 5.5} {
+    lset span($key) 1 [expr {[lindex $span($key) 1] + $length}]
+}
+
 # Draw the tracks
 foreach key [array names span] {
     lassign [split $key ,] ch net
