@@ -87,7 +87,7 @@ You need ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netge
 | Command | What it does |
 |---|---|
 | `make sim` | Netlists the schematics, builds the logic for d_cosim, draws the amplifier and CAPDAC layouts, and runs the whole channel at typical. It prints the code, its ideal value, the time to a valid code and the supply current. |
-| `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample, `signoff run signoff/cayro_tia.toml` on the drawn amplifier and `signoff run signoff/cayro_capdac.toml` on the drawn CAPDAC, then prints `signoff/pending`. |
+| `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample, `signoff run signoff/cayro_tia.toml` on the drawn amplifier and `signoff run signoff/cayro_capdac.toml` on the drawn CAPDAC and `signoff run signoff/cayro_comparator.toml` on the drawn comparator, then prints `signoff/pending`. |
 | `make logic` | Runs the SAR logic bench and the reset test in Icarus (see Logic). |
 | `make flow` | Synthesises, places, routes and times the SAR logic in the stock OpenROAD flow (`flow/run.sh`) and prints its violations, slack and power. The work area is `build/flow`. |
 | `make crossings` | Runs each block's shortest bench at the five crossings of supply, temperature and passive corners (`benches/crossings.toml`) and writes `doc/crossings.md`. It is not part of CI. |
@@ -316,6 +316,39 @@ Before the CAPDAC got its layout key in `signoff/cayro.toml`, these benches were
 
 The 17 codes of the adc run are the same in both. The sampled capacitance grows by about 440 fF, the capacitance of the bottom-plate tracks and the VOUT line to nets that hold still, which the amplifier now drives while tracking, and the amplifier loses 0.8 degrees of phase margin at tt. The wake bench, which sees the same load, was not rerun. The sampling bench reads the charge through the top-plate resets at the array's own VREFA source (`c_reset_ff`), because the extraction renumbers the reset switch that it used to probe.
 
+## Comparator layout
+
+The comparator is drawn by `layout/cayro_comparator.tcl` in the same way as the amplifier and the CAPDAC, and `make layout` writes `build/layout/cayro_comparator.mag` and `build/layout/cayro_comparator.gds`.
+
+![cayro_comparator layout](doc/cayro_comparator_layout.png)
+
+The devices sit in one row. From the left they are the INN reset switch, the preamplifier pair, the preamplifier and latch tails with the latch input pair and the cross-coupled PMOS pair in one well on VDD, the latch resets with the cross-coupled NMOS pair, and the logic row, far from INP and INN. The logic row holds the clock and TOPRST buffers, the matched output buffers, UNDEC, the NAND latch and the output driver, with the p-devices in one well and the n-devices beside them. The preamplifier pair is split into 4.5 um fingers (two a position, eight a device), common centroid over two rows (ABBA over BAAB) with a dummy at each row end, in a well of its own inside a substrate guard ring. The well is tied to VDD, because the schematic puts the pair's bodies there. The latch input pair is interdigitated ABBA with its source and drain strips mirrored, and the cross-coupled pairs and the resets are mirrored about the middle of their group. Above the pair, RLP and RLN are each six series segments of 33.82 um (202.92 um in all), interdigitated in one row in the order P N N P P N N P P N N P, with two dummy segments at each end whose ends are tied to VSS. Cinn (20.27 um square, top plate on INN) sits left of the loads, beside the pair and not over it.
+
+Every net runs on a metal3 track above or below the device row. INP and INN, XP and XN, and OUTP and OUTM each have mirrored neighbours, which are empty slots or tracks that do not reach their span, and each matched pair has tracks of the same length. The OUTM and XP tracks are 13 um and 5.5 um longer than their spans, so that the extracted loads of OUTP and OUTM (39.0 fF each) and of XP and XN (16.9 fF each) agree. The analog ports (VDD, VSS, INP, VREFA and IBP) are labelled at the left edge and CLKC, TOPRST and OUT at the right edge. INN, PXP, PXN, OUTP, OUTM, TAIL and PTAIL are labelled inside.
+
+| Check (`signoff run signoff/cayro_comparator.toml` at commit 90976b3) | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS against `build/xschem/cayro_comparator.spice` | match |
+| Area (`cayro_comparator.area_um2`) | 27,053 um2 |
+| Extracted wiring capacitance (`cayro_comparator.wiring_fF`) | 1,073 fF |
+| INN wiring, of which about 42 fF is Cinn's plate edge to VSS | 93.7 fF |
+| INP wiring inside the comparator, which adds to TOP's load | 50.1 fF |
+
+The schematic allowed 5 fF for the INN wiring. The extraction gives 93.7 fF. About 42 fF of this is the plate-edge capacitance that Magic reports beside every MIM (about 5 % of Cinn), and the rest is mostly the pair's gate wiring, which INP carries as well. INN therefore carries about 44 fF, or 5 %, more than the schematic planned against TOP's load. Cinn was not resized. The comparator bench drives TOP from its own MIM, so it cannot show whether Cinn matches TOP's load.
+
+The drawn cell is judged in the comparator bench, which holds the comparator alone with a bench bias diode and a kit MIM for the array on TOP. The schematic figures were taken with the estimated wire loads in place:
+
+| Corner | `t_decide_ns`, schematic | `t_decide_ns`, drawn | `wrong_decisions`, schematic | `wrong_decisions`, drawn | `trip_lsb`, schematic | `trip_lsb`, drawn |
+|---|---|---|---|---|---|---|
+| tt | 10.4 | 32.5 | 0 | 0 | 0.057 | -4.06 |
+| ss_cold | 42.1 | 130.3 | 0 | 0 | 0.037 | -2.27 |
+| ff_hot | 5.3 | 17.5 | 0 | 0 | 0.057 | -6.32 |
+
+In `signoff/cayro.toml` the comparator has its layout key, and `signoff sim signoff/cayro.toml comparator --corner tt,ss_cold,ff_hot --samples 0 -j 2` gives the same drawn figures. The rows `comparator_decision_time` (at most 250 ns) and `comparator_wrong_decisions` (none) are met at every corner. The drawn cell's trip point lies 2 to 6 LSB below the schematic's, and this offset moves by several LSB for each fF of difference between the latch's two sides (see the design notes). Without the wire estimates the schematic itself makes one wrong decision at ff_hot (trip point 0.84 LSB, `signoff sim signoff/cayro_comparator.toml comparator --corner ff_hot --samples 0 --schematic`), so the 20 uV decision after a full-scale one has little margin at that corner.
+
+The layout fault `tests/faults/comparator_inn_cap_short.patch` draws Cinn 14.33 um a side, half its area. `make layout` still builds and DRC still passes, but LVS fails on the capacitor's size, so `signoff run signoff/cayro_comparator.toml` catches it.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -327,9 +360,9 @@ The 17 codes of the adc run are the same in both. The sampled capacitance grows 
 | `cayro/` | Python measurement code that the channel-level benches call after each run, and the channel model with its benches |
 | `tests/` | pytest tests of the measurement code and the model, and the planted faults in `tests/faults` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
-| `layout/` | Magic scripts that draw the amplifier core and the CAPDAC |
+| `layout/` | Magic scripts that draw the amplifier core, the CAPDAC and the comparator |
 | `flow/` | Design configuration, constraints and run script of the SAR logic in the stock OpenROAD flow |
-| `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png` and `doc/cayro_capdac_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
+| `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png`, `doc/cayro_capdac_layout.png` and `doc/cayro_comparator_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
 | `tools/plot_results.py`, `tools/plot_datasheet.py` | Draw the README's and the datasheet's plots from the run folders of a whole signoff run and print the datasheet's current table (they need matplotlib, which CI does not install) |
 | `tools/datasheet_table.py` | Prints the datasheet's table of specification rows from a whole run's `values.csv` |
 | `doc/` | Datasheet, design review table and design notes |

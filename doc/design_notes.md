@@ -126,6 +126,24 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 **Sampling bench probed a renumbered device.** `benches/sampling.sp` measured the charge through the TOP reset from the current of `@m.x1.xmrtop`, which the extraction renumbers, so the run gave no value. The array's VREFA now has its own source in the bench, and `c_reset_ff` is the charge through both top-plate resets.
 
+## Comparator layout
+
+**INN coupled to INP.** In the first extraction the INP and INN tracks lay side by side in both channels along the whole pair, and 10.7 fF joined the two inputs. PTAIL now runs between them.
+
+**Trip point beyond the search range.** With the first track order the drawn comparator's trip point lay beyond the bench's 32 LSB search bound at tt and ff_hot and at 12.5 LSB at ss_cold. Each corner then missed one of the two decisions next to the trip point, so `t_decide_ns` read 500 ns. LVS matched, so the cause lay in the wiring. The extraction put CKB 7.3 fF on OUTP against 1.1 fF on OUTM and CLKC 7.5 fF on OUTM alone, because both clocks ran on tracks next to the latch outputs. TAIL had 4.9 fF on XP against 1.3 fF on XN, because the latch pair's strips put TAIL next to XP's drain twice. The fixes, in the order tried, and the trip point at tt after each:
+
+| Change | `trip_lsb` at tt |
+|---|---|
+| First track order | beyond 32 |
+| OUTP and OUTM next to tracks that do not reach their span, CKB's column moved away from theirs | 21.7 |
+| Latch pair strips mirrored, INP and INN with mirrored neighbours | 9.9 |
+| Matched nets on tracks of equal length | 3.46 |
+| Empty slots beside XP, XN, OUTP and OUTM, and the latch well's VDD tap column moved away from XN | 0.88 |
+
+The run with 0.88 LSB at tt still gave 5.4 LSB at ff_hot and missed the decision above the trip point there. XN was then 0.7 fF heavier than XP (16.9 against 16.2 fF) and OUTP 1.4 fF heavier than OUTM. The OUTM and XP tracks were lengthened by 13 um and 5.5 um, which evens out both totals. The trip point moved to -4.06, -2.27 and -6.32 LSB at tt, ss_cold and ff_hot, and every decision is right. The offset moves by several LSB for each fF of difference between the latch's two sides, and equal totals do not give a zero offset, because the couplings lie to nets that move differently. A lower offset needs a latch whose outputs see the same wiring by construction, for example two mirrored halves with their own tracks, and is left open.
+
+**Fault that left Cinn floating.** The first fault patch changed only the capacitor's size, but the script reached the bottom plate at a fixed offset from the centre, so the smaller capacitor would also have lost its VSS connection. The script now computes the bottom-plate drop from the capacitor's side, so that the patch halves the capacitor and changes nothing else.
+
 ## Model
 
 **Noise deck at 27 C.** Run through the model's header at tt and 27 C, the noise deck found a false operating point (VOUT at -0.25 V, `op_in_rails = 0`) and printed 0.014 mV. The row itself runs at 125 C, where the operating point is sound. The model now runs the deck at 125 C with a copy of the corner's header, fails when `op_in_rails` is not 1, and states its noise term as the 125 C `.noise` estimate.
