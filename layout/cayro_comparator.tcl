@@ -91,7 +91,6 @@ foreach net {PXN OUTM INP PTAIL INN OUTP PXP - - TOPRST CLKC CKB CK1 CK2 RSTB
     set track(dn,$net) $y
     set y [expr {$y - $pitch}]
 }
-set dnlow [expr {$y + $pitch}]
 
 proc reach {ch net x} {
     global span
