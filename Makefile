@@ -44,6 +44,7 @@ test: all venv
 	signoff run signoff/cayro.toml || status=1; \
 	signoff run signoff/cayro_tia.toml || status=1; \
 	signoff run signoff/cayro_capdac.toml || status=1; \
+	signoff run signoff/cayro_comparator.toml || status=1; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
@@ -95,7 +96,7 @@ $(COSIM): rtl/cayro_sar_ctrl.sv rtl/cayro_sar_cosim.sv
 cosim: $(COSIM)
 
 # Draw each laid-out cell in Magic from its script
-LAYOUTS := cayro_tia cayro_capdac
+LAYOUTS := cayro_tia cayro_capdac cayro_comparator
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
