@@ -349,7 +349,7 @@ In `signoff/cayro.toml` the comparator has its layout key, and `signoff sim sign
 
 The layout fault `tests/faults/comparator_inn_cap_short.patch` draws Cinn 14.33 um a side, half its area. `make layout` still builds and DRC still passes, but LVS fails on the capacitor's size, so `signoff run signoff/cayro_comparator.toml` catches it.
 
-The drawn comparator moves the ADC's offset and error. The adc bench at tt (`signoff sim signoff/cayro.toml adc --corner tt --samples 0 -j 2` at commit 4ecbeb2) gives an offset of -3.97 and -4.34 LSB and an error of 0.56 and 0.87 LSB in its two halves, against -0.49 LSB and 0.005 LSB for the first half with the schematic comparator, so `adc_code_error` is now missed at tt as well. On a patched copy with the fault the same run gives -5.97 and -6.16 LSB of offset and 1.49 and 0.66 LSB of error. The bench fails with and without the fault, so it does not single the fault out, and only LVS catches it.
+The drawn comparator moves the ADC's offset and error. The adc bench at tt (`signoff sim signoff/cayro.toml adc --corner tt --samples 0 -j 2` at commit 4ecbeb2) gives an offset of -3.97 and -4.34 LSB and an error of 0.56 and 0.87 LSB in its two halves, against -0.50 LSB and 0.036 LSB in the first half with the schematic comparator (see the CAPDAC layout), so `adc_code_error` is now missed at tt as well. On a patched copy with the fault the same run gives -5.97 and -6.16 LSB of offset and 1.49 and 0.66 LSB of error. The bench fails with and without the fault, so it does not single the fault out, and only LVS catches it.
 
 ## Layout of the repository
 
