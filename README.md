@@ -87,7 +87,7 @@ You need ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netge
 | Command | What it does |
 |---|---|
 | `make sim` | Netlists the schematics, builds the logic for d_cosim, draws the amplifier and CAPDAC layouts, and runs the whole channel at typical. It prints the code, its ideal value, the time to a valid code and the supply current. |
-| `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample, `signoff run signoff/cayro_tia.toml` on the drawn amplifier and `signoff run signoff/cayro_capdac.toml` on the drawn CAPDAC and `signoff run signoff/cayro_comparator.toml` on the drawn comparator, then prints `signoff/pending`. |
+| `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample, `signoff run signoff/cayro_tia.toml` on the drawn amplifier and `signoff run signoff/cayro_capdac.toml` on the drawn CAPDAC, then prints `signoff/pending`. |
 | `make logic` | Runs the SAR logic bench and the reset test in Icarus (see Logic). |
 | `make flow` | Synthesises, places, routes and times the SAR logic in the stock OpenROAD flow (`flow/run.sh`) and prints its violations, slack and power. The work area is `build/flow`. |
 | `make crossings` | Runs each block's shortest bench at the five crossings of supply, temperature and passive corners (`benches/crossings.toml`) and writes `doc/crossings.md`. It is not part of CI. |
@@ -346,9 +346,11 @@ The drawn cell is judged in the comparator bench, which holds the comparator alo
 | ss_cold | 42.1 | 130.3 | 0 | 0 | 0.037 | -2.27 |
 | ff_hot | 5.3 | 17.5 | 0 | 0 | 0.057 | -6.32 |
 
-In `signoff/cayro.toml` the comparator has its layout key, and `signoff sim signoff/cayro.toml comparator --corner tt,ss_cold,ff_hot --samples 0 -j 2` gives the same drawn figures. The rows `comparator_decision_time` (at most 250 ns) and `comparator_wrong_decisions` (none) are met at every corner. The drawn cell's trip point lies 2 to 6 LSB below the schematic's, and this offset moves by several LSB for each fF of difference between the latch's two sides (see the design notes). Without the wire estimates the schematic itself makes one wrong decision at ff_hot (trip point 0.84 LSB, `signoff sim signoff/cayro_comparator.toml comparator --corner ff_hot --samples 0 --schematic`), so the 20 uV decision after a full-scale one has little margin at that corner.
+These drawn figures come from `signoff sim` of the comparator bench with the comparator's layout key set in a working copy of `signoff/cayro.toml`, and from `signoff run signoff/cayro_comparator.toml`, which ended in SIGNOFF PASS there with the schematic's wire estimates removed. Both comparator rows are met on the extraction at every corner, but the drawn cell's trip point lies 2 to 6 LSB below the schematic's, and this offset moves by several LSB for each fF of difference between the latch's two sides (see the design notes). Without the wire estimates the schematic itself makes one wrong decision at ff_hot (trip point 0.84 LSB), so the 20 uV decision after a full-scale one has little margin at that corner.
 
-The layout fault `tests/faults/comparator_inn_cap_short.patch` draws Cinn 14.33 um a side, half its area. `make layout` still builds and DRC still passes, but LVS fails on the capacitor's size, so `signoff run signoff/cayro_comparator.toml` catches it.
+With the drawn comparator in the channel, a `.ci/run` of commit cec9066 (stopped before its end) gave test-mode codes up to 13.5 LSB from their sampled VOUT in the 16 mismatch samples, against the 8 LSB of `adc_code_error_mismatch`. The channel therefore simulates the comparator's schematic, with its wire estimates, and the drawn comparator is not in `signoff/cayro.toml` or in CI. `signoff/pending` holds it as `comparator_drawn_in_channel` until the latch is redrawn as two mirrored halves with tracks of their own.
+
+The layout fault `tests/faults/comparator_inn_cap_short.patch` draws Cinn 14.33 um a side, half its area. `make layout` still builds and DRC still passes, but LVS fails on the capacitor's size, so `signoff run signoff/cayro_comparator.toml` catches it when it is run.
 
 The drawn comparator moves the ADC's offset and error. The adc bench at tt (`signoff sim signoff/cayro.toml adc --corner tt --samples 0 -j 2` at commit 4ecbeb2) gives an offset of -3.97 and -4.34 LSB and an error of 0.56 and 0.87 LSB in its two halves, against -0.50 LSB and 0.036 LSB in the first half with the schematic comparator (see the CAPDAC layout), so `adc_code_error` is now missed at tt as well. On a patched copy with the fault the same run gives -5.97 and -6.16 LSB of offset and 1.49 and 0.66 LSB of error. The bench fails with and without the fault, so it does not single the fault out, and only LVS catches it.
 
