@@ -170,5 +170,5 @@ The first transistor circuit was run at the three corners, at five crossings of 
    * - 29
      - A planted fault in the drawn comparator is needed once it is extracted.
      - moderate
-     - The INN capacitor drawn a size short in the comparator's layout script.
-     - ``lvs`` in ``signoff/cayro_comparator.toml``.
+     - The INN capacitor drawn at half its area in the comparator's layout script.
+     - ``lvs`` in ``signoff/cayro_comparator.toml``, which is not run in CI while the drawn comparator stays out of the channel (``signoff/pending``); no row of the whole run singles it out yet.
