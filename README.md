@@ -22,15 +22,15 @@ VOUT = VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, and code = 512 + 1024 (VOUT - VR
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 3fc97e2, unless the row says otherwise. In that run the amplifier (cayro_tia) is the extracted layout, with wiring capacitance, and the bias bank, current DAC, CAPDAC and comparator are schematics with estimated wire loads. signoff labels the transistor rows "met on the schematic" because some blocks in each bench are still schematics. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide.
+Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 3fc97e2, unless the row names the `.ci/run` of commit f7dbbb7. In the 3fc97e2 run the amplifier (cayro_tia) is the extracted layout, with wiring capacitance, and the bias bank, current DAC, CAPDAC and comparator are schematics with estimated wire loads. In the f7dbbb7 run the amplifier and the CAPDAC are extracted, and the bias bank, current DAC and comparator are schematics; rows that do not name it were not yet brought over from that run. signoff labels the transistor rows "met on the schematic" because some blocks in each bench are still schematics. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Stepped-sensor code error, whole channel (`function_typ`) | at most 12 LSB | 1 (code 449 for 448) | | | met |
 | PD release to a valid code, whole channel (`function`) | at most 60 us | 51.5 | 51.5 | 51.5 | met |
 | Active supply current (`active_current`) | at most 30 uA | 20.9 | | | met |
-| Wake-up to 0.25 mV, 250 nA step (`wake_time`) | at most 40 us | 23.7 | 32.6 | 20.0 | met, 7.4 us of margin at worst |
-| Wake-up, stretch | at most 20 us | 23.7 | 32.6 | 20.0 | missed (stretch) |
+| Wake-up to 0.25 mV, 250 nA step (`wake_time`) | at most 40 us | 25.2 | 34.0 | 17.6 | met, 6.0 us of margin at worst, `.ci/run` of f7dbbb7 |
+| Wake-up, stretch | at most 20 us | 25.2 | 34.0 | 17.6 | missed (stretch), `.ci/run` of f7dbbb7 |
 | Test-mode code difference (`test_code_diff`) | 248 to 264 LSB | 256 | 254 | 256 | met, also in the 252 to 260 stretch window |
 | Test-mode difference in mismatch | 248 to 264 LSB | 253 to 259 | | | met, also in the stretch window |
 | TIA phase margin, worst of TIA and follower states (`phase_margin`) | at least 55 deg | 84.6 | 87.8 | 79.7 | met |
@@ -45,7 +45,11 @@ Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.
 | Logic outputs unknown after reset (`logic_reset`) | 0 | 0 | | | met |
 | Logic routed by the stock flow, DRC and antenna violations (`flow_violations`) | 0 | 0 | | | met, see [Logic flow](#logic-flow) |
 | Logic slack at the slow and fast Liberty corners, 5 % derate (`flow_slack_slow`, `flow_slack_fast`) | at least 0 ns | 0.667 (slow), 0.229 (fast) | | | met, see [Logic flow](#logic-flow) |
-| ADC alone, worst error about its offset, two runs of 17 inputs (`adc_code_error`, own row) | at most 0.5 LSB | 0.09 | 2.00 | 1.04 | missed, in `signoff/pending` |
+| ADC alone, worst error about its offset, two runs of 17 inputs (`adc_code_error`, own row) | at most 0.5 LSB | 0.001 | 0.001 | 0.001 | met, `.ci/run` of f7dbbb7 |
+| ADC alone, history pairs whose codes differ, 4 pairs (`adc_history`, own row) | 0 | 0 | 0 | 0 | met, `.ci/run` of f7dbbb7 |
+| Comparator alone, decision 20 uV from its trip point (`comparator_decision_time`, own row) | at most 250 ns | 10.4 | 42.1 | 5.3 | met, `.ci/run` of f7dbbb7, schematic |
+| Comparator alone, wrong or unresolved decisions (`comparator_wrong_decisions`, own row) | 0 | 0 | 0 | 0 | met, `.ci/run` of f7dbbb7, schematic |
+| Wake-up tail after 25 us (`wake_tail`, own row) | at most 0.125 mV | 0.0028 | 0.0165 | 0.0033 | met, `.ci/run` of f7dbbb7 |
 | Test-mode codes against their sampled VOUT in mismatch (`adc_code_error_mismatch`, own row) | at most 8 LSB | 6.85 | | | met |
 
 The drawn amplifier's own configuration, `signoff run signoff/cayro_tia.toml` in the same `.ci/run`, ends in SIGNOFF PASS with no DRC error, an LVS match and `tia_phase_margin` of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot (worst of 54 cases each, extracted netlist). Its area is 29,618 um2. The whole `.ci/run` took 23.8 minutes on 8 cores.
