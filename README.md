@@ -50,7 +50,7 @@ Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.
 | Comparator alone, decision 20 uV from its trip point (`comparator_decision_time`, own row) | at most 250 ns | 10.4 | 42.1 | 5.3 | met, `.ci/run` of f7dbbb7, schematic |
 | Comparator alone, wrong or unresolved decisions (`comparator_wrong_decisions`, own row) | 0 | 0 | 0 | 0 | met, `.ci/run` of f7dbbb7, schematic |
 | Wake-up tail after 25 us (`wake_tail`, own row) | at most 0.125 mV | 0.0028 | 0.0165 | 0.0033 | met, `.ci/run` of f7dbbb7 |
-| Test-mode codes against their sampled VOUT in mismatch (`adc_code_error_mismatch`, own row) | at most 8 LSB | 6.85 | | | met |
+| Test-mode codes against their sampled VOUT in mismatch (`adc_code_error_mismatch`, own row) | at most 8 LSB | 8.11 | | | missed in one of 16 samples, in `signoff/pending`, `.ci/run` of f7dbbb7 |
 
 The drawn amplifier's own configuration, `signoff run signoff/cayro_tia.toml` in the same `.ci/run`, ends in SIGNOFF PASS with no DRC error, an LVS match and `tia_phase_margin` of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot (worst of 54 cases each, extracted netlist). Its area is 29,618 um2. The whole `.ci/run` took 23.8 minutes on 8 cores.
 
