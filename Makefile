@@ -98,7 +98,7 @@ cosim: $(COSIM)
 LAYOUTS := cayro_tia cayro_capdac cayro_comparator
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f build/layout/$*.mag $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; false)

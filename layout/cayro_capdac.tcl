@@ -1,5 +1,7 @@
 # cayro_capdac layout
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 set out [file normalize build/layout]
 file mkdir $out
 cd $out
@@ -8,129 +10,6 @@ cd $out
 file delete -force cayro_capdac.mag
 load cayro_capdac -force
 
-# Paint a box or a bar, all figures in um
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
-    paint $layer
-}
-
-proc hbar {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
-proc vbar {layer x y1 y2 w} { rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
-
-# Stack vias. A via1 pad is tall on a diffusion strip and wide on a gate contact.
-proc via1 {x y {shape tall}} {
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    if {$shape eq "tall"} { set dx 0.13; set dy 0.16 } else { set dx 0.18; set dy 0.13 }
-    foreach layer {m1 m2} { rect $layer [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}] }
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-    rect m2 [expr {$x-0.185}] [expr {$y-0.225}] [expr {$x+0.185}] [expr {$y+0.225}]
-    rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    foreach layer {m3 m4} { rect $layer [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}] }
-}
-
-# Draw a tap bar from diffusion up to metal1
-proc tap {diff x1 y1 x2 y2} {
-    set cont [expr {$diff eq "psd" ? "psc" : "nsc"}]
-    rect $diff $x1 $y1 $x2 $y2
-    rect $cont [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
-    rect li $x1 $y1 $x2 $y2
-    rect mcon [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-# Centre a generated cell's bounding box on cx, cy
-proc place {name cx cy} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$cx - ($x1+$x2)/400.0}]
-    set dy [expr {$cy - ($y1+$y2)/400.0}]
-    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
-    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
-    select clear
-}
-
-proc gen {device name cx cy args} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-    place $name $cx $cy
-}
-
-# Channels of horizontal metal3 tracks, one role a track. A net holds a
-# segment of its role's track over the span of its stubs, so local nets of
-# neighbouring units share a track.
-array set track {}
-array set span {}
-proc channel {ch y roles} {
-    global track
-    foreach role $roles {
-        set track($ch,$role) $y
-        set y [expr {$y + 0.8}]
-    }
-}
-
-proc reach {ch role net x} {
-    global span
-    set key $ch,$role,$net
-    if {![info exists span($key)]} { set span($key) [list $x $x]; return }
-    lassign $span($key) a b
-    set span($key) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
-}
-
-# Drop a terminal at x, y onto a track by a metal2 stub; end is {channel role net}
-proc stub {end x y {shape tall}} {
-    global track
-    lassign $end ch role net
-    set ty $track($ch,$role)
-    via1 $x $y $shape
-    vbar m2 $x $y $ty 0.2
-    via2 $x $ty
-    reach $ch $role $net $x
-}
-
-# Join one net's tracks in several channels by a metal2 column
-proc hop {x net args} {
-    global track
-    set ys {}
-    foreach {ch role} $args {
-        lappend ys $track($ch,$role)
-        via2 $x $track($ch,$role)
-        reach $ch $role $net $x
-    }
-    vbar m2 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.2
-}
-
-# Place a single-finger MOS from the kit's generator. The source and drain
-# strips drop to channel sdch and the gate to channel gch on the other side,
-# because a gate pitch under 0.85 um leaves no room for both on one side.
-proc mos {device name w l cx cy s d g sdch gch} {
-    gen $device $name $cx $cy w $w l $l nf 1 guard 0
-    set p [expr {($l + 0.29)/2}]
-    set off [expr {[string match pfet* $device] ? 0.32 : 0.275}]
-    stub [concat $sdch $s] [expr {$cx - $p}] $cy
-    stub [concat $sdch $d] [expr {$cx + $p}] $cy
-    global track
-    set up [expr {$track($gch,[lindex $g 0]) > $cy}]
-    set gy [expr {$up ? $cy + $w/2.0 + $off : $cy - $w/2.0 - $off}]
-    set free [expr {2*$cy - $gy}]
-    stub [concat $gch $g] $cx $gy wide
-    # The generator's own contact on the unused side is under minimum area
-    rect m1 [expr {$cx-0.18}] [expr {$free-0.13}] [expr {$cx+0.18}] [expr {$free+0.13}]
-}
-
-# Label a net, as a port when asked
-proc pin {net layer x y {port 0}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $net c $layer
-    if {$port} { port make }
-}
-
 # Switch row, from the bottom: p-device sources and drains (C4), p-devices
 # with an n-tap below them, gates of both logic rows (C3), n-devices with a
 # p-tap above them, n-device sources and drains with the switch gates (C2),
@@ -138,10 +17,10 @@ proc pin {net layer x y {port 0}} {
 set rowP 6.5
 set rowN 17.0
 set rowS 25.0
-channel C4 0.8 {VDD TB PMID PON NMID NON}
-channel C3 9.8 {T TRK TB X Y}
-channel C2 19.5 {VSS TB PON NON TRK TRKB}
-channel C1 27.0 {BM VOUT REFP REFN}
+channel C4 0.8 0.8 {VDD TB PMID PON NMID NON}
+channel C3 9.8 0.8 {T TRK TB X Y}
+channel C2 19.5 0.8 {VSS TB PON NON TRK TRKB}
+channel C1 27.0 0.8 {BM VOUT REFP REFN}
 set rowtop 29.8
 set width 10.2
 
@@ -160,32 +39,32 @@ proc slice {x0 unit} {
     set c [list [expr {$x0+0.75}] [expr {$x0+2.25}] [expr {$x0+3.75}] [expr {$x0+5.25}] [expr {$x0+6.75}]]
     set n [list [expr {$x0+1.5}] [expr {$x0+3.0}] [expr {$x0+4.5}] [expr {$x0+6.0}] [expr {$x0+7.5}]]
     foreach {name cx s d g} [list \
-        PI [lindex $c 0] {VDD VDD} [list TB $tb] [list T $input] \
-        PPA [lindex $c 1] {VDD VDD} [list PMID $pmid] {TRK TRK} \
+        PI [lindex $c 0] VDD [list TB $tb] [list T $input] \
+        PPA [lindex $c 1] VDD [list PMID $pmid] TRK \
         PPB [lindex $c 2] [list PMID $pmid] [list PON $pon] [list TB $tb] \
-        PNA [lindex $c 3] {VDD VDD} [list NMID $nmid] {TRK TRK} \
+        PNA [lindex $c 3] VDD [list NMID $nmid] TRK \
         PNB [lindex $c 4] [list NMID $nmid] [list NON $non] [list T $input]] {
-        mos pfet_01v8 M$name$tag 0.42 0.35 $cx $rowP $s $d $g C4 C3
+        mos pfet_01v8 M$name$tag 0.42 0.35 1 $cx $rowP $s $d $g C3 C4
     }
     foreach {name cx d g} [list \
         NI [lindex $n 0] [list TB $tb] [list T $input] \
-        NPA [lindex $n 1] [list PON $pon] {TRK TRK} \
+        NPA [lindex $n 1] [list PON $pon] TRK \
         NPB [lindex $n 2] [list PON $pon] [list TB $tb] \
-        NNA [lindex $n 3] [list NON $non] {TRK TRK} \
+        NNA [lindex $n 3] [list NON $non] TRK \
         NNB [lindex $n 4] [list NON $non] [list T $input]] {
-        mos nfet_01v8 M$name$tag 0.42 0.15 $cx $rowN {VSS VSS} $d $g C2 C3
+        mos nfet_01v8 M$name$tag 0.42 0.15 1 $cx $rowN VSS $d $g C3 C2
     }
     foreach {name cx s g} [list \
-        SV [lindex $c 0] {VOUT VOUT} {TRK TRK} \
-        SP [lindex $c 1] {REFP REFP} [list PON $pon] \
-        SN [lindex $c 2] {REFN REFN} [list NON $non]] {
-        mos nfet_01v8_lvt M$name$tag $sw 0.15 $cx $rowS $s [list BM $node] $g C1 C2
+        SV [lindex $c 0] VOUT TRK \
+        SP [lindex $c 1] REFP [list PON $pon] \
+        SN [lindex $c 2] REFN [list NON $non]] {
+        mos nfet_01v8_lvt M$name$tag $sw 0.15 1 $cx $rowS $s [list BM $node] $g C2 C1
     }
     hop [expr {$x0+8.25}] $tb C2 TB C3 TB C4 TB
     hop [expr {$x0+8.75}] $pon C2 PON C4 PON
     hop [expr {$x0+9.25}] $non C2 NON C4 NON
-    stub {C4 VDD VDD} [expr {$x0+9.8}] [expr {$rowP-2.25}]
-    stub {C2 VSS VSS} [expr {$x0+9.8}] [expr {$rowN+1.5}]
+    stub C4 VDD [expr {$x0+9.8}] [expr {$rowP-2.25}]
+    stub C2 VSS [expr {$x0+9.8}] [expr {$rowN+1.5}]
     pin $input m3 [expr {$x0+0.75}] [set ::track(C3,T)] 1
     return $node
 }
@@ -199,29 +78,29 @@ foreach {name w cx d g} [list \
     MPtrk2 2 [lindex $c 1] {NMID TRK} {TB TRKB} \
     MPrst1 0.42 [lindex $c 2] {PMID RSTB} {X TOPRST} \
     MPrst2 0.42 [lindex $c 3] {PON RST} {Y RSTB}] {
-    mos pfet_01v8 $name $w 0.35 $cx $rowP {VDD VDD} $d $g C4 C3
+    mos pfet_01v8 $name $w 0.35 1 $cx $rowP VDD $d $g C3 C4
 }
 foreach {name w cx d g} [list \
     MNtrk1 0.5 [lindex $n 0] {TRKB TRKB} {T TRACK} \
     MNtrk2 1 [lindex $n 1] {TRK TRK} {TB TRKB} \
     MNrst1 0.42 [lindex $n 2] {TB RSTB} {X TOPRST} \
     MNrst2 0.42 [lindex $n 3] {PON RST} {Y RSTB}] {
-    mos nfet_01v8 $name $w 0.15 $cx $rowN {VSS VSS} $d $g C2 C3
+    mos nfet_01v8 $name $w 0.15 1 $cx $rowN VSS $d $g C3 C2
 }
 hop [expr {$x0+6.8}] TRKB C2 TRKB C3 TB C4 TB
 hop [expr {$x0+7.3}] TRK C2 TRK C3 TRK C4 NMID
 hop [expr {$x0+7.8}] RSTB C2 TB C3 Y C4 PMID
 hop [expr {$x0+8.3}] RST C2 PON C4 PON
-stub {C4 VDD VDD} [expr {$x0+8.85}] [expr {$rowP-2.25}]
-stub {C2 VSS VSS} [expr {$x0+8.85}] [expr {$rowN+1.5}]
+stub C4 VDD [expr {$x0+8.85}] [expr {$rowP-2.25}]
+stub C2 VSS [expr {$x0+8.85}] [expr {$rowN+1.5}]
 pin TRACK m3 [lindex $c 0] $track(C3,T) 1
 pin TOPRST m3 [lindex $c 2] $track(C3,X) 1
 
 # Terminating unit's switches, then the binary bits and the thermometer
 # units in the order of the array's columns
 set x0 12.0
-mos nfet_01v8_lvt MStv 0.42 0.15 [expr {$x0+0.75}] $rowS {VOUT VOUT} {BM BT} {TRK TRK} C1 C2
-mos nfet_01v8_lvt MStn 0.42 0.15 [expr {$x0+2.25}] $rowS {REFN REFN} {BM BT} {TRKB TRKB} C1 C2
+mos nfet_01v8_lvt MStv 0.42 0.15 1 [expr {$x0+0.75}] $rowS VOUT {BM BT} TRK C2 C1
+mos nfet_01v8_lvt MStn 0.42 0.15 1 [expr {$x0+2.25}] $rowS REFN {BM BT} TRKB C2 C1
 set exit(BT) [expr {$x0+3.3}]
 set x0 16.0
 foreach {bit sw} {0 0.42 1 0.42 2 0.42 3 0.5 4 1} {
@@ -349,7 +228,7 @@ set yA [expr {$rowtop + 1.0 + 0.8*[llength $ends] + 9.0}]
 
 # Bring each slice's bottom plate up from its C1 segment
 foreach node [array names exit] {
-    reach C1 BM $node $exit($node)
+    reach C1 [list BM $node] $exit($node)
     via2 $exit($node) $track(C1,BM)
     vbar m2 $exit($node) $track(C1,BM) $fany($node) 0.2
 }
@@ -481,31 +360,27 @@ vbar m4 $xL [expr {$ybottom - 0.8}] [expr {$rowy(0) + 0.5}] 0.8
 
 # Top-plate resets below the bridge, each drain straight under its node
 set yR [expr {$ybottom - 2.8}]
-channel RU [expr {$yR + 1.2}] {VREFA DR}
-channel RD [expr {$yR - 2.9}] {VSS RST}
-mos nfet_01v8 MRtop 0.42 0.3 [expr {$xT - 0.295}] $yR {VREFA VREFA} {DR TOP} {RST RST} RU RD
-mos nfet_01v8 MRlsb 0.42 0.3 [expr {$xL - 0.295}] $yR {VREFA VREFA} {DR LSBN} {RST RST} RU RD
+channel RU [expr {$yR + 1.2}] 0.8 {VREFA DR}
+channel RD [expr {$yR - 2.9}] 0.8 {VSS RST}
+mos nfet_01v8 MRtop 0.42 0.3 1 [expr {$xT - 0.295}] $yR VREFA {DR TOP} RST RD RU
+mos nfet_01v8 MRlsb 0.42 0.3 1 [expr {$xL - 0.295}] $yR VREFA {DR LSBN} RST RD RU
 via3 $xT $track(RU,DR)
 via3 $xL $track(RU,DR)
 vbar m4 $xT $track(RU,DR) $yloop 0.8
 tap psd [expr {$xT - 1.2}] [expr {$yR - 3.9}] [expr {$xL + 0.6}] [expr {$yR - 3.4}]
-stub {RD VSS VSS} [expr {$xL + 0.3}] [expr {$yR - 3.65}]
+stub RD VSS [expr {$xL + 0.3}] [expr {$yR - 3.65}]
 # VSS enters the corner dummy's plate from the side, as the ring does
-reach RD VSS VSS [expr {$xA - 1.6}]
+reach RD VSS [expr {$xA - 1.6}]
 vbar m3 [expr {$xA - 1.6}] $track(RD,VSS) [expr {$rowy(-1) + 0.5}] 0.5
 hbar m3 $rowy(-1) [expr {$xA - 1.85}] [expr {$xA + 0.3}] 1.0
-reach RU VREFA VREFA [expr {$xT - 2.0}]
+reach RU VREFA [expr {$xT - 2.0}]
 
 # Carry VSS and RST up the left edge to the resets
 hop 0.6 VSS C2 VSS RD VSS
 hop 1.2 RST C2 PON RD RST
 
 # Draw the tracks
-foreach key [array names span] {
-    lassign [split $key ,] ch role net
-    lassign $span($key) a b
-    hbar m3 $track($ch,$role) [expr {$a - 0.25}] [expr {$b + 0.25}] 0.5
-}
+tracks
 
 # Label the ports and the probed nets
 pin VDD m3 [lindex $span(C4,VDD,VDD) 0] $track(C4,VDD) 1

@@ -1,143 +1,17 @@
 # cayro_tia layout
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 set out [file normalize build/layout]
 file mkdir $out
 cd $out
 load cayro_tia -force
 
-# Paint a box or a bar, all figures in um
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1,$x2)}]um [expr {min($y1,$y2)}]um [expr {max($x1,$x2)}]um [expr {max($y1,$y2)}]um
-    paint $layer
-}
-
-proc hbar {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}] }
-proc vbar {layer x y1 y2 w} { rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
-
-# Stack vias. A via1 pad is tall on a diffusion strip and wide on a gate contact.
-proc via1 {x y {shape tall}} {
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    if {$shape eq "tall"} { set dx 0.13; set dy 0.16 } else { set dx 0.18; set dy 0.13 }
-    foreach layer {m1 m2} { rect $layer [expr {$x-$dx}] [expr {$y-$dy}] [expr {$x+$dx}] [expr {$y+$dy}] }
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-    rect m2 [expr {$x-0.185}] [expr {$y-0.225}] [expr {$x+0.185}] [expr {$y+0.225}]
-    rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    foreach layer {m3 m4} { rect $layer [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}] }
-}
-
-# Draw a tap bar from diffusion up to metal1, and a ring of four bars
-proc tap {diff x1 y1 x2 y2} {
-    set cont [expr {$diff eq "psd" ? "psc" : "nsc"}]
-    rect $diff $x1 $y1 $x2 $y2
-    rect $cont [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
-    rect li $x1 $y1 $x2 $y2
-    rect mcon [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-proc ring {diff x1 y1 x2 y2 w} {
-    tap $diff $x1 $y1 $x2 [expr {$y1+$w}]
-    tap $diff $x1 [expr {$y2-$w}] $x2 $y2
-    tap $diff $x1 $y1 [expr {$x1+$w}] $y2
-    tap $diff [expr {$x2-$w}] $y1 $x2 $y2
-}
-
-# Centre a generated cell's bounding box on cx, cy
-proc place {name cx cy} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    set dx [expr {$cx - ($x1+$x2)/400.0}]
-    set dy [expr {$cy - ($y1+$y2)/400.0}]
-    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
-    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
-    select clear
-}
-
-proc gen {device name cx cy args} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-    place $name $cx $cy
-}
-
 # Assign tracks in the upper channel (drains, sources and the top row) and
 # in the lower one (gates of short devices and the lower pair row)
-
-array set track {}
-array set span {}
-set pitch 0.9
-set y 15.5
-foreach net {IB TAIL D1 N1 PDB PDON TESTB TESTON RSTB rstp RSTON VREFA SENSE VDD
-             VOUT NZ FB SUM TESTR VSS SBIAS VISET ISET} {
-    set track(up,$net) $y
-    set y [expr {$y + $pitch}]
-}
-set y -15.5
-foreach net {SUM VREFA TAIL D1 N1 PDB PDON TESTB TESTON RSTB RSTON RSTSW TEST PD} {
-    set track(dn,$net) $y
-    set y [expr {$y - $pitch}]
-}
-
-proc reach {ch net x} {
-    global span
-    if {![info exists span($ch,$net)]} { set span($ch,$net) [list $x $x]; return }
-    lassign $span($ch,$net) a b
-    set span($ch,$net) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
-}
-
-# Drop a terminal at x, y onto its channel track by a metal2 stub
-proc stub {ch net x y {shape tall}} {
-    global track
-    set ty $track($ch,$net)
-    via1 $x $y $shape
-    vbar m2 $x $y $ty 0.2
-    via2 $x $ty
-    reach $ch $net $x
-}
-
-# Join a net's two tracks by a metal2 column through a gap in the device row
-proc hop {net x} {
-    global track
-    vbar m2 $x $track(dn,$net) $track(up,$net) 0.2
-    via2 $x $track(dn,$net)
-    via2 $x $track(up,$net)
-    reach dn $net $x
-    reach up $net $x
-}
-
-# Place a MOS from the kit's generator and drop its terminals. Even strips
-# take net s and odd strips net d. A gate pitch under 0.85 um leaves no room
-# for a gate via2 between the strip stubs, so such gates go down (gdir dn).
-proc mos {device name w l nf cx cy s d g {gdir up} {sddir up}} {
-    gen $device $name $cx $cy w $w l $l nf $nf guard 0
-    set p [expr {$l + 0.29}]
-    set off [expr {[string match pfet* $device] ? 0.32 : 0.275}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$cx + ($k - $nf/2.0)*$p}]
-        stub $sddir [expr {$k % 2 ? $d : $s}] $x $cy
-    }
-    set gy [expr {$gdir eq "up" ? $cy + $w/2.0 + $off : $cy - $w/2.0 - $off}]
-    set free [expr {2*$cy - $gy}]
-    for {set j 0} {$j < $nf} {incr j} {
-        set x [expr {$cx + ($j + 0.5 - $nf/2.0)*$p}]
-        stub $gdir $g $x $gy wide
-        # The generator's own contact on the unused side is under minimum area
-        rect m1 [expr {$x-0.18}] [expr {$free-0.13}] [expr {$x+0.18}] [expr {$free+0.13}]
-    }
-}
-
-# Label a net, as a port when asked
-proc pin {net layer x y {port 0}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $net c $layer
-    if {$port} { port make }
-}
+channel up 15.5 0.9 {IB TAIL D1 N1 PDB PDON TESTB TESTON RSTB rstp RSTON VREFA SENSE VDD
+                     VOUT NZ FB SUM TESTR VSS SBIAS VISET ISET}
+channel dn -15.5 -0.9 {SUM VREFA TAIL D1 N1 PDB PDON TESTB TESTON RSTB RSTON RSTSW TEST PD}
 
 # Draw the PD, TEST and reset logic, p-devices in one well
 set x 1.0
@@ -160,7 +34,7 @@ foreach {name w s d g} {
     mos nfet_01v8 $name $w 0.15 1 $x 0 $s $d $g dn
     set x [expr {$x + 2.5}]
 }
-foreach {net x} {PDB 20.8 TESTB 21.5 TESTON 22.2 RSTB 39.6 RSTON 40.2} { hop $net $x }
+foreach {net x} {PDB 20.8 TESTB 21.5 TESTON 22.2 RSTB 39.6 RSTON 40.2} { hop $x $net dn $net up $net }
 
 # Draw the sensor and test switches, then the reset switch across Cf
 set x 41.5
@@ -194,8 +68,8 @@ ring nsd 59.8 -10.9 101.5 10.9 0.5
 ring psd 58.2 -12.5 103.1 12.5 0.5
 stub up TAIL 101.25 8.0
 stub up VSS 58.45 10.0
-foreach {net x} {SUM 56.6 VREFA 57.1 TAIL 57.6} { hop $net $x }
-foreach {net x} {D1 103.7 N1 104.2} { hop $net $x }
+foreach {net x} {SUM 56.6 VREFA 57.1 TAIL 57.6} { hop $x $net dn $net up $net }
+foreach {net x} {D1 103.7 N1 104.2} { hop $x $net dn $net up $net }
 
 # Draw the mirror load, ABBA with a dummy at each end
 set x 109.29
@@ -219,7 +93,7 @@ stub up VDD 204.7 3.55
 mos nfet_01v8 MOUTN 6 1 10 214.1 0 VSS VOUT N1
 mos nfet_01v8 MPN 1 1 1 222.6 0 VSS N1 PDON
 mos nfet_01v8 MCL 2 0.15 1 225.0 0 VREFA VOUT PDON dn
-hop PDON 223.8
+hop 223.8 PDON dn PDON up PDON
 gen res_xhigh_po_0p69 RZ 0 0 l 8 guard 0
 select cell RZ
 rotate 90
@@ -282,18 +156,11 @@ foreach i {1 34} {
 set cfx 89.0
 set cfy 53.5
 gen cap_mim_m3_1 CF $cfx $cfy w 27.4 l 27.4
-proc topdrop {net x ytop {w 1.0}} {
-    global track
-    set ty $track(up,$net)
-    vbar m4 $x $ytop $ty $w
-    via3 $x $ty
-    reach up $net $x
-}
-topdrop SUM 86.0 $cfy
+topdrop up SUM 86.0 $cfy
 
 # Reach the bottom plate through the metal4 strip that the generator draws at
 # its right edge, because via2 is not allowed under the top plate
-topdrop FB [expr {$cfx + 14.37}] [expr {$cfy - 13.0}] 0.48
+topdrop up FB [expr {$cfx + 14.37}] [expr {$cfy - 13.0}] 0.48
 
 # Place Cc as four 24.25 um units in a square, tops on NZ and bottoms on VOUT
 set ccx {120.0 147.6}
@@ -317,7 +184,7 @@ lassign $ccy r1 r2
 vbar m4 118.0 $r1 $r2 2.0
 vbar m4 145.6 $r1 $r2 2.0
 hbar m4 $r1 118.0 145.6 2.0
-topdrop NZ 118.0 $r1
+topdrop up NZ 118.0 $r1
 
 # Join the bottom-plate strips around the top of the array
 set s1 [expr {$c1 - 12.795}]
@@ -326,7 +193,7 @@ set over [expr {$r2 + 13.5}]
 vbar m4 $s1 $r1 $over 0.48
 vbar m4 $s2 $r1 $over 0.48
 hbar m4 $over $s1 $s2 0.48
-topdrop VOUT $s1 $r1 0.48
+topdrop up VOUT $s1 $r1 0.48
 
 # Extend the ports to the cell edge, SUM downward under the pair and VOUT to the right
 set left -3.0
@@ -340,18 +207,14 @@ via2 78.43 $track(dn,SUM)
 reach dn SUM 78.43
 
 # Draw the tracks
-foreach key [array names span] {
-    lassign [split $key ,] ch net
-    lassign $span($key) a b
-    hbar m3 $track($ch,$net) [expr {$a - 0.25}] [expr {$b + 0.25}] 0.5
-}
+tracks
 
 # Label the ports and the probed nets
 foreach net {IB VREFA SENSE VDD FB VSS SBIAS VISET ISET} { pin $net m3 [expr {$left + 0.3}] $track(up,$net) 1 }
 foreach net {PD TEST RSTSW} { pin $net m3 [expr {$left + 0.3}] $track(dn,$net) 1 }
 pin VOUT m3 [expr {$right - 0.3}] $track(up,VOUT) 1
 pin SUM m2 78.43 [expr {$bottom + 0.2}] 1
-foreach net {TAIL D1 N1 NZ TESTR} { pin $net m3 [expr {[lindex $span(up,$net) 0] + 0.1}] $track(up,$net) }
+foreach net {TAIL D1 N1 NZ TESTR} { pin $net m3 [expr {[lindex $span(up,$net,$net) 0] + 0.1}] $track(up,$net) }
 pin rf10 m2 [expr {([rpos 15] + [rpos 20])/2}] $pbot
 pin rs5 m2 [expr {([rpos 16] + [rpos 19])/2}] [expr {$ry + 20.1}]
 pin rt1 m1 [expr {([rpos 17] + [rpos 18])/2}] $ptop

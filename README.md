@@ -252,7 +252,7 @@ At the slow corner the clocked paths keep at least 95 ns of setup slack. The lea
 
 ## Amplifier layout
 
-The amplifier core is drawn by `layout/cayro_tia.tcl`, a Magic script that places the kit's device generators and wires them with explicit metal. `make layout` runs it in batch and writes `build/layout/cayro_tia.mag` and `build/layout/cayro_tia.gds`.
+The amplifier core is drawn by `layout/cayro_tia.tcl`, a Magic script that places the kit's device generators and wires them with explicit metal. `make layout` runs it in batch and writes `build/layout/cayro_tia.mag` and `build/layout/cayro_tia.gds`. The painting helpers that every cell's script uses (boxes, bars, vias, taps, rings, routing tracks and placed devices with their terminals) live in `layout/draw.tcl`, which each script sources from its own folder, so a change to it redraws every cell.
 
 ![cayro_tia layout](doc/cayro_tia_layout.png)
 
@@ -369,7 +369,7 @@ The drawn comparator moves the ADC's offset and error. The adc bench at tt (`sig
 | `cayro/` | Python measurement code that the channel-level benches call after each run, and the channel model with its benches |
 | `tests/` | pytest tests of the measurement code and the model, and the planted faults in `tests/faults` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
-| `layout/` | Magic scripts that draw the amplifier core, the CAPDAC and the comparator |
+| `layout/` | Magic scripts that draw the amplifier core, the CAPDAC and the comparator, and `draw.tcl`, the painting helpers they share |
 | `flow/` | Design configuration, constraints and run script of the SAR logic in the stock OpenROAD flow |
 | `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png`, `doc/cayro_capdac_layout.png` and `doc/cayro_comparator_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
 | `tools/plot_results.py`, `tools/plot_datasheet.py` | Draw the README's and the datasheet's plots from the run folders of a whole signoff run and print the datasheet's current table (`make plots` runs them in the project's environment) |
