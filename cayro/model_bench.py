@@ -140,6 +140,17 @@ def front_end(folder, log, vdd):
     return model.FrontEnd(transresistance, rt_iu / transresistance, offset, tau)
 
 
+def vout_difference(model_vout, transistor_vout):
+    """Model's VOUT less the transistors' VOUT at the hold, in mV, and its magnitude."""
+    for name, value in (("model", model_vout), ("transistor", transistor_vout)):
+        number = isinstance(value, (int, float, np.integer, np.floating)) and not isinstance(value, bool)
+        if not number or not np.isfinite(value):
+            raise ValueError(f"the {name} VOUT is missing or not a number ({value!r})")
+    # Round to the printed digits, so that a tie never prints as -0.0000
+    difference = round((float(model_vout) - float(transistor_vout)) * 1e3, 4) + 0.0
+    return difference, abs(difference)
+
+
 def agree_bench():
     header, netlist, folder = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     folder = Path(folder)
@@ -167,14 +178,17 @@ def agree_bench():
     given = stimulus(channel_log)
     sensor_current = (design.SBIAS - design.VREFA) / given["r_sensor_final"]
     predicted, vout_model = channel_model.first_code(sensor_current, int(given["za"]))
-    print(f"vout_model_mv = {vout_model * 1e3:.3f}")
-    print(f"code_model = {predicted}")
 
     # The same on transistors
     wave = Waveforms(folder / "channel.txt")
     release = first_crossing(wave.t, wave["v(pd)"], vdd / 2, rising=False)
     first = results(wave, vdd, release)[0]
+    difference, error = vout_difference(vout_model, first.get("vout"))
+    print(f"vout_model_mv = {vout_model * 1e3:.3f}")
+    print(f"code_model = {predicted}")
     print(f"vout_transistor_mv = {first['vout'] * 1e3:.3f}")
+    print(f"vout_difference_mv = {difference:.4f}")
+    print(f"vout_error_mv = {error:.4f}")
     print(f"code_of_vout_model = {ideal_code(vout_model, design.VREFA, design.REFP, design.REFN):.2f}")
     print(f"code_transistor = {first['code']}")
     print(f"code_error_lsb = {abs(predicted - first['code'])}")

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from cayro import design, kit, model
-from cayro.model_bench import printed, settling_fit
+from cayro.model_bench import printed, settling_fit, vout_difference
 
 UNIT = 25e-15
 
@@ -73,6 +73,20 @@ def test_settling_fit_fails_on_a_flat_tail():
     t = np.linspace(0, 60e-6, 100)
     with pytest.raises(ValueError):
         settling_fit(t, np.full_like(t, 0.5), 0.0)
+
+
+def test_vout_difference_keeps_the_model_side_positive():
+    assert vout_difference(0.56851, 0.56900) == pytest.approx((-0.49, 0.49), abs=1e-9)
+    assert vout_difference(0.56900, 0.56851) == pytest.approx((0.49, 0.49), abs=1e-9)
+    assert f"{vout_difference(np.float64(0.56925900), 0.56925902)[0]:.4f}" == "0.0000"
+
+
+@pytest.mark.parametrize("missing", [None, float("nan"), float("inf"), "0.569", True])
+def test_vout_difference_fails_without_both_voltages(missing):
+    with pytest.raises(ValueError, match="model"):
+        vout_difference(missing, 0.569)
+    with pytest.raises(ValueError, match="transistor"):
+        vout_difference(0.569, missing)
 
 
 @pytest.mark.parametrize("values", [[0.3, -0.5], [-0.5, 0.3]])
