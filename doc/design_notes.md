@@ -154,6 +154,29 @@ The run with 0.88 LSB at tt still gave 5.4 LSB at ff_hot and missed the decision
 
 **Noise deck at 27 C.** Run through the model's header at tt and 27 C, the noise deck found a false operating point (VOUT at -0.25 V, `op_in_rails = 0`) and printed 0.014 mV. The row itself runs at 125 C, where the operating point is sound. The model now runs the deck at 125 C with a copy of the corner's header, fails when `op_in_rails` is not 1, and states its noise term as the 125 C `.noise` estimate.
 
+**Model VOUT 0.49 mV low.** The front-end deck fed its three paths from one VISET source behind 100 Ohm. Each path draws 1.0 uA from VISET, so the shared source dropped 0.3 mV where the channel bench drops 0.1 mV, and the unit current fitted from the three paths came out 4e-4 low (7.8371 against 7.8402 nA at tt). At ZeroAdj 156 that put the model's VOUT at the hold 0.49 mV below the transistors' (568.774 against 569.259 mV at tt). Every path now has its own supply, VREFA, REFP, REFN, VISET and SBIAS sources behind the channel bench's resistors. The other sources carry too little current to matter when shared. A copy of the new deck that saves the source currents shows, at tt, 19 uA a path from the supply (38 uV more across its 1 Ohm when shared) and under 1 nA from REFP and REFN while the array tracks. The agreement bench now prints the model's VOUT less the transistors' (`vout_difference_mv`) and its magnitude (`vout_error_mv`), and fails when either VOUT is missing.
+
+**Comparator deck lighter on TOP than the array.** The comparator-offset deck loaded TOP with one 20.36 um MIM and 10 fF, 851 fF at nominal capacitance. The MIM alone is 1.4 % above 32 units, but the extracted CAPDAC (`signoff extract signoff/cayro_capdac.toml cayro_capdac`) loads TOP with about 936 fF by hand at nominal capacitance: 31 units, the bridge in series with the LSB side, 1.72 fF of plate-edge wiring beside each unit and 50 fF to VSS. The deck now holds those parts as the extraction gives them. The comparator's offset at TOP moved from -0.0008 to -0.0020 mV at tt.
+
+The agreement figures before and after both changes come from `signoff sim signoff/cayro.toml model_agree --corner CORNER --samples 0` with the comparator, current DAC and bias on their schematics and the amplifier and CAPDAC extracted. The difference before the change is taken from the two printed VOUTs, because the bench did not print it yet.
+
+| Figure | tt before | tt after | ff_hot after |
+|---|---|---|---|
+| transresistance_mohm | 0.99575 | 0.99575 | 0.85282 |
+| unit_current_na | 7.8371 | 7.8402 | 9.1733 |
+| vout_offset_mv | -3.924 | -3.924 | -4.970 |
+| time_constant_us | 2.342 | 2.342 | 1.527 |
+| comparator_offset_mv | -0.0008 | -0.0020 | -0.0048 |
+| noise_125c_lsb | 0.684 | 0.684 | 0.703 |
+| vout_model_mv | 568.774 | 569.259 | 749.413 |
+| vout_transistor_mv | 569.259 | 569.259 | 749.413 |
+| vout_difference_mv | -0.485 | -0.0001 | -0.0001 |
+| code_model | 448 | 449 | 817 |
+| code_transistor | 449 | 449 | 818 |
+| code_error_lsb | 1 | 0 | 1 |
+
+The 1 LSB left at ff_hot is not in VOUT. The sampled VOUT lies within 0.01 LSB of the transition from 817 to 818 (`code_of_vout_model` 818.00), where the model converts as an ideal converter would and the transistors read one code higher.
+
 ## Run time
 
 **ADC bench over the CPU bound.** The 32-input adc bench took 881 s of one core at ss_cold (`signoff sim signoff/cayro.toml adc --corner ss_cold --samples 0 -j 1`, user time), against 10 minutes, and in the whole run it started last and ran 14 minutes, so the run took 28 minutes on 8 cores. The bench now runs its inputs as two halves of 17 (each repeating its first input at the end), chosen by the parameter `half` that the row's `at` sets, so the two run side by side. At ss_cold the halves took 461 s and 436 s of wall time with two runs on the machine (`signoff sim signoff/cayro.toml adc --corner ss_cold --samples 0 -j 2`).
