@@ -6,7 +6,9 @@ Cayro comparator alone, decisions next to its trip point
 *         the lowest current the bias bank gives over the corners
 *   TOP   a kit MIM of 32 unit areas (the array on TOP), its bottom plate on a
 *         bench source BOT that moves as the sum of the array's bottom plates
-*         moves, and the CAPDAC's top-plate reset switch to VREFA
+*         moves, and the CAPDAC's top-plate reset switch to VREFA. The extracted
+*         array adds 53.5 fF of plate edges between TOP and the bottom plates and
+*         50.3 fF of wiring from TOP to VSS, which the bench adds too
 * The bench holds the timing of the logic: TOPRST falls on a rising CLK edge,
 * each trial lands on a rising edge and the strobe CLKC is high while CLK is
 * low. BOT is given in LSB of the ADC's input (0.5 V over 1024).
@@ -41,6 +43,8 @@ vbot bot_source 0 pwl(0 0.6 {t_first} 0.6 {t_first + 2n} {0.6 + first*lsb}
 + {t_trial} {0.6 + first*lsb} {t_trial + 2n} {0.6 + trial*lsb})
 rbot bot_source BOT 200
 xctop TOP BOT sky130_fd_pr__cap_mim_m3_1 W=19.52 L=19.52 MF=1
+c_edge TOP BOT 53.5f
+c_stray TOP 0 50.3f
 vtoprst toprst_source 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold + 2n} 0)
 rtoprst toprst_source TOPRST 50
 xrtop TOP TOPRST VREFA 0 sky130_fd_pr__nfet_01v8 L=0.3 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42
@@ -55,7 +59,7 @@ rclkc clkc_source CLKC 50
 xdut VDD 0 CLKC TOP VREFA TOPRST OUT IBP cayro_comparator
 cout OUT 0 10f
 
-.save v(OUT) v(CLKC) v(TOP) v(xdut.inn) v(BOT) v(xdut.outp) v(xdut.outm)
+.save v(OUT) v(CLKC) v(TOP) v(xdut.inn) v(BOT) v(xdut.outp) v(xdut.outm) v(xdut.pxp) v(xdut.pxn)
 .control
 set num_threads=1
 set wr_singlescale
@@ -106,12 +110,12 @@ alterparam first = -256
 alterparam trial = $above
 reset
 tran 0.1n $&t_stop 0 0.5n
-wrdata comparator_above.txt v(out) v(clkc) v(top) v(xdut.inn) v(bot) v(xdut.outp) v(xdut.outm)
+wrdata comparator_above.txt v(out) v(clkc) v(top) v(xdut.inn) v(bot) v(xdut.outp) v(xdut.outm) v(xdut.pxp) v(xdut.pxn)
 alterparam first = 256
 alterparam trial = $below
 reset
 tran 0.1n $&t_stop 0 0.5n
-wrdata comparator_below.txt v(out) v(clkc) v(top) v(xdut.inn) v(bot) v(xdut.outp) v(xdut.outm)
+wrdata comparator_below.txt v(out) v(clkc) v(top) v(xdut.inn) v(bot) v(xdut.outp) v(xdut.outm) v(xdut.pxp) v(xdut.pxn)
 echo stimulus t_first $&t_first
 echo stimulus t_trial $&t_trial
 echo stimulus t_stop $&t_stop

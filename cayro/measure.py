@@ -160,8 +160,9 @@ def converter_error(codes, ideals):
 def decision(t, out, plus, minus, strobe, read, vdd, high):
     """Time from a strobe until the comparator holds a decision, and whether it is right.
 
-    plus and minus are the latch's output pair, which rise from low. The latch
-    has decided once one of them stands half the supply above the other, and
+    plus and minus are the latch's output pair, reset to the same rail, and plus
+    ends up above minus when the decision is high. The latch has decided once
+    the expected one stands half the supply above the other, and
     the output is read at the instant read, as the logic reads it. A decision
     is right when the latch resolved to the expected side before the read and
     the output then lies on that side of half the supply. Its time runs from
@@ -195,3 +196,13 @@ def decision(t, out, plus, minus, strobe, read, vdd, high):
         crossing = t[j] + (t[j + 1] - t[j]) * (level - out[j]) / (out[j + 1] - out[j])
         settled = max(settled, crossing)
     return True, settled - strobe
+
+
+def incremental_gain(output_a, input_a, output_b, input_b):
+    """Gain between two operating points, from the change of output over the change of input."""
+    values = np.array([output_a, input_a, output_b, input_b], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("every input and output must be a finite number")
+    if input_a == input_b:
+        raise ValueError("the two inputs must differ")
+    return float((output_a - output_b) / (input_a - input_b))

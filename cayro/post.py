@@ -12,12 +12,13 @@ import numpy as np
 
 from cayro import design
 from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error,
-                           decision, first_crossing, ideal_code, settling_time, tail_amplitude,
-                           value_at, worst)
+                           decision, first_crossing, ideal_code, incremental_gain, settling_time,
+                           tail_amplitude, value_at, worst)
 from cayro.waveform import Waveforms, stimulus
 
 BITS = [f"v(d{k})" for k in range(9, -1, -1)]
 SAMPLE_LEAD = 20e-9
+PREAMP_LEAD = 5e-9
 
 
 def results(wave, vdd, release, toprst="v(xdut.xsar.toprst)", vout="v(xdut.vout)"):
@@ -183,7 +184,7 @@ def powerdown(folder, vdd):
 
 def comparator(folder, vdd):
     given = stimulus(folder / "run.log")
-    times, wrong = [], 0
+    times, wrong, inputs = [], 0, {}
     for case, high in (("above", True), ("below", False)):
         wave = Waveforms(folder / f"comparator_{case}.txt")
         rails(wave, vdd, ["v(top)", "v(xdut.inn)"])
@@ -201,6 +202,11 @@ def comparator(folder, vdd):
         right, elapsed = decision(wave.t, wave["v(out)"], *pair, strobe, read, vdd, high)
         difference = value_at(wave.t, wave["v(top)"] - wave["v(xdut.inn)"], strobe)
         print(f"top_less_inn_{case}_uv = {difference * 1e6:.2f}")
+
+        # Keep the settled input and preamplifier output just before the strobe
+        before = strobe - PREAMP_LEAD
+        inputs[case] = (value_at(wave.t, wave["v(xdut.pxn)"] - wave["v(xdut.pxp)"], before),
+                        value_at(wave.t, wave["v(top)"] - wave["v(xdut.inn)"], before))
         print(f"right_{case} = {int(right)}")
         if right:
             print(f"t_decide_{case}_ns = {elapsed * 1e9:.2f}")
@@ -211,6 +217,10 @@ def comparator(folder, vdd):
         times.append(elapsed)
     print(f"wrong_decisions = {wrong}")
     print(f"t_decide_ns = {worst(times) * 1e9:.2f}")
+
+    # The two trials lie either side of the trip point, so their difference gives the small-signal gain
+    gain = incremental_gain(*inputs["above"], *inputs["below"])
+    print(f"preamp_gain = {gain:.2f}")
 
 
 BENCHES = {"channel": channel, "testmode": testmode, "adc": adc, "wake": wake,

@@ -6,6 +6,7 @@ import pytest
 
 from cayro import design
 from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error, decision,
+                           incremental_gain,
                            first_crossing, ideal_code, settling_time, tail_amplitude, value_at,
                            worst)
 from cayro.waveform import Waveforms, stimulus
@@ -279,3 +280,16 @@ def test_strobe_steps_file_matches_its_generator(tmp_path, monkeypatch):
     monkeypatch.setattr(generator, "TARGET", tmp_path / "strobe_steps.spice")
     generator.main()
     assert (tmp_path / "strobe_steps.spice").read_text() == committed
+
+
+def test_incremental_gain_known_answer_either_order():
+    assert incremental_gain(0.020, 0.002, -0.010, -0.001) == pytest.approx(10.0)
+    assert incremental_gain(-0.010, -0.001, 0.020, 0.002) == pytest.approx(10.0)
+    assert incremental_gain(-0.020, 0.002, 0.010, -0.001) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("points", [(1.0, 0.1, 0.5, 0.1), (1.0, math.nan, 0.5, 0.2),
+                                    (1.0, 0.1, None, 0.2), (1.0, 0.1, 0.5, math.inf)])
+def test_incremental_gain_refuses_bad_points(points):
+    with pytest.raises((ValueError, TypeError)):
+        incremental_gain(*points)
