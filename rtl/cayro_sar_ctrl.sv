@@ -124,7 +124,10 @@ module cayro_sar_ctrl #(
             hold_fall <= hold;
     end
 
-    assign toprst = ~hold;
+    // Close the top-plate resets with TRACK, half a cycle after the result edge.
+    // TOPRST also clears the comparator's output, which bit 0 is read from at
+    // that edge.
+    assign toprst = ~(hold | hold_fall);
     assign track = ~hold_fall;
     assign cmpclk = bitphase & ~clk;
 

@@ -101,6 +101,18 @@ module cayro_sar_tb;
     always @(negedge toprst) strobes_at_hold = strobes;
     always @(posedge toprst) strobes_in_last = strobes - strobes_at_hold;
 
+    // Count TOPRST rises that do not come with a falling CLK edge
+    realtime clk_fell = -1.0;
+    int toprst_rises = 0;
+    int stray_toprst_rises = 0;
+    always @(negedge clk) clk_fell = $realtime;
+    always @(posedge toprst)
+        if (rst_n === 1'b1) begin
+            toprst_rises++;
+            if (clk !== 1'b0 || clk_fell != $realtime)
+                stray_toprst_rises++;
+        end
+
     // Check that the MSB half is a thermometer code on every edge
     always @(posedge clk) begin
         #1;
@@ -236,7 +248,7 @@ module cayro_sar_tb;
 
             // First half of the cycle, CLK high
             check(rstsw === (cycle < RELEASE_CYCLE), $sformatf("RSTSW %b at cycle %0d", rstsw, cycle));
-            check(toprst === !hold_now, $sformatf("TOPRST %b at cycle %0d", toprst, cycle));
+            check(toprst === !(hold_now || hold_before), $sformatf("TOPRST %b early in cycle %0d", toprst, cycle));
             check(track === !hold_before, $sformatf("TRACK %b early in cycle %0d", track, cycle));
             check(cmpclk === 1'b0, $sformatf("CMPCLK high with CLK at cycle %0d", cycle));
             check(done === (cycle >= RESULT_CYCLE), $sformatf("DONE %b at cycle %0d", done, cycle));
@@ -257,6 +269,7 @@ module cayro_sar_tb;
             // Second half, CLK low
             #(PERIOD / 2);
             check(track === !hold_now, $sformatf("TRACK %b late in cycle %0d", track, cycle));
+            check(toprst === !hold_now, $sformatf("TOPRST %b late in cycle %0d", toprst, cycle));
             check(cmpclk === (hold_now && (cycle - HOLD_CYCLE) % REPEAT >= 1),
                   $sformatf("CMPCLK %b at cycle %0d", cmpclk, cycle));
         end
@@ -345,7 +358,10 @@ module cayro_sar_tb;
                 check(done === 1'b1, $sformatf("DONE low %0d edges after PD", edge_number));
             end else if (edge_number == SYNC_EDGES) begin
                 check(done === 1'b0, "DONE high three edges after PD");
-                check(toprst === 1'b1, "TOPRST low three edges after PD");
+                check(toprst === track, "TOPRST apart from TRACK three edges after PD");
+                #(PERIOD / 2);
+                check(toprst === 1'b1, "TOPRST low half a cycle after the sequencer stops");
+                check(track === 1'b1, "TRACK low half a cycle after the sequencer stops");
             end else begin
                 check_idle($sformatf("%0d edges after PD", edge_number), 0);
             end
@@ -467,6 +483,9 @@ module cayro_sar_tb;
         begin_case("decode_and_strobes");
         check(bad_decodes == 0, $sformatf("%0d edges with a broken thermometer code", bad_decodes));
         check(stray_strobes == 0, $sformatf("%0d strobes while tracking or in top-plate reset", stray_strobes));
+        check(stray_toprst_rises == 0,
+              $sformatf("%0d of %0d TOPRST rises away from a falling CLK edge", stray_toprst_rises, toprst_rises));
+        check(toprst_rises > 0, "no TOPRST rise seen");
         check(decode_checks > 0, "no edges seen");
         end_case("decode_and_strobes");
     endtask
