@@ -69,7 +69,7 @@ cload_d1 D1 0 20f
 cload_d0 D0 0 20f
 cload_done DONE 0 20f
 
-.save v(PD) v(VOUT) v(xdut.toprst) v(xdut.top) v(xdut.xcomparator.inn) v(DONE) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(VREFA) v(REFP) v(REFN)
+.save v(PD) v(VOUT) v(xdut.toprst) v(xdut.cmpclk) v(xdut.top) v(xdut.xcomparator.inn) v(DONE) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(VREFA) v(REFP) v(REFN)
 * KLU solves these long transients about a quarter faster than the default solver
 .options klu
 .control
@@ -80,7 +80,7 @@ option numdgt=7
 * The strobe breakpoints hold the step short where the latch decides; elsewhere
 * a 40 ns cap gives the same codes and sampled inputs as 20 ns
 tran 40n $&t_stop
-wrdata adc.txt v(pd) v(vout) v(xdut.toprst) v(xdut.top) v(xdut.xcomparator.inn) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vrefa) v(refp) v(refn)
+wrdata adc.txt v(pd) v(vout) v(xdut.toprst) v(xdut.cmpclk) v(xdut.top) v(xdut.xcomparator.inn) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vrefa) v(refp) v(refn)
 echo stimulus t_release $&t_release
 echo stimulus inputs $&inputs
 echo stimulus half $&half

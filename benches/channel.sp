@@ -56,7 +56,7 @@ cload_d1 D1 0 20f
 cload_d0 D0 0 20f
 cload_done DONE 0 20f
 
-.save v(PD) v(xdut.vout) v(xdut.xsar.toprst) v(DONE) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(VREFA) v(REFP) v(REFN) i(vsup)
+.save v(PD) v(xdut.vout) v(xdut.xsar.toprst) v(xdut.xsar.cmpclk) v(DONE) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(VREFA) v(REFP) v(REFN) i(vsup)
 * KLU solves these long transients about a quarter faster than the default solver
 .options klu
 .control
@@ -65,7 +65,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 20n $&t_stop
-wrdata channel.txt v(pd) v(xdut.vout) v(xdut.xsar.toprst) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vrefa) v(refp) v(refn) i(vsup)
+wrdata channel.txt v(pd) v(xdut.vout) v(xdut.xsar.toprst) v(xdut.xsar.cmpclk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vrefa) v(refp) v(refn) i(vsup)
 echo stimulus t_release $&t_release
 echo stimulus za $&za
 echo stimulus r_sensor_final $&r_step

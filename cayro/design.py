@@ -21,3 +21,11 @@ CLOCK_PERIOD = 1e-6
 # Sequencer cycles after wake-up (rtl/cayro_sar_ctrl.sv)
 RELEASE_CYCLE = 6
 HOLD_CYCLE = 38
+REPEAT_CYCLES = 32
+
+# The benches release PD on a falling CLK edge. PD then passes the two-flop
+# synchroniser, so cycle 0 is the third rising edge, 2.5 cycles later.
+RELEASE_TO_CYCLE_ZERO = 2.5
+
+# Worst comparator.t_decide_ns over the corners, the drawn comparator's at ss_cold
+COMPARATOR_DECISION_NS = 130.3

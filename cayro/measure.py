@@ -85,6 +85,18 @@ def first_crossing(t, v, level, rising=True, after=None):
     raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level}")
 
 
+def crossings(t, v, level, rising=True):
+    """Times of every crossing of level in the given direction."""
+    t, v = _checked(t, v)
+    above = v > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    times = []
+    for k in edges:
+        if above[k + 1] == rising:
+            times.append(float(t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k])))
+    return times
+
+
 def value_at(t, v, when):
     """Linearly interpolated value at one instant."""
     t, v = _checked(t, v)

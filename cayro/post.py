@@ -14,6 +14,7 @@ from cayro import design
 from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error,
                            decision, first_crossing, ideal_code, settling_time, tail_amplitude,
                            value_at, worst)
+from cayro.strobes import check_strobes
 from cayro.waveform import Waveforms, stimulus
 
 BITS = [f"v(d{k})" for k in range(9, -1, -1)]
@@ -49,6 +50,13 @@ def results(wave, vdd, release, toprst="v(xdut.xsar.toprst)", vout="v(xdut.vout)
     return found
 
 
+def strobes(wave, vdd, release, name):
+    """Fail unless every strobe lies in a window of short steps."""
+    count, least = check_strobes(wave.t, wave[name], vdd, release)
+    print(f"strobe check: {count} strobes, each in a window of short steps with at least "
+          f"{least * 1e9:.1f} ns of it after the strobe")
+
+
 def rails(wave, vdd, names):
     for name in names:
         v = wave[name]
@@ -68,6 +76,7 @@ def channel(folder, vdd):
     wave = Waveforms(folder / "channel.txt")
     given = stimulus(folder / "run.log")
     rails(wave, vdd, ["v(xdut.vout)"])
+    strobes(wave, vdd, given["t_release"], "v(xdut.xsar.cmpclk)")
     release = first_crossing(wave.t, wave["v(pd)"], vdd / 2, rising=False)
     first = results(wave, vdd, release)[0]
     vrefa, refp, refn = first["refs"]
@@ -96,6 +105,7 @@ def testmode(folder, vdd):
     wave = Waveforms(folder / "testmode.txt")
     given = stimulus(folder / "run.log")
     rails(wave, vdd, ["v(xdut.vout)"])
+    strobes(wave, vdd, given["t_release"], "v(xdut.xsar.cmpclk)")
     release = first_crossing(wave.t, wave["v(pd)"], vdd / 2, rising=False)
     found = results(wave, vdd, release)
 
@@ -122,6 +132,7 @@ def adc(folder, vdd):
     wave = Waveforms(folder / "adc.txt")
     given = stimulus(folder / "run.log")
     rails(wave, vdd, ["v(vout)", "v(xdut.top)", "v(xdut.xcomparator.inn)"])
+    strobes(wave, vdd, given["t_release"], "v(xdut.cmpclk)")
     release = first_crossing(wave.t, wave["v(pd)"], vdd / 2, rising=False)
     found = results(wave, vdd, release, toprst="v(xdut.toprst)", vout="v(vout)")
     if len(found) != int(given["inputs"]):

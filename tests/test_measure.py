@@ -1,14 +1,21 @@
 """Measurement code against signals with known answers"""
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cayro import design
-from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error, decision,
-                           first_crossing, ideal_code, settling_time, tail_amplitude, value_at,
-                           worst)
+from cayro import design, post, strobes
+from cayro.measure import (channel_code, code_from_bits, code_is_valid, converter_error, crossings,
+                           decision, first_crossing, ideal_code, settling_time, tail_amplitude,
+                           value_at, worst)
 from cayro.waveform import Waveforms, stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
 
 
 def exponential(tau, step, start=1e-6, stop=40e-6, points=40001):
@@ -279,3 +286,117 @@ def test_strobe_steps_file_matches_its_generator(tmp_path, monkeypatch):
     monkeypatch.setattr(generator, "TARGET", tmp_path / "strobe_steps.spice")
     generator.main()
     assert (tmp_path / "strobe_steps.spice").read_text() == committed
+
+
+def test_design_agrees_with_the_rtl():
+    cycles = strobes.sequencer_cycles()
+    assert cycles == {"RELEASE_CYCLE": 6, "HOLD_CYCLE": 38, "REPEAT_CYCLES": 32,
+                      "RESULT_CYCLES_AFTER_HOLD": 11}
+    assert strobes.disagreements() == []
+
+
+def test_rtl_without_a_parameter_fails():
+    with pytest.raises(ValueError, match="HOLD_CYCLE"):
+        strobes.sequencer_cycles(CASES / "sar_ctrl_without_hold_cycle.sv")
+
+
+def test_design_that_disagrees_with_the_rtl_is_named(monkeypatch):
+    monkeypatch.setattr(design, "REPEAT_CYCLES", 33)
+    wrong = strobes.disagreements()
+    assert len(wrong) == 1 and "REPEAT_CYCLES" in wrong[0]
+
+
+def test_strobes_of_the_sequence():
+    # Cycle 0 at 2.5 us, strobes on the falling edges of cycles 39 to 48
+    starts = strobes.strobe_starts_ns()
+    assert starts == [42000 + 1000 * k for k in range(10)]
+    assert strobes.repeat_ns() == 32000
+    for (start, end), strobe in zip(strobes.windows_ns(), starts):
+        assert start == strobe - 2
+        assert 2 * design.COMPARATOR_DECISION_NS + strobes.STROBE_DELAY_NS <= end - strobe
+        assert end - strobe < 2 * design.COMPARATOR_DECISION_NS + strobes.STROBE_DELAY_NS + 2
+
+
+def test_every_crossing_is_found():
+    t = np.array([0, 1, 2, 3, 4, 5, 6.0])
+    v = np.array([0, 1, 0, 1, 1, 0, 1.0])
+    assert crossings(t, v, 0.5) == pytest.approx([0.5, 2.5, 5.5])
+    assert crossings(t, v, 0.5, rising=False) == pytest.approx([1.5, 4.5])
+
+
+RELEASE = 5e-6
+
+
+def strobe_clock(delays_ns, conversions=2, vdd=1.8, extra_ns=()):
+    """CMPCLK with each strobe rising delays_ns[k] after its CLK edge, as knots."""
+    edges = []
+    for conversion in range(conversions):
+        for number, start in enumerate(strobes.strobe_starts_ns()):
+            edges.append(conversion * strobes.repeat_ns() + start + delays_ns[number % len(delays_ns)])
+    edges = sorted(edges + list(extra_ns))
+    t, v = [0.0], [0.0]
+    for edge in edges:
+        for time, level in ((edge - 1, 0), (edge + 1, vdd), (edge + 100, vdd), (edge + 102, 0)):
+            t.append(RELEASE + time * 1e-9)
+            v.append(level)
+    t.append(t[-1] + 1e-6)
+    v.append(0.0)
+    return np.array(t), np.array(v)
+
+
+def test_strobes_inside_their_windows_pass():
+    count, least = strobes.check_strobes(*strobe_clock([4]), 1.8, RELEASE)
+    assert count == 20
+    assert least == pytest.approx((272 - 4) * 1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("delays", [[4, 8], [8, 4]])
+def test_least_window_in_either_order(delays):
+    _, least = strobes.check_strobes(*strobe_clock(delays), 1.8, RELEASE)
+    assert least == pytest.approx((272 - 8) * 1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("extra", [42300, 20000, 42000 + 32000 - 100])
+def test_a_strobe_outside_every_window_fails(extra):
+    with pytest.raises(ValueError, match="outside"):
+        strobes.check_strobes(*strobe_clock([4], extra_ns=[extra]), 1.8, RELEASE)
+
+
+def test_a_strobe_just_before_its_window_fails():
+    with pytest.raises(ValueError, match="outside"):
+        strobes.check_strobes(*strobe_clock([4, -3]), 1.8, RELEASE)
+    strobes.check_strobes(*strobe_clock([4, -1]), 1.8, RELEASE)
+
+
+def test_a_strobe_with_too_little_window_after_it_fails():
+    # 272 - 12 = 260 ns of window left, under twice the 130.3 ns decision time
+    t, v = strobe_clock([12])
+    with pytest.raises(ValueError, match="less than twice"):
+        strobes.check_strobes(t, v, 1.8, RELEASE)
+    strobes.check_strobes(*strobe_clock([10]), 1.8, RELEASE)
+
+
+def test_strobes_of_a_release_half_a_cycle_off_fail():
+    t, v = strobe_clock([4])
+    with pytest.raises(ValueError):
+        strobes.check_strobes(t, v, 1.8, RELEASE + 0.5e-6)
+
+
+def test_a_clock_that_never_strobes_fails():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(ValueError, match="never rises"):
+        strobes.check_strobes(t, np.zeros_like(t), 1.8, RELEASE)
+
+
+def test_missing_cmpclk_column_fails():
+    wave = Waveforms(CASES / "adc_without_cmpclk" / "adc.txt")
+    with pytest.raises(KeyError):
+        post.strobes(wave, 1.8, RELEASE, "v(xdut.cmpclk)")
+
+
+def test_post_processing_without_cmpclk_exits_with_a_message():
+    environment = dict(os.environ, SIGNOFF_DIR=str(CASES / "adc_without_cmpclk"), SIGNOFF_VDD="1.8")
+    run = subprocess.run([sys.executable, "-m", "cayro.post", "adc"], cwd=ROOT, env=environment,
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "v(xdut.cmpclk)" in run.stderr
