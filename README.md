@@ -128,7 +128,7 @@ Cycle 0 is the first rising CLK edge after the two-flop synchroniser has seen PD
 | 6 to 37 | Reset switch open, the TIA settles with the tracking CAPDAC as its load |
 | 38 | Top-plate resets open on the rising edge, bottom plates leave VOUT half a cycle later |
 | 39 to 48 | One bit a cycle, trial on the rising edge, comparator strobed while CLK is low |
-| 49 | D is latched and DONE rises, 51.5 us after release |
+| 49 | D is latched and DONE rises, 51.5 us after release. Top-plate resets close and bottom plates return to VOUT half a cycle later |
 | every 32 cycles | The channel tracks again and D is updated at cycles 81, 113 and so on |
 
 The first D update after a change of ZA or TEST must be discarded, because the change can land late in the tracking window while DONE stays high. A tester that changes ZA just after DONE reads the second update after the change (64 cycles later), or restarts the channel through PD.
@@ -168,23 +168,23 @@ signoff sim signoff/cayro.toml logic_reset --corner tt --out DIR
 
 Each calls `benches/logic/run.sh bench` or `benches/logic/run.sh reset`, which compiles the RTL afresh with `iverilog -g2012` in the run folder, prints the simulation's log and exits non-zero when compilation or simulation fails or the figure is missing.
 
-The logic bench (`benches/logic/cayro_sar_tb.sv`) runs the RTL against an ideal analog side written as equations in `benches/logic/cayro_sar_analog.sv`. The top plates float when TOPRST falls, and VOUT at that instant is the sampled input. The TOP voltage follows from the charge on TOP (31 thermometer units and the 32/31 Cu bridge) and on LSBN (units of 16, 8, 4, 2 and 1 Cu and the terminating unit held at REFN). The comparator decides `TOP > VREFA` on each rising CMPCLK and is cleared while TOPRST is high, and the control takes each bit as the inverted decision. The bench sets VOUT directly or from VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, with VREFA at 0.6 V and REFP and REFN at 0.85 V and 0.35 V. Every wait is a bounded count of clock cycles, so a result that never lands fails its case. Each case prints PASS or FAIL with its first failed check, and the bench ends with the number of cases and `failures = N`.
+The logic bench (`benches/logic/cayro_sar_tb.sv`) runs the RTL against an ideal analog side written as equations in `benches/logic/cayro_sar_analog.sv`. The top plates float when TOPRST falls, and VOUT at that instant is the sampled input. The TOP voltage follows from the charge on TOP (31 thermometer units and the 32/31 Cu bridge) and on LSBN (units of 16, 8, 4, 2 and 1 Cu and the terminating unit held at REFN). The comparator decides `TOP > VREFA` on each rising CMPCLK and is cleared while TOPRST is high, and the control takes each bit as the inverted decision. TOPRST rises with TRACK, half a cycle after the result edge at which bit 0 is read, so the clear never races that read. The bench sets VOUT directly or from VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, with VREFA at 0.6 V and REFP and REFN at 0.85 V and 0.35 V. Every wait is a bounded count of clock cycles, so a result that never lands fails its case. Each case prints PASS or FAIL with its first failed check, and the bench ends with the number of cases and `failures = N`.
 
 | Case | What it checks |
 |---|---|
-| sequence | RSTSW, TOPRST, TRACK, CMPCLK and DONE on each half cycle of a wake and two repeats, the trial code of every bit, and 10 strobes a conversion |
+| sequence | RSTSW, TOPRST, TRACK, CMPCLK and DONE on each half cycle of a wake and two repeats (TOPRST low through the first half of the result cycle and high with TRACK in the second), the trial code of every bit, and 10 strobes a conversion |
 | every_code | all 1024 codes at their centres, one on each repeat, D unchanged between updates |
 | code_edges | inputs 0.01 LSB below and above each of the 1023 code edges |
 | range_ends | 0 V, REFN - 0.1 V, REFN, REFP and 1.8 V, half an LSB inside each end, and full-scale steps |
 | sample_instant | VOUT moved half a cycle before the hold edge is converted, and moved just after it waits for the next update |
-| pd_in_first_trials, pd_late_abort, pd_at_last_trial | PD raised at cycles 43, 46 and 47 of a repeat conversion. DONE falls on the third edge after PD, D keeps the last complete result (the one landing at cycle 49 when PD rose at 47), the outputs idle in power-down, and the next wake converts afresh |
+| pd_in_first_trials, pd_late_abort, pd_at_last_trial | PD raised at cycles 43, 46 and 47 of a repeat conversion. DONE falls on the third edge after PD, TOPRST moves with TRACK and both are high half a cycle later, D keeps the last complete result (the one landing at cycle 49 when PD rose at 47), the outputs idle in power-down, and the next wake converts afresh |
 | pd_after_done | PD raised just after DONE keeps D through 100 cycles of power-down |
 | reset_in_conversion, reset_in_tracking | RST_N asserted between edges clears D and DONE at once, and the channel restarts on release |
 | reset_through_wake | RST_N held low while PD is released keeps the sequencer idle |
 | tester_procedure | test mode with 1 uA through Rtest, ZA 128 read at DONE, ZA 144 set a cycle later and read on the repeat 32 cycles later and again on the second update, 512 and 768, 256 apart |
 | late_zero_adj | a ZA change after the repeat's hold edge shows only on the second update, so the first update after a change must be discarded |
 | zero_adj_sweep | every ZA code with 1.1 uA of sensor current, clipping at both ends |
-| decode_and_strobes | the MSB half a thermometer code on every edge, and no strobe while tracking or with the top plates in reset |
+| decode_and_strobes | the MSB half a thermometer code on every edge, no strobe while tracking or with the top plates in reset, and every rise of TOPRST outside reset on a falling CLK edge |
 
 The reset test (`benches/logic/cayro_sar_reset_tb.sv`) runs 12 rounds from seed 1. Each round drives PD and CMP unknown (RST_N too in the first round, which must leave every output unknown or the test stops without a figure), asserts RST_N at a random phase and checks every output bit on each half cycle through the reset. It then releases RST_N with known inputs, PD held low, held high or pulsed at random and the comparator deciding at random, and checks every output bit each quarter cycle for 300 cycles. It prints `unknown_outputs`, the number of output bits that were ever unknown after a reset.
 
@@ -373,6 +373,7 @@ The drawn comparator moves the ADC's offset and error. The adc bench at tt (`sig
 | `flow/` | Design configuration, constraints and run script of the SAR logic in the stock OpenROAD flow |
 | `tools/plot_layout.py` | Draws `doc/cayro_tia_layout.png`, `doc/cayro_capdac_layout.png` and `doc/cayro_comparator_layout.png` from the GDS (`$PYTHON_EXE tools/plot_layout.py build/layout/cayro_tia.gds doc/cayro_tia_layout.png`) |
 | `tools/plot_results.py`, `tools/plot_datasheet.py` | Draw the README's and the datasheet's plots from the run folders of a whole signoff run and print the datasheet's current table (`make plots` runs them in the project's environment) |
+| `tools/strobe_steps.py` | Writes `benches/strobe_steps.spice`, the breakpoints that hold the time step short at each strobe, from the sequence and the comparator's decision time in `cayro/design.py` (`python3 tools/strobe_steps.py`). A test in `tests/test_measure.py` fails when the committed file differs from its output or `cayro/design.py` differs from the RTL's parameters, so rerun it after changing either |
 | `tools/datasheet_table.py` | Prints the datasheet's table of specification rows from a whole run's `values.csv` |
 | `doc/` | Datasheet, design review table and design notes |
 

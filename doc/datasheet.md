@@ -41,7 +41,7 @@ Cycle 0 is the first rising CLK edge after the two-flop synchroniser has seen PD
 | 6 to 37 | reset switch open, the TIA settles with the tracking CAPDAC as its load |
 | 38 | top-plate resets open on the rising edge, bottom plates leave VOUT half a cycle later |
 | 39 to 48 | one bit a cycle, trial on the rising edge, comparator strobed while CLK is low |
-| 49 | D is latched and DONE rises, 51.5 us after release |
+| 49 | D is latched and DONE rises, 51.5 us after release. The top-plate resets close and the bottom plates return to VOUT half a cycle later |
 | every 32 cycles | the channel tracks again and D is updated at cycles 81, 113 and so on |
 
 Discard the first D update after a change of ZA or TEST, because the change can land late in the tracking window while DONE stays high. Read the second update after the change (64 cycles later), or restart the channel through PD.
