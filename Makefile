@@ -44,6 +44,7 @@ test: all venv
 	signoff run signoff/cayro.toml || status=1; \
 	signoff run signoff/cayro_tia.toml || status=1; \
 	signoff run signoff/cayro_capdac.toml || status=1; \
+	signoff run signoff/cayro_comparator.toml || status=1; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status

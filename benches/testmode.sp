@@ -1,9 +1,10 @@
 Cayro channel, test mode
 
 * TEST swaps the sensor for Rtest. ZeroAdj is 128 for the first result, then 144
-* from cycle 51, just after DONE. The first update after a ZeroAdj change is
-* discarded and the second one is read, as in the tester procedure.
-.param t_release=5u t_change={t_release + 53.2u} t_stop={t_release + 117u}
+* from cycle 51, two cycles after DONE. A change that early in the tracking
+* window settles before the next hold, so the next update is read, as in the
+* tester procedure.
+.param t_release=5u t_change={t_release + 53.2u} t_stop={t_release + 86u}
 .csparam t_release={t_release}
 .csparam t_change={t_change}
 .csparam t_stop={t_stop}

@@ -110,12 +110,12 @@ def testmode(folder, vdd):
     release = first_crossing(wave.t, wave["v(pd)"], vdd / 2, rising=False)
     found = results(wave, vdd, release)
 
-    # Take the first result before the ZeroAdj change and the second one after it
+    # Take the first result before the ZeroAdj change and the next one after it
     before = [r for r in found if r["ready"] < given["t_change"]]
     after = [r for r in found if r["hold"] > given["t_change"]]
-    if not before or len(after) < 2:
-        raise ValueError("the run does not hold one result before the change and two after it")
-    low, high = before[0], after[1]
+    if not before or not after:
+        raise ValueError("the run does not hold one result before the change and one after it")
+    low, high = before[0], after[0]
     # Offset of each code from its sampled VOUT, which the difference cancels
     offsets = []
     for name, result in (("low", low), ("high", high)):
@@ -124,7 +124,6 @@ def testmode(folder, vdd):
         offsets.append(result["code"] - ideal_code(result["vout"], *result["refs"]))
         print(f"adc_offset_{name}_lsb = {offsets[-1]:.2f}")
     print(f"adc_error_lsb = {worst(abs(offset) for offset in offsets):.2f}")
-    print(f"code_discarded = {after[0]['code']}")
     print(f"code_diff = {high['code'] - low['code']}")
     print(f"vout_diff_mv = {(high['vout'] - low['vout']) * 1e3:.3f}")
 
