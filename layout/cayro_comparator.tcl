@@ -10,124 +10,184 @@ cd $out
 file delete -force cayro_comparator.mag
 load cayro_comparator -force
 
-# Tracks above the device row (sources, drains, the upper pair row) and
-# below it (gates and the lower pair row). The preamplifier's nets lie next
-# to the devices and the logic's farthest from them. INP and INN, and each
-# pair of latch nets, have mirrored neighbours, tracks that do not reach
-# their span or empty slots (-), because a fF of difference between XP and
-# XN or between OUTP and OUTM moves the trip point by several LSB.
-channel up 15.5 0.9 {PXN UN1 INP PTAIL INN UN2 PXP - XP VREFA XN - - TAIL - - OUTP OUTM - -
-                     VSS VDD CKB CK1 CK2 RSTB RST OUTPB OUTMB UNDEC Q QN1 QB QBN1 QBN2 QBN3 OUT}
-set uptop $track(up,OUT)
-channel dn -15.5 -0.9 {PXN OUTM INP PTAIL INN OUTP PXP - - TOPRST CLKC CKB CK1 CK2 RSTB
-                       OUTPB OUTMB UNDEC Q QB RST IBP}
+# Place a device on each side of the vertical axis x = 0, the left one the
+# mirror image of the right. Nets are given from the axis outward for one
+# finger (inner outer) and as the strips' nets for an even finger count.
+proc twin {device name w l nf x y right left gright gleft {gch up} {sdch up}} {
+    if {$nf % 2} {
+        lassign $right rin rout
+        lassign $left lin lout
+        mos $device ${name}R $w $l $nf $x $y $rin $rout $gright $gch $sdch
+        mos $device ${name}L $w $l $nf [expr {-$x}] $y $lout $lin $gleft $gch $sdch
+    } else {
+        mos $device ${name}R $w $l $nf $x $y {*}$right $gright $gch $sdch
+        mos $device ${name}L $w $l $nf [expr {-$x}] $y {*}$left $gleft $gch $sdch
+    }
+}
 
-# Draw the INN reset switch, a copy of the TOP reset
-mos nfet_01v8 Mrinn 0.42 0.3 1 3.0 0 VREFA INN RST dn
-tap psd 1.5 3.5 4.5 4.0
-stub up VSS 4.2 3.75
-foreach {net x} {INN 5.2 INP 5.9 PTAIL 6.6} { hop $x $net dn $net up $net }
+# Preamplifier channels above (upper pair row, loads, bias) and below the
+# pair (lower pair row). The lower channel is the upper one turned through
+# half a turn with INP and INN, and PXP and PXN, swapped.
+channel up 10.9 0.9 {INP NTAIL INN PXN PXP VSS NB VDD IBP VREFA}
+channel dn -10.9 -0.9 {INN NTAIL INP PXP PXN VSS}
 
-# Draw the preamplifier pair, 4.5 um fingers, ABBA over BAAB with a dummy at
-# each row end. The upper row leaves through the upper channel and the lower
-# row through the lower one. The well is on VDD, the pair's body in the
-# schematic.
-set pairx {14.0 21.585 31.315 41.045 50.775 58.36}
+# Latch channels: strips and long gates above the latch row, the short gates
+# and the logic's n-strips below it, the logic gates between the n and p
+# logic rows, and the p-strips at the bottom. A role holds the left net of a
+# matched pair left of the axis and the right net right of it.
+set rowA -28.8
+set rowB -43.0
+set rowC -53.0
+channel lu [expr {$rowA + 4.4}] 0.9 {VSS TSRC TAIL X PX NB VDD O - G}
+channel ld [expr {$rowA - 3.3}] -0.8 {CK VSS M B Q QB UNDEC CK1 RSTB RST OUT L1 L2}
+channel g [expr {$rowB - 1.3}] -0.8 {O M B Q QB CLKC CK1 RSTB UNDEC TOPRST}
+channel pd [expr {$rowC - 2.2}] -0.8 {VDD M B Q QB UNDEC CK1 CK RSTB RST OUT}
+set bottom [expr {$track(pd,OUT) - 0.8}]
+
+# Draw the preamplifier pair, 6 um fingers, ABBA over BAAB with a dummy at
+# each row end, inside a substrate ring
+set pairx {-22.18 -14.595 -4.865 4.865 14.595 22.18}
 foreach {row cy dir pattern} {t 5.0 up {D A B B A D} b -5.0 dn {D B A A B D}} {
     foreach cx $pairx kind $pattern i {1 2 3 4 5 6} {
         set name XM${row}$i
         switch $kind {
-            D { mos pfet_01v8_lvt $name 4.5 4 1 $cx $cy PTAIL PTAIL PTAIL $dir $dir }
-            A { mos pfet_01v8_lvt $name 4.5 4 2 $cx $cy PTAIL PXP INP $dir $dir }
-            B { mos pfet_01v8_lvt $name 4.5 4 2 $cx $cy PTAIL PXN INN $dir $dir }
+            D { mos nfet_01v8_lvt $name 6 4 1 $cx $cy NTAIL NTAIL NTAIL $dir $dir }
+            A { mos nfet_01v8_lvt $name 6 4 2 $cx $cy NTAIL PXP INP $dir $dir }
+            B { mos nfet_01v8_lvt $name 6 4 2 $cx $cy NTAIL PXN INN $dir $dir }
         }
     }
 }
-rect nwell 9.93 -11.3 62.43 11.3
-ring nsd 10.33 -10.9 62.03 10.9 0.5
-ring psd 8.73 -12.5 63.63 12.5 0.5
-stub up VDD 61.78 8.0
-stub up VSS 8.98 10.0
-foreach {net x} {PXP 64.3 PXN 64.9} { hop $x $net dn $net up $net }
+ring psd -26.2 -9.9 26.2 9.9 0.5
+stub up VSS 24.9 9.65
+stub dn VSS -24.9 -9.65
 
-# Draw the preamplifier tail, the latch tail, the latch pair (ABBA) and the
-# cross-coupled PMOS pair, mirrored, in one well on VDD
-mos pfet_01v8 Mpt 4 2 2 69.5 0 VDD PTAIL IBP dn
-mos pfet_01v8 Mtail 1 0.5 1 74.5 0 VDD TAIL CKB dn
-# CKB crosses here, away from the latch outputs' columns
-hop 72.95 CKB dn CKB up CKB
-foreach {name cx s d g} {
-    Mlpa 78.5 TAIL XP PXN   Mlna 82.1 XN TAIL PXP
-    Mlnb 85.7 TAIL XN PXP   Mlpb 89.3 XP TAIL PXN} {
-    mos pfet_01v8 $name 4 2 1 $cx 0 $s $d $g dn
-}
-mos pfet_01v8 Mcpp 2 0.5 1 93.6 0 XP OUTM OUTP dn
-mos pfet_01v8 Mcpn 2 0.5 1 96.1 0 OUTP XN OUTM dn
-rect nwell 66.0 -3.0 97.5 4.3
-tap nsd 66.4 3.3 97.3 3.8
-stub up VDD 66.55 3.55
+# Join the channels on both sides of the pair, each column the half-turn
+# image of the one across
+hop -27.0 NTAIL dn NTAIL up NTAIL
+hop 27.0 NTAIL dn NTAIL up NTAIL
+hop -27.6 INP dn INP up INP
+hop 27.6 INN dn INN up INN
+hop -28.2 PXN up PXN dn PXN lu PX
+hop 28.2 PXP up PXP dn PXP lu PX
+hop -28.8 NB up NB lu NB
+hop 28.8 VSS up VSS dn VSS lu VSS
+hop -29.4 VSS up VSS dn VSS lu VSS ld VSS
+hop -30.0 VDD up VDD lu VDD pd VDD
 
-# Draw the latch resets and the cross-coupled NMOS pair, mirrored
-foreach {name w l cx s d g} {
-    Mrxp 0.42 0.15 99.5 VSS XP CKB      Mrop 0.42 0.15 101.5 VSS OUTM CKB
-    Mcnp 2 0.5 103.5 VSS OUTM OUTP      Mcnn 2 0.5 106.0 OUTP VSS OUTM
-    Mron 0.42 0.15 108.0 OUTP VSS CKB   Mrxn 0.42 0.15 110.0 XN VSS CKB} {
-    mos nfet_01v8 $name $w $l 1 $cx 0 $s $d $g dn
-}
-tap psd 98.6 3.5 111.5 4.0
-stub up VSS 111.2 3.75
-foreach {net x} {OUTP 112.0 OUTM 112.6} { hop $x $net dn $net up $net }
-
-# Draw the logic row, far from the inputs: the clock and TOPRST buffers, the
-# matched output buffers, UNDEC, the NAND latch and the output driver
-set x 115.0
-foreach {name w d g} {
-    MPc1 0.42 CK1 CLKC   MPc2 1 CK2 CK1       MPc3 1 CKB CK2
-    MPr1 0.42 RSTB TOPRST  MPr2 0.42 RST RSTB
-    MPbp 0.42 OUTPB OUTP   MPbm 0.42 OUTMB OUTM
-    MPu1 0.42 UNDEC CLKC   MPu2 0.42 UNDEC OUTPB  MPu3 0.42 UNDEC OUTMB
-    MPq1 0.42 Q OUTPB      MPq2 0.42 Q QB
-    MPb0 0.42 QB OUTMB     MPb1 0.42 QB Q  MPb2 0.42 QB RSTB  MPb3 0.42 QB UNDEC
-    MPo 1 OUT QB} {
-    mos pfet_01v8 $name $w 0.35 1 $x 0 VDD $d $g dn
-    set x [expr {$x + 2.5}]
-}
-rect nwell 113.8 -3.0 156.6 4.3
-tap nsd 114.2 3.3 156.2 3.8
-stub up VDD 155.9 3.55
-
-set x 157.2
-foreach net {CK1 CK2 RSTB RST OUTPB OUTMB UNDEC Q QB} {
-    hop $x $net dn $net up $net
-    set x [expr {$x + 0.6}]
+# Draw the latch row: the tail switch and the tail source each split in two
+# about the axis, the input pair, the cross-coupled pairs and the resets
+twin nfet_01v8 Mtail 0.5 0.15 1 0.85 $rowA {TAIL TSRC} {TAIL TSRC} CK CK ld lu
+twin nfet_01v8 Mtcs 4 1 4 4.47 $rowA {VSS TSRC} {VSS TSRC} NB NB lu lu
+twin nfet_01v8 Mln 3 1 2 9.19 $rowA {TAIL {X XN}} {TAIL {X XP}} {PX PXP} {PX PXN} lu lu
+twin nfet_01v8 Mcn 1 2 1 12.775 $rowA {{X XN} {O OUTP}} {{X XP} {O OUTM}} {G OUTM} {G OUTP} lu lu
+twin pfet_01v8 Mcp 1 2 1 19.07 $rowA {{O OUTP} VDD} {{O OUTM} VDD} {G OUTM} {G OUTP} lu lu
+twin pfet_01v8 Mrx 0.42 0.15 1 21.945 $rowA {{X XN} VDD} {{X XP} VDD} CK CK ld lu
+twin pfet_01v8 Mro 0.42 0.15 1 23.895 $rowA {{O OUTP} VDD} {{O OUTM} VDD} CK CK ld lu
+rect nwell -24.9 [expr {$rowA - 2.5}] -17.2 [expr {$rowA + 3.9}]
+rect nwell 17.2 [expr {$rowA - 2.5}] 24.9 [expr {$rowA + 3.9}]
+tap nsd -24.5 [expr {$rowA + 3.0}] -17.6 [expr {$rowA + 3.5}]
+tap nsd 17.6 [expr {$rowA + 3.0}] 24.5 [expr {$rowA + 3.5}]
+tap psd -14.4 [expr {$rowA + 3.0}] 14.4 [expr {$rowA + 3.5}]
+foreach side {-1 1} {
+    stub lu VDD [expr {$side*24.3}] [expr {$rowA + 3.25}]
+    stub lu VSS [expr {$side*13.45}] [expr {$rowA + 3.25}]
 }
 
-set x 164.0
-foreach {name w s d g} {
-    MNc1 0.42 VSS CK1 CLKC   MNc2 0.5 VSS CK2 CK1   MNc3 0.5 VSS CKB CK2
-    MNr1 0.42 VSS RSTB TOPRST  MNr2 0.42 VSS RST RSTB
-    MNbp 0.42 VSS OUTPB OUTP   MNbm 0.42 VSS OUTMB OUTM
-    MNu1 0.42 UN1 UNDEC CLKC   MNu2 0.42 UN2 UN1 OUTPB  MNu3 0.42 VSS UN2 OUTMB
-    MNq1 0.42 QN1 Q OUTPB      MNq2 0.42 VSS QN1 QB
-    MNb0 0.42 QBN1 QB OUTMB    MNb1 0.42 QBN2 QBN1 Q
-    MNb2 0.42 QBN3 QBN2 RSTB   MNb3 0.42 VSS QBN3 UNDEC
-    MNo 0.5 VSS OUT QB} {
-    mos nfet_01v8 $name $w 0.15 1 $x 0 $s $d $g dn
-    set x [expr {$x + 2.5}]
-}
-tap psd 163.3 3.5 [expr {$x - 1.0}] 4.0
-stub up VSS [expr {$x - 1.3}] 3.75
-set right [expr {$x}]
+# Cross OUTM and OUTP over the axis between their own strips and the other
+# side's gates, one on metal2 and one on metal4
+set yo $track(lu,O)
+set yg $track(lu,G)
+set ym [expr {($yo + $yg)/2}]
+via2 -1.0 $yo
+vbar m2 -1.0 $yo $ym 0.2
+hbar m2 $ym -1.1 1.1 0.2
+vbar m2 1.0 $ym $yg 0.2
+via2 1.0 $yg
+reach lu {O OUTM} -1.0
+reach lu {G OUTM} 1.0
+via3 1.0 $yo
+vbar m4 1.0 $yo $ym 0.4
+hbar m4 $ym -1.2 1.2 0.4
+vbar m4 -1.0 $ym $yg 0.4
+via3 -1.0 $yg
+reach lu {O OUTP} 1.0
+reach lu {G OUTP} -1.0
 
-# Place RLP (P) and RLN (N) as six series segments each, interdigitated in one
-# row of 16 with two dummies at each end: D D P N N P P N N P P N N P D D
-# Each output drop falls between two of the pair's stubs
-set rx 33.615
-set ry [expr {$uptop + 1.0 + 21.7}]
-gen res_xhigh_po_1p41 RA $rx $ry l 33.82 nx 16 guard 1
-proc rpos {i} { global rx; return [expr {$rx + ($i - 7.5)*1.89}] }
-set ptop [expr {$ry + 17.91}]
-set pbot [expr {$ry - 17.91}]
+# Take the latch outputs down to the output buffers
+hop -16.4 OUTM lu O g O
+hop 16.4 OUTP lu O g O
+
+# Draw the logic, one column a gate input with the n-device above the p-device:
+# output buffers mirrored about the axis, the clock buffer and UNDEC on it,
+# the NAND latch and the TOPRST buffer and output driver at the ends
+proc logic {x g ns nd ps pd name {wn 0.42} {wp 0.42}} {
+    global rowB rowC
+    mos nfet_01v8 MN$name $wn 0.15 1 $x $rowB $ns $nd $g g ld
+    mos pfet_01v8 MP$name $wp 0.35 1 $x $rowC $ps $pd $g g pd
+}
+logic -13.6 RSTB VSS RST VDD RST r2
+logic -11.9 TOPRST VSS RSTB VDD RSTB r1
+logic -10.2 QB VSS {L1 QN1} VDD Q q2
+logic -8.5 {B OUTPB} {L1 QN1} Q VDD Q q1
+logic -6.8 {M OMI} VSS {B OUTPB} VDD {B OUTPB} bm2
+logic -5.1 {O OUTM} VSS {M OMI} VDD {M OMI} bm
+logic -3.4 {B OUTPB} {L2 UN2} {L1 UN1} VDD UNDEC u2
+logic -1.7 CLKC VSS CK1 VDD CK1 c1
+logic 0 CK1 VSS CK VDD CK c2 0.5 1
+logic 1.7 CLKC {L1 UN1} UNDEC VDD UNDEC u1
+logic 3.4 {B OUTMB} {L2 UN2} VSS UNDEC VDD u3
+logic 5.1 {O OUTP} {M OPI} VSS {M OPI} VDD bp
+logic 6.8 {M OPI} {B OUTMB} VSS {B OUTMB} VDD bp2
+logic 8.5 {B OUTMB} {L1 QBN1} QB VDD QB b0
+logic 10.2 Q {L2 QBN2} {L1 QBN1} VDD QB b1
+logic 11.9 RSTB {L1 QBN3} {L2 QBN2} VDD QB b2
+logic 13.6 UNDEC VSS {L1 QBN3} VDD QB b3
+logic 15.3 QB VSS OUT VDD OUT o 0.5 1
+
+# Join each gate output's strips and its loads' gates
+foreach {x net} {-12.75 RSTB -9.35 Q -0.85 CK1 2.55 UNDEC 9.35 QB} {
+    hop $x $net ld $net g $net pd $net
+}
+foreach {x role net} {-7.65 B OUTPB -5.95 M OMI 5.95 M OPI 7.65 B OUTMB} {
+    hop $x $net ld $role g $role pd $role
+}
+hop 0.85 CK ld CK pd CK
+hop -14.45 RST ld RST pd RST
+hop 27.0 OUT ld OUT pd OUT
+
+# Wells and taps of the logic rows
+rect nwell -17.0 [expr {$rowC - 2.0}] 17.0 [expr {$rowC + 1.4}]
+tap nsd -16.6 [expr {$rowC - 1.6}] 16.6 [expr {$rowC - 1.1}]
+tap psd -18.0 [expr {$rowB + 1.0}] 18.0 [expr {$rowB + 1.5}]
+foreach side {-1 1} {
+    stub pd VDD [expr {$side*16.3}] [expr {$rowC - 1.35}]
+    stub ld VSS [expr {$side*17.6}] [expr {$rowB + 1.25}]
+}
+
+# Draw the bias and the INN reset switch above the upper channel, the reset
+# switch's gate on a track of its own above them
+set rowT 23.5
+channel bc [expr {$rowT + 4.6}] 0.9 {RST}
+mos pfet_01v8 Mpb 4 2 1 -21.0 $rowT VDD NB IBP
+rect nwell -23.2 [expr {$rowT - 3.0}] -18.8 [expr {$rowT + 3.9}]
+tap nsd -22.8 [expr {$rowT + 3.0}] -19.0 [expr {$rowT + 3.5}]
+stub up VDD -19.25 [expr {$rowT + 3.25}]
+mos nfet_01v8 Mnd 4 1 1 -16.5 $rowT VSS NB NB
+mos nfet_01v8 Mnt 4 1 4 -11.5 $rowT VSS NTAIL NB
+tap psd -17.5 [expr {$rowT + 3.0}] -8.5 [expr {$rowT + 3.5}]
+stub up VSS -8.8 [expr {$rowT + 3.25}]
+mos nfet_01v8 Mrinn 0.42 0.3 1 -26.0 $rowT VREFA INN RST bc up
+hop -30.6 RST ld RST bc RST
+
+# Place RLP (P) and RLN (N) as eight series segments each, interdigitated in
+# one row of 18 with a dummy at each end: D P N N P P N N P P N N P P N N P D
+set rx 11.5
+set half 16.25
+set ry [expr {$track(up,VREFA) + 1.0 + $half + 4.79}]
+gen res_xhigh_po_1p41 RA $rx $ry l [expr {2*$half}] nx 18 guard 1
+proc rpos {i} { global rx; return [expr {$rx + ($i - 8.5)*1.89}] }
+set ptop [expr {$ry + $half + 1.0}]
+set pbot [expr {$ry - $half - 1.0}]
 
 # Join adjacent pads on metal1 and skip over a neighbour pair on metal2
 proc jump {y a b} { hbar m1 $y [rpos $a] [rpos $b] 0.5 }
@@ -135,29 +195,29 @@ proc skip {y a b} {
     via1 [rpos $a] $y; via1 [rpos $b] $y
     hbar m2 $y [rpos $a] [rpos $b] 0.3
 }
-foreach {a b} {0 1  3 4  7 8  11 12  14 15} { jump $ptop $a $b }
-foreach {a b} {2 5  6 9  10 13} { skip $ptop $a $b }
-foreach {a b} {0 3  5 6  9 10  14 15} { jump $pbot $a $b }
-foreach {a b} {4 7  8 11} { skip $pbot $a $b }
+foreach {a b} {2 3  6 7  10 11  14 15} { jump $ptop $a $b }
+foreach {a b} {1 4  5 8  9 12  13 16} { skip $ptop $a $b }
+foreach {a b} {4 5  8 9  12 13} { jump $pbot $a $b }
+foreach {a b} {3 6  7 10  11 14} { skip $pbot $a $b }
 
-# Run the loads' ends down to the upper channel
-foreach {net i} {VSS 1 PXN 12 PXP 13 VSS 14} {
+# Run the loads' ends and the dummies down to the upper channel
+foreach {net i} {VSS 0 VDD 1 VDD 2 PXN 15 PXP 16 VSS 17} {
     set x [rpos $i]
-    vbar m1 $x [expr {$ry - 18.5}] [expr {$ry - 21.7}] 0.5
-    stub up $net $x [expr {$ry - 21.4}]
+    vbar m1 $x [expr {$ry - $half - 1.59}] [expr {$ry - $half - 4.79}] 0.5
+    stub up $net $x [expr {$ry - $half - 4.49}]
 }
 
 # Tie the dummies' tops to their grounded bottoms
-foreach i {1 14} {
+foreach i {0 17} {
     via1 [rpos $i] $ptop
-    vbar m2 [rpos $i] $ptop [expr {$ry - 21.4}] 0.3
+    vbar m2 [rpos $i] $ptop [expr {$ry - $half - 4.49}] 0.3
 }
 
-# Place Cinn left of the loads, beside the pair and clear of it, with its top
-# plate on INN and its bottom plate on VSS
-set cx 2.0
-set cy [expr {$uptop + 13.5}]
-set side 20.27
+# Place Cinn left of the loads and above the bias, beside the pair and clear
+# of it, with its top plate on INN and its bottom plate on VSS
+set cx -18.5
+set cy 41.0
+set side 20.93
 gen cap_mim_m3_1 CINN $cx $cy w $side l $side
 topdrop up INN $cx $cy
 
@@ -166,39 +226,35 @@ topdrop up INN $cx $cy
 topdrop up VSS [expr {$cx + $side/2 + 0.67}] [expr {$cy - $side/2 + 0.7}] 0.48
 
 # Extend the ports to the cell edge, the analog ones to the left and the logic ones to the right
-set left -10.0
-foreach net {VDD VSS INP VREFA} { reach up $net [expr {$left + 0.3}] }
-reach dn IBP [expr {$left + 0.3}]
-foreach net {CLKC TOPRST} { reach dn $net [expr {$right - 0.3}] }
-reach up OUT [expr {$right - 0.3}]
+set left -31.5
+set right 30.0
+foreach net {VDD VSS INP VREFA IBP} { reach up $net [expr {$left + 0.3}] }
+foreach net {CLKC TOPRST} { reach g $net [expr {$right - 0.3}] }
+reach pd OUT [expr {$right - 0.3}]
 
-# Give both nets of each matched pair tracks of the same length
-foreach {a b} {PXP PXN XP XN OUTP OUTM} {
-    foreach ch {up dn} {
-        if {![info exists span($ch,$a,$a)] || ![info exists span($ch,$b,$b)]} continue
-        set both [concat $span($ch,$a,$a) $span($ch,$b,$b)]
-        set span($ch,$a,$a) [list [tcl::mathfunc::min {*}$both] [tcl::mathfunc::max {*}$both]]
-        set span($ch,$b,$b) $span($ch,$a,$a)
-    }
-}
-
-# Lengthen the lighter track of two pairs to even out the loads that the
-# layout leaves unequal
-foreach {key length} {dn,OUTM,OUTM 13.0 up,XP,XP 5.5} {
-    lset span($key) 1 [expr {[lindex $span($key) 1] + $length}]
+# Give every latch and logic track that is not one of a matched pair a span
+# symmetric about the axis, so that both sides see the same neighbours
+foreach key [array names span] {
+    lassign [split $key ,] ch role net
+    if {$ch ni {lu ld g pd} || $role ne $net} continue
+    lassign $span($key) a b
+    set m [expr {max(abs($a), abs($b))}]
+    set span($key) [list [expr {-$m}] $m]
 }
 
 # Draw the tracks
 tracks
 
 # Label the ports and the probed nets
-foreach net {VDD VSS INP VREFA} { pin $net m3 [expr {$left + 0.3}] $track(up,$net) 1 }
-pin IBP m3 [expr {$left + 0.3}] $track(dn,IBP) 1
-foreach net {CLKC TOPRST} { pin $net m3 [expr {$right - 0.3}] $track(dn,$net) 1 }
-pin OUT m3 [expr {$right - 0.3}] $track(up,OUT) 1
-foreach net {INN PXP PXN OUTP OUTM TAIL PTAIL} {
-    pin $net m3 [expr {[lindex $span(up,$net,$net) 0] + 0.1}] $track(up,$net)
-}
+foreach net {VDD VSS INP VREFA IBP} { pin $net m3 [expr {$left + 0.3}] $track(up,$net) 1 }
+foreach net {CLKC TOPRST} { pin $net m3 [expr {$right - 0.3}] $track(g,$net) 1 }
+pin OUT m3 [expr {$right - 0.3}] $track(pd,OUT) 1
+foreach net {INN PXP PXN NTAIL NB} { pin $net m3 [expr {[lindex $span(up,$net,$net) 0] + 0.1}] $track(up,$net) }
+pin XP m3 -10.0 $track(lu,X)
+pin XN m3 10.0 $track(lu,X)
+pin OUTM m3 -16.4 $track(lu,O)
+pin OUTP m3 16.4 $track(lu,O)
+foreach net {TAIL CK} { pin $net m3 0.0 $track([expr {$net eq "CK" ? "ld" : "lu"}],$net) }
 
 # Write the views
 select top cell
