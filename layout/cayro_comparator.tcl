@@ -28,8 +28,8 @@ proc twin {device name w l nf x y right left gright gleft {gch up} {sdch up}} {
 # Preamplifier channels above (upper pair row, loads, bias) and below the
 # pair (lower pair row). The lower channel is the upper one turned through
 # half a turn with INP and INN, and PXP and PXN, swapped.
-channel up 10.9 0.9 {INP NTAIL INN PXN PXP VSS NB VDD IBP VREFA}
-channel dn -10.9 -0.9 {INN NTAIL INP PXP PXN VSS}
+channel up 10.9 0.9 {INP NTAIL INN VSS PXN PXP VDD NB IBP VREFA}
+channel dn -10.9 -0.9 {INN NTAIL INP VSS PXP PXN}
 
 # Latch channels: strips and long gates above the latch row, the short gates
 # and the logic's n-strips below it, the logic gates between the n and p
@@ -38,7 +38,7 @@ channel dn -10.9 -0.9 {INN NTAIL INP PXP PXN VSS}
 set rowA -28.8
 set rowB -43.0
 set rowC -53.0
-channel lu [expr {$rowA + 4.4}] 0.9 {VSS TSRC TAIL X PX NB VDD O - G}
+channel lu [expr {$rowA + 4.4}] 0.9 {VSS TSRC TAIL X PX NB O - G VDD}
 channel ld [expr {$rowA - 3.3}] -0.8 {CK VSS M B Q QB UNDEC CK1 RSTB RST OUT L1 L2}
 channel g [expr {$rowB - 1.3}] -0.8 {O M B Q QB CLKC CK1 RSTB UNDEC TOPRST}
 channel pd [expr {$rowC - 2.2}] -0.8 {VDD M B Q QB UNDEC CK1 CK RSTB RST OUT}
@@ -63,15 +63,16 @@ stub dn VSS -24.9 -9.65
 
 # Join the channels on both sides of the pair, each column the half-turn
 # image of the one across
-hop -27.0 NTAIL dn NTAIL up NTAIL
-hop 27.0 NTAIL dn NTAIL up NTAIL
-hop -27.6 INP dn INP up INP
-hop 27.6 INN dn INN up INN
-hop -28.2 PXN up PXN dn PXN lu PX
-hop 28.2 PXP up PXP dn PXP lu PX
-hop -28.8 NB up NB lu NB
-hop 28.8 VSS up VSS dn VSS lu VSS
-hop -29.4 VSS up VSS dn VSS lu VSS ld VSS
+hop -27.0 INP dn INP up INP
+hop 27.0 INN dn INN up INN
+hop -27.6 NTAIL dn NTAIL up NTAIL
+hop 27.6 NTAIL dn NTAIL up NTAIL
+hop -28.2 VSS up VSS dn VSS lu VSS ld VSS
+hop 28.2 VSS up VSS dn VSS lu VSS
+hop -28.8 PXN up PXN dn PXN lu PX
+hop 28.8 PXP up PXP dn PXP lu PX
+hop -29.4 NB up NB lu NB
+hop 29.4 NB up NB lu NB
 hop -30.0 VDD up VDD lu VDD pd VDD
 
 # Draw the latch row: the tail switch and the tail source each split in two
@@ -181,7 +182,7 @@ hop -30.6 RST ld RST bc RST
 
 # Place RLP (P) and RLN (N) as eight series segments each, interdigitated in
 # one row of 18 with a dummy at each end: D P N N P P N N P P N N P P N N P D
-set rx 11.5
+set rx 11.9
 set half 16.25
 set ry [expr {$track(up,VREFA) + 1.0 + $half + 4.79}]
 gen res_xhigh_po_1p41 RA $rx $ry l [expr {2*$half}] nx 18 guard 1
@@ -231,6 +232,12 @@ set right 30.0
 foreach net {VDD VSS INP VREFA IBP} { reach up $net [expr {$left + 0.3}] }
 foreach net {CLKC TOPRST} { reach g $net [expr {$right - 0.3}] }
 reach pd OUT [expr {$right - 0.3}]
+
+# Run PXP and PXN across the whole pair in both channels
+foreach ch {up dn} {
+    foreach net {PXP PXN} { set span($ch,$net,$net) {-28.8 28.8} }
+}
+lset span(up,VDD,VDD) 1 28.8
 
 # Give every latch and logic track that is not one of a matched pair a span
 # symmetric about the axis, so that both sides see the same neighbours
