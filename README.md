@@ -327,34 +327,47 @@ The comparator is drawn by `layout/cayro_comparator.tcl` in the same way as the 
 
 ![cayro_comparator layout](doc/cayro_comparator_layout.png)
 
-The devices sit in one row. From the left they are the INN reset switch, the preamplifier pair, the preamplifier and latch tails with the latch input pair and the cross-coupled PMOS pair in one well on VDD, the latch resets with the cross-coupled NMOS pair, and the logic row, far from INP and INN. The logic row holds the clock and TOPRST buffers, the matched output buffers, UNDEC, the NAND latch and the output driver, with the p-devices in one well and the n-devices beside them. The preamplifier pair is split into 4.5 um fingers (two a position, eight a device), common centroid over two rows (ABBA over BAAB) with a dummy at each row end, in a well of its own inside a substrate guard ring. The well is tied to VDD, because the schematic puts the pair's bodies there. The latch input pair is interdigitated ABBA with its source and drain strips mirrored, and the cross-coupled pairs and the resets are mirrored about the middle of their group. Above the pair, RLP and RLN are each six series segments of 33.82 um (202.92 um in all), interdigitated in one row in the order P N N P P N N P P N N P, with two dummy segments at each end whose ends are tied to VSS. Cinn (20.27 um square, top plate on INN) sits left of the loads, beside the pair and not over it.
+The cell is built around one vertical axis. The preamplifier pair sits in the middle inside a substrate guard ring, split into 6 um fingers (two a position, eight a device), common centroid over two rows (ABBA over BAAB) with a dummy at each row end. Its two channels of metal3 tracks, above and below the pair, are the same when turned through half a turn with INP and INN, and PXP and PXN, swapped, and a VSS track lies between the inputs and the preamplifier outputs in each. Above the pair, RLP and RLN are each eight series segments of 32.5 um (260 um in all), interdigitated in one row in the order P N N P P N N P P N N P P N N P, with a dummy segment at each end tied to VSS. Cinn (20.93 um square, top plate on INN) sits left of the loads, above the bias devices and the INN reset switch, beside the pair and not over it.
 
-Every net runs on a metal3 track above or below the device row. INP and INN, XP and XN, and OUTP and OUTM each have mirrored neighbours, which are empty slots or tracks that do not reach their span, and each matched pair has tracks of the same length. The OUTM and XP tracks are 13 um and 5.5 um longer than their spans, so that the extracted loads of OUTP and OUTM (39.0 fF each) and of XP and XN (16.9 fF each) agree. The analog ports (VDD, VSS, INP, VREFA and IBP) are labelled at the left edge and CLKC, TOPRST and OUT at the right edge. INN, PXP, PXN, OUTP, OUTM, TAIL and PTAIL are labelled inside.
+Below the pair, the latch row and the two logic rows (n-devices over p-devices) are drawn as two mirrored halves. The XP side (Mlp, Mcnp, Mcpp, the XP and OUTM resets, and the OUTM buffer chain) is left of the axis and the XN side right of it. Each matched pair of nets shares one track, the left net left of the axis and the right net right of it, so both see the same neighbours. The tail switch and the tail current source are each split into two halves about the axis, and CK, CK1, TAIL, TSRC, UNDEC and RSTB run on tracks centred on it. OUTM and OUTP cross the axis once, one on metal2 and one on metal4, to reach the other side's cross-coupled gates. The clock buffer and UNDEC sit on the axis in the logic rows, the NAND latch at the ends, and the logic lies at the bottom, far from INP and INN. The analog ports (VDD, VSS, INP, VREFA and IBP) are labelled at the left edge and CLKC, TOPRST and OUT at the right edge. INN, PXP, PXN, XP, XN, OUTP, OUTM, TAIL, NTAIL, NB and CK are labelled inside.
 
-| Check (`signoff run signoff/cayro_comparator.toml` at commit 90976b3) | Result |
+| Check (`signoff run signoff/cayro_comparator.toml`, extracted layout) | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS against `build/xschem/cayro_comparator.spice` | match |
-| Area (`cayro_comparator.area_um2`) | 27,053 um2 |
-| Extracted wiring capacitance (`cayro_comparator.wiring_fF`) | 1,073 fF |
-| INN wiring, of which about 42 fF is Cinn's plate edge to VSS | 93.7 fF |
-| INP wiring inside the comparator, which adds to TOP's load | 50.1 fF |
+| Area (`cayro_comparator.area_um2`) | 7,700 um2 |
+| Extracted wiring capacitance (`cayro_comparator.wiring_fF`) | 586 fF |
 
-The schematic allowed 5 fF for the INN wiring. The extraction gives 93.7 fF. About 42 fF of this is the plate-edge capacitance that Magic reports beside every MIM (about 5 % of Cinn), and the rest is mostly the pair's gate wiring, which INP carries as well. INN therefore carries about 44 fF, or 5 %, more than the schematic planned against TOP's load. Cinn was not resized. The comparator bench drives TOP from its own MIM, so it cannot show whether Cinn matches TOP's load.
+The matched pairs below are summed from `build/extracted/cayro_comparator.spice`, which `signoff extract signoff/cayro_comparator.toml cayro_comparator` writes. Each figure is the net's total wiring capacitance and its coupling to each clock net, in fF. INN is given less the 39.2 fF of plate edge that Magic puts beside Cinn (taken from an extraction of Cinn and its two drops alone).
 
-The drawn cell is judged in the comparator bench, which holds the comparator alone with a bench bias diode and a kit MIM for the array on TOP. The schematic figures were taken with the estimated wire loads in place:
-
-| Corner | `t_decide_ns`, schematic | `t_decide_ns`, drawn | `wrong_decisions`, schematic | `wrong_decisions`, drawn | `trip_lsb`, schematic | `trip_lsb`, drawn |
+| Net | Total | CK | CK1 | CLKC | TAIL | UNDEC |
 |---|---|---|---|---|---|---|
-| tt | 10.4 | 32.5 | 0 | 0 | 0.057 | -4.06 |
-| ss_cold | 42.1 | 130.3 | 0 | 0 | 0.037 | -2.27 |
-| ff_hot | 5.3 | 17.5 | 0 | 0 | 0.057 | -6.32 |
+| PXP | 49.80 | 0.078 | 0 | 0 | 1.165 | 0 |
+| PXN | 49.72 | 0.078 | 0 | 0 | 1.165 | 0 |
+| XP | 6.87 | 0.069 | 0 | 0 | 1.026 | 0 |
+| XN | 6.87 | 0.069 | 0 | 0 | 1.026 | 0 |
+| OUTP | 22.97 | 0.243 | 0 | 0.074 | 0.041 | 0.121 |
+| OUTM | 22.89 | 0.242 | 0 | 0.074 | 0.046 | 0.048 |
+| OPI | 8.96 | 0.004 | 0.001 | 0.095 | 0 | 0.118 |
+| OMI | 8.90 | 0.003 | 0.006 | 0.095 | 0 | 0.112 |
+| INP | 44.73 | 0 | 0 | 0 | 0 | 0 |
+| INN, less the plate edge | 54.0 | 0 | 0 | 0 | 0 | 0 |
 
-These drawn figures come from `signoff sim` of the comparator bench with the comparator's layout key set in a working copy of `signoff/cayro.toml`, and from `signoff run signoff/cayro_comparator.toml`, which ended in SIGNOFF PASS there with the schematic's wire estimates removed. Both comparator rows are met on the extraction at every corner, but the drawn cell's trip point lies 2 to 6 LSB below the schematic's, and this offset moves by several LSB for each fF of difference between the latch's two sides (see the design notes). Without the wire estimates the schematic itself makes one wrong decision at ff_hot (trip point 0.84 LSB), so the 20 uV decision after a full-scale one has little margin at that corner.
+INN carries about 9 fF more wiring than INP, mostly the reset switch and the metal4 drop from Cinn. UNDEC couples 0.07 fF more to OUTP than to OUTM, because the QB gate of the NAND latch is not mirrored on the Q side.
+
+The drawn cell is judged in the comparator bench, which holds the comparator alone with a bench bias diode and a kit MIM for the array on TOP. The figures below come from `signoff run signoff/cayro_comparator.toml`, which simulates the extracted layout at each corner:
+
+| Corner | `trip_lsb` | `preamp_gain` | `t_decide_ns` | `wrong_decisions` |
+|---|---|---|---|---|
+| tt | 0.205 | 13.86 | 500 | 1 |
+| ss_cold | 0.166 | 15.89 | 500 | 1 |
+| ff_hot | 0.350 | 10.28 | 500 | 1 |
+
+The trip point lies within 0.35 LSB of zero at every corner, against -0.15, -0.01 and -0.31 LSB for the schematic. At every corner the decision 20 uV below the trip point, right after a full decision on the other side, is wrong, so `t_decide_ns` reads the bench's 500 ns limit and both comparator rows fail. The decision above the trip point is right and takes 31.6 ns at tt, 80.2 ns at ss_cold and 25.4 ns at ff_hot. The cause of the wrong decision has not been found.
 
 With the drawn comparator in the channel, a `.ci/run` of commit cec9066 (stopped before its end) gave test-mode codes up to 13.5 LSB from their sampled VOUT in the 16 mismatch samples, against the 8 LSB of `adc_code_error_mismatch`. The channel therefore simulates the comparator's schematic, with its wire estimates, and the drawn comparator is not in `signoff/cayro.toml` or in CI. `signoff/pending` holds it as `comparator_drawn_in_channel` until the latch is redrawn as two mirrored halves with tracks of their own.
 
-The layout fault `tests/faults/comparator_inn_cap_short.patch` draws Cinn 14.33 um a side, half its area. `make layout` still builds and DRC still passes, but LVS fails on the capacitor's size, so `signoff run signoff/cayro_comparator.toml` catches it when it is run.
+The layout fault `tests/faults/comparator_inn_cap_short.patch` draws Cinn 14.80 um a side, half its area. `make layout` still builds and DRC still passes, but LVS fails on the capacitor's size, so `signoff run signoff/cayro_comparator.toml` catches it when it is run.
 
 The drawn comparator moves the ADC's offset and error. The adc bench at tt (`signoff sim signoff/cayro.toml adc --corner tt --samples 0 -j 2` at commit 4ecbeb2) gives an offset of -3.97 and -4.34 LSB and an error of 0.56 and 0.87 LSB in its two halves, against -0.50 LSB and 0.036 LSB in the first half with the schematic comparator (see the CAPDAC layout), so `adc_code_error` is now missed at tt as well. On a patched copy with the fault the same run gives -5.97 and -6.16 LSB of offset and 1.49 and 0.66 LSB of error. The bench fails with and without the fault, so it does not single the fault out, and only LVS catches it.
 
