@@ -119,42 +119,44 @@ hop -16.4 OUTM lu O g O
 hop 16.4 OUTP lu O g O
 
 # Draw the logic, one column a gate input with the n-device above the p-device:
-# output buffers mirrored about the axis, the clock buffer and UNDEC on it,
-# the NAND latch and the TOPRST buffer and output driver at the ends
+# the output buffers at the row ends under OUTM's and OUTP's columns, the clock
+# buffer and UNDEC on the axis, and the NAND latch, the reset buffers and the
+# output driver between them. OUTM and OUTP then reach only their own buffers
+# and pass none of the gates that switch at the strobe.
 proc logic {x g ns nd ps pd name {wn 0.42} {wp 0.42}} {
     global rowB rowC
     mos nfet_01v8 MN$name $wn 0.15 1 $x $rowB $ns $nd $g g ld
     mos pfet_01v8 MP$name $wp 0.35 1 $x $rowC $ps $pd $g g pd
 }
-logic -13.6 RSTB VSS RST VDD RST r2
-logic -11.9 TOPRST VSS RSTB VDD RSTB r1
-logic -10.2 QB VSS {L1 QN1} VDD Q q2
-logic -8.5 {B OUTPB} {L1 QN1} Q VDD Q q1
-logic -6.8 {M OMI} VSS {B OUTPB} VDD {B OUTPB} bm2
-logic -5.1 {O OUTM} VSS {M OMI} VDD {M OMI} bm
+logic -15.3 {O OUTM} VSS {M OMI} VDD {M OMI} bm
+logic -13.6 {M OMI} VSS {B OUTPB} VDD {B OUTPB} bm2
+logic -11.9 QB VSS OUT VDD OUT o 0.5 1
+logic -10.2 RSTB VSS RST VDD RST r2
+logic -8.5 TOPRST VSS RSTB VDD RSTB r1
+logic -6.8 QB VSS {L1 QN1} VDD Q q2
+logic -5.1 {B OUTPB} {L1 QN1} Q VDD Q q1
 logic -3.4 {B OUTPB} {L2 UN2} {L1 UN1} VDD UNDEC u2
 logic -1.7 CLKC VSS CK1 VDD CK1 c1
 logic 0 CK1 VSS CK VDD CK c2 0.5 1
 logic 1.7 CLKC {L1 UN1} UNDEC VDD UNDEC u1
 logic 3.4 {B OUTMB} {L2 UN2} VSS UNDEC VDD u3
-logic 5.1 {O OUTP} {M OPI} VSS {M OPI} VDD bp
-logic 6.8 {M OPI} {B OUTMB} VSS {B OUTMB} VDD bp2
-logic 8.5 {B OUTMB} {L1 QBN1} QB VDD QB b0
-logic 10.2 Q {L2 QBN2} {L1 QBN1} VDD QB b1
-logic 11.9 RSTB {L1 QBN3} {L2 QBN2} VDD QB b2
-logic 13.6 UNDEC VSS {L1 QBN3} VDD QB b3
-logic 15.3 QB VSS OUT VDD OUT o 0.5 1
+logic 5.1 {B OUTMB} {L1 QBN1} QB VDD QB b0
+logic 6.8 Q {L2 QBN2} {L1 QBN1} VDD QB b1
+logic 8.5 RSTB {L1 QBN3} {L2 QBN2} VDD QB b2
+logic 10.2 UNDEC VSS {L1 QBN3} VDD QB b3
+logic 13.6 {M OPI} {B OUTMB} VSS {B OUTMB} VDD bp2
+logic 15.3 {O OUTP} {M OPI} VSS {M OPI} VDD bp
 
 # Join each gate output's strips and its loads' gates
-foreach {x net} {-12.75 RSTB -9.35 Q -0.85 CK1 2.55 UNDEC 9.35 QB} {
+foreach {x net} {-7.65 RSTB -5.95 Q -0.85 CK1 2.55 UNDEC 5.95 QB} {
     hop $x $net ld $net g $net pd $net
 }
-foreach {x role net} {-7.65 B OUTPB -5.95 M OMI 5.95 M OPI 7.65 B OUTMB} {
+foreach {x role net} {-14.45 M OMI -12.75 B OUTPB 12.75 B OUTMB 14.45 M OPI} {
     hop $x $net ld $role g $role pd $role
 }
 hop 0.85 CK ld CK pd CK
-hop -14.45 RST ld RST pd RST
-hop 27.0 OUT ld OUT pd OUT
+hop -9.35 RST ld RST pd RST
+hop -11.05 OUT ld OUT pd OUT
 
 # Wells and taps of the logic rows
 rect nwell -17.0 [expr {$rowC - 2.0}] 17.0 [expr {$rowC + 1.4}]
