@@ -327,16 +327,18 @@ The comparator is drawn by `layout/cayro_comparator.tcl` in the same way as the 
 
 ![cayro_comparator layout](doc/cayro_comparator_layout.png)
 
+The plot is drawn from the GDS of commit 1a0f0f0 by `$PYTHON_EXE tools/plot_layout.py build/layout/cayro_comparator.gds doc/cayro_comparator_layout.png`.
+
 The cell is built around one vertical axis. The preamplifier pair sits in the middle inside a substrate guard ring, split into 6 um fingers (two a position, eight a device), common centroid over two rows (ABBA over BAAB) with a dummy at each row end. Its two channels of metal3 tracks, above and below the pair, are the same when turned through half a turn with INP and INN, and PXP and PXN, swapped, and a VSS track lies between the inputs and the preamplifier outputs in each. Above the pair, RLP and RLN are each eight series segments of 32.5 um (260 um in all), interdigitated in one row in the order P N N P P N N P P N N P P N N P, with a dummy segment at each end tied to VSS. Cinn (20.93 um square, top plate on INN) sits left of the loads, above the bias devices and the INN reset switch, beside the pair and not over it.
 
-Below the pair, the latch row and the two logic rows (n-devices over p-devices) are drawn as two mirrored halves. The XP side (Mlp, Mcnp, Mcpp, the XP and OUTM resets, and the OUTM buffer chain) is left of the axis and the XN side right of it. Each matched pair of nets shares one track, the left net left of the axis and the right net right of it, so both see the same neighbours. The tail switch and the tail current source are each split into two halves about the axis, and CK, CK1, TAIL, TSRC, UNDEC and RSTB run on tracks centred on it. OUTM and OUTP cross the axis once, one on metal2 and one on metal4, to reach the other side's cross-coupled gates. The clock buffer and UNDEC sit on the axis in the logic rows, the NAND latch at the ends, and the logic lies at the bottom, far from INP and INN. The analog ports (VDD, VSS, INP, VREFA and IBP) are labelled at the left edge and CLKC, TOPRST and OUT at the right edge. INN, PXP, PXN, XP, XN, OUTP, OUTM, TAIL, NTAIL, NB and CK are labelled inside.
+Below the pair, the latch row and the two logic rows (n-devices over p-devices) are drawn as two mirrored halves. The XP side (Mlp, Mcnp, Mcpp, the XP and OUTM resets, and the OUTM buffer chain) is left of the axis and the XN side right of it. Each matched pair of nets shares one track, the left net left of the axis and the right net right of it, so both see the same neighbours. The tail switch and the tail current source are each split into two halves about the axis, and CK, CK1, TAIL, TSRC, UNDEC and RSTB run on tracks centred on it. OUTM and OUTP cross the axis once, one on metal2 and one on metal4, to reach the other side's cross-coupled gates. In the logic rows the clock buffer and the UNDEC gate sit on the axis, and the first output buffers sit at the row ends, where OUTM and OUTP drop straight onto them from the latch row. The NAND latch, the reset buffers and the output driver lie between them, so OUTM and OUTP pass none of the gates that switch at the start of a strobe. The logic lies at the bottom, far from INP and INN. The analog ports (VDD, VSS, INP, VREFA and IBP) are labelled at the left edge and CLKC, TOPRST and OUT at the right edge. INN, PXP, PXN, XP, XN, OUTP, OUTM, TAIL, NTAIL, NB and CK are labelled inside.
 
 | Check (`signoff run signoff/cayro_comparator.toml`, extracted layout) | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS against `build/xschem/cayro_comparator.spice` | match |
 | Area (`cayro_comparator.area_um2`) | 7,700 um2 |
-| Extracted wiring capacitance (`cayro_comparator.wiring_fF`) | 586 fF |
+| Extracted wiring capacitance (`cayro_comparator.wiring_fF`) | 563 fF |
 
 The matched pairs below are summed from `build/extracted/cayro_comparator.spice`, which `signoff extract signoff/cayro_comparator.toml cayro_comparator` writes. Each figure is the net's total wiring capacitance and its coupling to each clock net, in fF. INN is given less the 39.2 fF of plate edge that Magic puts beside Cinn (taken from an extraction of Cinn and its two drops alone).
 
@@ -346,24 +348,37 @@ The matched pairs below are summed from `build/extracted/cayro_comparator.spice`
 | PXN | 49.72 | 0.078 | 0 | 0 | 1.165 | 0 |
 | XP | 6.87 | 0.069 | 0 | 0 | 1.026 | 0 |
 | XN | 6.87 | 0.069 | 0 | 0 | 1.026 | 0 |
-| OUTP | 22.97 | 0.243 | 0 | 0.074 | 0.041 | 0.121 |
-| OUTM | 22.89 | 0.242 | 0 | 0.074 | 0.046 | 0.048 |
-| OPI | 8.96 | 0.004 | 0.001 | 0.095 | 0 | 0.118 |
-| OMI | 8.90 | 0.003 | 0.006 | 0.095 | 0 | 0.112 |
+| OUTP | 21.12 | 0.242 | 0 | 0.098 | 0.041 | 0 |
+| OUTM | 21.16 | 0.242 | 0 | 0.098 | 0.046 | 0 |
+| OPI | 6.19 | 0.003 | 0 | 0.147 | 0 | 0.030 |
+| OMI | 6.20 | 0.003 | 0 | 0.147 | 0 | 0 |
 | INP | 44.73 | 0 | 0 | 0 | 0 | 0 |
 | INN, less the plate edge | 54.0 | 0 | 0 | 0 | 0 | 0 |
 
-INN carries about 9 fF more wiring than INP, mostly the reset switch and the metal4 drop from Cinn. UNDEC couples 0.07 fF more to OUTP than to OUTM, because the QB gate of the NAND latch is not mirrored on the Q side.
+INN carries about 9 fF more wiring than INP, mostly the reset switch and the metal4 drop from Cinn.
 
-The drawn cell is judged in the comparator bench, which holds the comparator alone with a bench bias diode and a kit MIM for the array on TOP. The figures below come from `signoff run signoff/cayro_comparator.toml`, which simulates the extracted layout at each corner:
+The output latch and driver switch at the start of every strobe, while the latch regenerates, so the latch nets must couple to them equally or not at all. The table gives the coupling, in aF and from the same extraction (commit 1a0f0f0), of each latch net to every net of the logic that switches. Couplings not listed (QN1, QBN1 to QBN3, UN1, UN2 and CK1) are zero for all six nets.
 
-| Corner | `trip_lsb` | `preamp_gain` | `t_decide_ns` | `wrong_decisions` |
-|---|---|---|---|---|
-| tt | 0.205 | 13.86 | 500 | 1 |
-| ss_cold | 0.166 | 15.89 | 500 | 1 |
-| ff_hot | 0.350 | 10.28 | 500 | 1 |
+| Net | OUT | Q | QB | UNDEC | RSTB | RST | CK | CLKC | TOPRST | OUTPB | OUTMB | TAIL |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| OUTP | 0 | 0 | 0 | 0 | 0 | 87 | 242 | 98 | 72 | 7 | 1 | 41 |
+| OUTM | 0 | 0 | 0 | 0 | 0 | 87 | 242 | 98 | 72 | 1 | 7 | 46 |
+| XP | 0 | 0 | 0 | 0 | 0 | 0 | 69 | 0 | 0 | 0 | 0 | 1,026 |
+| XN | 0 | 0 | 0 | 0 | 0 | 0 | 69 | 0 | 0 | 0 | 0 | 1,026 |
+| OPI | 12 | 0 | 2 | 30 | 0 | 136 | 3 | 147 | 125 | 0 | 656 | 0 |
+| OMI | 14 | 0 | 37 | 0 | 12 | 136 | 3 | 147 | 125 | 656 | 0 | 0 |
 
-The trip point lies within 0.35 LSB of zero at every corner, against -0.15, -0.01 and -0.31 LSB for the schematic. At every corner the decision 20 uV below the trip point, right after a full decision on the other side, is wrong, so `t_decide_ns` reads the bench's 500 ns limit and both comparator rows fail. The decision above the trip point is right and takes 31.6 ns at tt, 80.2 ns at ss_cold and 25.4 ns at ff_hot. The cause of the wrong decision has not been found.
+OPI and OMI are not mirrored, because the output driver fills the slot beside the OMI buffer and the slot beside the OPI buffer is empty. A kick on them reaches the latch only through the buffer's gate-drain overlap.
+
+The drawn cell is judged in the comparator bench, which holds the comparator alone with a bench bias diode and a kit MIM for the array on TOP. The figures below come from `signoff run signoff/cayro_comparator.toml -j 2` at commit 1a0f0f0, which simulates the extracted layout at each corner:
+
+| Corner | `trip_lsb` | `preamp_gain` | `t_decide_ns` | `right_above` | `right_below` | `top_less_inn_above_uv` | `top_less_inn_below_uv` | `wrong_decisions` |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.182 | 13.67 | 31.71 | 1 | 1 | 41.24 | 14.57 | 0 |
+| ss_cold | 0.154 | 15.99 | 81.32 | 1 | 1 | 40.42 | 14.21 | 0 |
+| ff_hot | 0.287 | 10.54 | 24.90 | 1 | 1 | 59.90 | 32.27 | 0 |
+
+The trip point lies within 0.29 LSB of zero at every corner, against -0.15, -0.01 and -0.31 LSB for the schematic, and both decisions next to it are right, so the run ends in SIGNOFF PASS. The decision below the trip point comes right after a full-scale high decision, which is the case that the output latch's coupling to OUTP and OUTM once got wrong (see the design notes, Comparator layout).
 
 With the drawn comparator in the channel, a `.ci/run` of commit cec9066 (stopped before its end) gave test-mode codes up to 13.5 LSB from their sampled VOUT in the 16 mismatch samples, against the 8 LSB of `adc_code_error_mismatch`. The channel therefore simulates the comparator's schematic, with its wire estimates, and the drawn comparator is not in `signoff/cayro.toml` or in CI. `signoff/pending` holds it as `comparator_drawn_in_channel` until the latch is redrawn as two mirrored halves with tracks of their own.
 

@@ -152,6 +152,19 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 The run with 0.88 LSB at tt still gave 5.4 LSB at ff_hot and missed the decision above the trip point there. XN was then 0.7 fF heavier than XP (16.9 against 16.2 fF) and OUTP 1.4 fF heavier than OUTM. The OUTM and XP tracks were lengthened by 13 um and 5.5 um, which evens out both totals. The trip point moved to -4.06, -2.27 and -6.32 LSB at tt, ss_cold and ff_hot, and every decision is right. The offset moves by several LSB for each fF of difference between the latch's two sides, and equal totals do not give a zero offset, because the couplings lie to nets that move differently. A lower offset needs a latch whose outputs see the same wiring by construction, for example two mirrored halves with their own tracks, and is left open.
 
+**Preamplifier outputs coupled to the opposite inputs.** In the first mirrored drawing about 10 fF joined each preamplifier output to the opposite input (PXP to INN, PXN to INP), a positive feedback around the preamplifier. A VSS track between the inputs and PXP and PXN in both channels removed it.
+
+**Wrong decision after a high decision.** With the latch drawn as two mirrored halves, the trip point lay within 0.35 LSB at every corner, but the decision 20 uV below the trip point, made right after a full-scale high decision, was wrong at every corner (at tt, `right_below` 0 with TOP 18.9 uV above INN). The schematic got it right. At the start of every strobe UNDEC clears the output latch, so after a high decision QB rises and Q and OUT fall just as the latch starts to regenerate. After a low decision nothing switches, so only that case failed. OUTM and OUTP ran along the logic channel to buffers near the axis, under the gates of the NAND latch, UNDEC and the output driver, and coupled to them unequally:
+
+| Coupling (aF) | OUT | QB | Q | UNDEC | RSTB | RST | TOPRST |
+|---|---|---|---|---|---|---|---|
+| OUTP, before | 338 | 352 | 167 | 121 | 124 | 56 | 60 |
+| OUTM, before | 241 | 234 | 165 | 48 | 177 | 262 | 125 |
+| OUTP, after | 0 | 0 | 0 | 0 | 0 | 87 | 72 |
+| OUTM, after | 0 | 0 | 0 | 0 | 0 | 87 | 72 |
+
+About 35 aC of differential charge landed on the latch outputs (about 23 fF each) during regeneration, which moved the latch's threshold by about 0.3 mV at its input, or about 20 uV at TOP. The first output buffers now sit at the ends of the logic rows, under the columns that bring OUTM and OUTP down from the latch row, and the NAND latch, the reset buffers and the output driver lie between them. OUTM and OUTP pass no switching gate on the way, and the decision below the trip point is right at every corner (TOP 14.6 uV above INN at tt).
+
 **Fault that left Cinn floating.** The first fault patch changed only the capacitor's size, but the script reached the bottom plate at a fixed offset from the centre, so the smaller capacitor would also have lost its VSS connection. The script now computes the bottom-plate drop from the capacitor's side, so that the patch halves the capacitor and changes nothing else.
 
 ## Model
