@@ -77,9 +77,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* The strobe breakpoints hold the step short where the latch decides; elsewhere
-* a 40 ns cap gives the same codes and sampled inputs as 20 ns
-tran 40n $&t_stop
+* The strobe breakpoints hold the step short where the latch decides, and the
+* clock edges bound it elsewhere, so a 200 ns cap gives the same codes and
+* sampled inputs as 40 ns while the array only tracks
+tran 200n $&t_stop
 wrdata adc.txt v(pd) v(vout) v(xdut.toprst) v(xdut.cmpclk) v(xdut.top) v(xdut.xcomparator.inn) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vrefa) v(refp) v(refn)
 echo stimulus t_release $&t_release
 echo stimulus inputs $&inputs

@@ -28,4 +28,4 @@ REPEAT_CYCLES = 32
 RELEASE_TO_CYCLE_ZERO = 2.5
 
 # Worst comparator.t_decide_ns over the corners, the drawn comparator's at ss_cold
-COMPARATOR_DECISION_NS = 130.3
+COMPARATOR_DECISION_NS = 81.3

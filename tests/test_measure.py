@@ -344,14 +344,20 @@ def strobe_clock(delays_ns, conversions=2, vdd=1.8, extra_ns=()):
     return np.array(t), np.array(v)
 
 
-def test_strobes_inside_their_windows_pass():
+@pytest.fixture
+def decision_130ns(monkeypatch):
+    """A known decision time, 130.3 ns, so that each window runs 272 ns past its CLK edge."""
+    monkeypatch.setattr(design, "COMPARATOR_DECISION_NS", 130.3)
+
+
+def test_strobes_inside_their_windows_pass(decision_130ns):
     count, least = strobes.check_strobes(*strobe_clock([4]), 1.8, RELEASE)
     assert count == 20
     assert least == pytest.approx((272 - 4) * 1e-9, abs=1e-12)
 
 
 @pytest.mark.parametrize("delays", [[4, 8], [8, 4]])
-def test_least_window_in_either_order(delays):
+def test_least_window_in_either_order(delays, decision_130ns):
     _, least = strobes.check_strobes(*strobe_clock(delays), 1.8, RELEASE)
     assert least == pytest.approx((272 - 8) * 1e-9, abs=1e-12)
 
@@ -362,13 +368,13 @@ def test_a_strobe_outside_every_window_fails(extra):
         strobes.check_strobes(*strobe_clock([4], extra_ns=[extra]), 1.8, RELEASE)
 
 
-def test_a_strobe_just_before_its_window_fails():
+def test_a_strobe_just_before_its_window_fails(decision_130ns):
     with pytest.raises(ValueError, match="outside"):
         strobes.check_strobes(*strobe_clock([4, -3]), 1.8, RELEASE)
     strobes.check_strobes(*strobe_clock([4, -1]), 1.8, RELEASE)
 
 
-def test_a_strobe_with_too_little_window_after_it_fails():
+def test_a_strobe_with_too_little_window_after_it_fails(decision_130ns):
     # 272 - 12 = 260 ns of window left, under twice the 130.3 ns decision time
     t, v = strobe_clock([12])
     with pytest.raises(ValueError, match="less than twice"):
