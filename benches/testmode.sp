@@ -1,10 +1,10 @@
 Cayro channel, test mode
 
 * TEST swaps the sensor for Rtest. ZeroAdj is 128 for the first result, then 144
-* from cycle 51, two cycles after DONE. A change that early in the tracking
-* window settles before the next hold, so the next update is read, as in the
-* tester procedure.
-.param t_release=5u t_change={t_release + 53.2u} t_stop={t_release + 86u}
+* from cycle 40, after the first conversion's hold and before its DONE. The
+* amplifier then has 30 cycles to settle before the next hold, so the next
+* update is read, as in the tester procedure.
+.param t_release=5u t_change={t_release + 42.5u} t_stop={t_release + 86u}
 .csparam t_release={t_release}
 .csparam t_change={t_change}
 .csparam t_stop={t_stop}

@@ -110,8 +110,8 @@ def testmode(folder, vdd):
     release = first_crossing(wave.t, wave["v(pd)"], vdd / 2, rising=False)
     found = results(wave, vdd, release)
 
-    # Take the first result before the ZeroAdj change and the next one after it
-    before = [r for r in found if r["ready"] < given["t_change"]]
+    # Take the conversion held before the ZeroAdj change and the next one after it
+    before = [r for r in found if r["hold"] < given["t_change"]]
     after = [r for r in found if r["hold"] > given["t_change"]]
     if not before or not after:
         raise ValueError("the run does not hold one result before the change and one after it")

@@ -118,6 +118,12 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 **History left on TOP at the hold.** With the comparator repaired, one of the adc bench's history pairs still disagreed at ff_hot (inputs 0.17 LSB below the carry at code 480 read 480 after code 20 and 479 after code 1000). TOP less INN at the first strobe was 40 to 60 uV higher after the high input, with the same VOUT and the same TOP and INN before the hold. The logic loaded the first trial into the array's drivers on the same edge that opened the top-plate resets, so the number of drivers that switched, and their kick onto the bottom plates through the track switches, followed the previous code while TOP was being released. The logic now loads the first trial at the result of each conversion and in reset, so the drivers hold it through tracking and none switches at the hold edge. The two first-strobe differences now agree within 1.2 uV, every history pair agrees at tt and ff_hot, and the nominal ADC offset moved from -0.46 to -0.26 LSB (`signoff sim signoff/cayro.toml adc --corner tt,ff_hot --at half=3`). The logic bench checks the trial code while the array tracks.
 
+**Preamplifier gain of 4 and an offset of 4.2 LSB.** The PMOS lvt pair with resistor loads to VSS gave a gain of 4.1, so the latch's offsets reached the input divided by only 4, and in mismatch the ADC's offset had a standard deviation of 4.2 LSB. The comparator bench run with 16 fixed-seed mismatch samples gave a trip-point standard deviation of 4.4 LSB, so that bench stands in for the test-mode runs while sizing (a scratch configuration with a samples row on `comparator.trip_lsb`, `signoff sim ... comparator --corner tt --samples 16`, schematic). A pair with resistor loads has a gain near the loads' voltage drop over n Ut, so a gain of 10 at ff_hot needs a drop of about 0.5 V, which a PMOS pair with loads to VSS cannot give without starving the PMOS latch pair at ss_cold. The preamplifier became an nfet_01v8_lvt pair (W 48 L 4, sources at about 0.1 V at ss_cold) with 384 kOhm res_xhigh_po loads to VDD and an NMOS tail fed from IBP through a local diode, and the latch became an NMOS-input StrongARM whose outputs fall from VDD. Each latch output drives two matched inverters, so the output latch behind them is unchanged. The preamplifier's gain at the trip point (`preamp_gain`, now printed by the comparator bench) is 14.8, 18.6 and 11.0 at tt, ss_cold and ff_hot on the schematic.
+
+**Latch decisions that the time step decided.** The first NMOS latch had a W 2 L 0.15 tail and W 2 L 0.5 cross-coupled devices and regenerated in well under 1 ns. The comparator bench, with its 0.5 ns step cap, then gave wrong decisions 1.7 mV from balance that a 0.05 ns cap got right, and every mismatch figure of that latch was the simulator's. The tail became a W 32 L 1 current source (about 7 uA, mirrored from the same diode) behind a W 1 L 0.15 switch, and the cross-coupled devices W 1 L 2, so the latch decides in 16.5, 59 and 12.6 ns at tt, ss_cold and ff_hot on the schematic and gives the same decisions with a 2 ns cap as with 0.05 ns at tt and ff_hot (a transient of the comparator alone, 1 LSB either side of balance).
+
+**Offset set by the preamplifier pair.** With the new preamplifier the trip point's standard deviation over 16 samples fell from 4.4 to 3.2 LSB, and larger latch devices (input W 40 L 2, cross-coupled W 20 L 2), larger resets or larger buffers left it at 3.0 to 3.2 LSB. Runs with the mismatch switched off device by device (each instance wrapped in a subcircuit that sets MC_MM_SWITCH to 0) gave 2.44 LSB from the pair alone, 0.53 LSB from the loads alone and 0.76 LSB from every other device. The pair's gate loads TOP, so the array's attenuation onto TOP falls from 0.75 to 0.60, and an LSB at TOP is 0.29 mV. A larger pair gains little: ten times the area (W 480 L 4) dropped the attenuation to 0.15. The pair's term therefore stays near 2.3 LSB for any size of nfet_01v8_lvt, and the standard nfet_01v8, which matches 1.6 times better, leaves no headroom for a tail at ss_cold with 0.6 V inputs. The target of 2.5 LSB is not reached with this preamplifier; the test-mode runs of the whole run give the ADC's figure.
+
 ## CAPDAC layout
 
 **Last run's view drawn over.** The second run of the layout script loaded the `cayro_capdac.mag` that the first had written and placed every device again on top of it, so Magic's DRC found thousands of errors. The script now deletes its own view before it loads the cell, and `make layout` removes the cell's `.mag` and `.gds` before the run rather than the whole folder, so that the two drawn cells can be built one after the other.
