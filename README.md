@@ -131,11 +131,11 @@ Cycle 0 is the first rising CLK edge after the two-flop synchroniser has seen PD
 | 49 | D is latched and DONE rises, 51.5 us after release. Top-plate resets close and bottom plates return to VOUT half a cycle later |
 | every 32 cycles | The channel tracks again and D is updated at cycles 81, 113 and so on |
 
-The first D update after a change of ZA or TEST must be discarded, because the change can land late in the tracking window while DONE stays high. A tester that changes ZA just after DONE reads the second update after the change (64 cycles later), or restarts the channel through PD.
+A change of ZA or TEST between cycle 39 and cycle 48 of a conversion (after its hold and before its result) leaves that conversion alone, because the bottom plates have already left VOUT, and is settled by the next hold 30 cycles later. The D update at the end of the conversion in flight keeps the old setting, and the one 32 cycles later is valid for the new one. A change at any other time can land late in a tracking window while DONE stays high, so the first D update that follows it must be discarded. Read the second update, or restart the channel through PD.
 
 ## Tester procedure
 
-Set TEST high and ZA to 128, release PD and read D when DONE rises (near code 512). Change ZA to 144 within a few cycles, discard the next update and read the one after it (near code 768). The difference must lie within 8 LSB of 256. The absolute codes found are recorded in the datasheet.
+Set TEST high and ZA to 128 and release PD. Change ZA to 144 between 42 us and 51 us after the release (cycles 39 to 48, after the first conversion's hold and before DONE rises). Read D when DONE rises (near code 512) and read the next update 32 us later (near code 768). The difference must lie within 8 LSB of 256. The absolute codes found are recorded in the datasheet.
 
 ## Model
 
@@ -182,7 +182,7 @@ The logic bench (`benches/logic/cayro_sar_tb.sv`) runs the RTL against an ideal 
 | reset_in_conversion, reset_in_tracking | RST_N asserted between edges clears D and DONE at once, and the channel restarts on release |
 | reset_through_wake | RST_N held low while PD is released keeps the sequencer idle |
 | tester_procedure | test mode with 1 uA through Rtest, ZA 128 read at DONE, ZA 144 set a cycle later and read on the repeat 32 cycles later and again on the second update, 512 and 768, 256 apart |
-| late_zero_adj | a ZA change after the repeat's hold edge shows only on the second update, so the first update after a change must be discarded |
+| late_zero_adj | a ZA change after the repeat's hold edge shows only on the second update, so a change late in the tracking window must be discarded once |
 | zero_adj_sweep | every ZA code with 1.1 uA of sensor current, clipping at both ends |
 | decode_and_strobes | the MSB half a thermometer code on every edge, no strobe while tracking or with the top plates in reset, and every rise of TOPRST outside reset on a falling CLK edge |
 

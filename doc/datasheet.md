@@ -44,7 +44,7 @@ Cycle 0 is the first rising CLK edge after the two-flop synchroniser has seen PD
 | 49 | D is latched and DONE rises, 51.5 us after release. The top-plate resets close and the bottom plates return to VOUT half a cycle later |
 | every 32 cycles | the channel tracks again and D is updated at cycles 81, 113 and so on |
 
-Discard the first D update after a change of ZA or TEST, because the change can land late in the tracking window while DONE stays high. Read the second update after the change (64 cycles later), or restart the channel through PD.
+Change ZA or TEST between cycle 39 and cycle 48 of a conversion (after its hold and before its result) where you can. The bottom plates have already left VOUT, so the conversion in flight keeps the old setting, and the amplifier settles for 30 cycles before the next hold, so the D update 32 cycles later is valid for the new setting. Discard the first D update after a change made at any other time, because the change can land late in a tracking window while DONE stays high. Read the second update, or restart the channel through PD.
 
 PD passes through the same two-flop synchroniser when it rises, so the sequencer stops on the second rising CLK edge after PD goes high. A conversion whose result is due within those two cycles completes: D takes the new result and DONE pulses high for one cycle while PD is already high, then falls. A conversion in flight further from its result is abandoned, and D keeps the last complete result.
 
@@ -52,9 +52,10 @@ The sensor current must be steady through the tracking window. VOUT follows a ch
 
 ## Tester procedure
 
-1. Set TEST high and ZA to 128, release PD and read D when DONE rises.
-2. Set ZA to 144 within a few cycles, discard the next update and read the one after it.
-3. The difference of the two codes must lie between 248 and 264 (256 plus or minus 8 LSB).
+1. Set TEST high and ZA to 128 and release PD.
+2. Set ZA to 144 between 42 us and 51 us after the release (cycles 39 to 48), after the first conversion's hold and before DONE rises.
+3. Read D when DONE rises, and read the next update 32 us later.
+4. The difference of the two codes must lie between 248 and 264 (256 plus or minus 8 LSB).
 
 The two codes differ in bit 4 of ZA alone, so the difference is one 125 nA DAC unit against the eight-unit reference and never crosses the DAC's major carry. The absolute codes found in the whole run:
 
