@@ -91,7 +91,7 @@ You need ngspice 45 with XSPICE, xschem, Verilator, Icarus Verilog, Magic, Netge
 | Command | What it does |
 |---|---|
 | `make sim` | Netlists the schematics, builds the logic for d_cosim, draws the amplifier and CAPDAC layouts, and runs the whole channel at typical. It prints the code, its ideal value, the time to a valid code and the supply current. |
-| `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample, `signoff run signoff/cayro_tia.toml` on the drawn amplifier and `signoff run signoff/cayro_capdac.toml` on the drawn CAPDAC, then prints `signoff/pending`. |
+| `make test` | Runs the measurement tests (pytest), then `signoff run signoff/cayro.toml` over every corner and mismatch sample, `signoff run signoff/cayro_tia.toml` on the drawn amplifier, `signoff run signoff/cayro_capdac.toml` on the drawn CAPDAC and `signoff run signoff/cayro_comparator.toml` on the drawn comparator, then prints `signoff/pending`. |
 | `make logic` | Runs the SAR logic bench and the reset test in Icarus (see Logic). |
 | `make flow` | Synthesises, places, routes and times the SAR logic in the stock OpenROAD flow (`flow/run.sh`) and prints its violations, slack and power. The work area is `build/flow`. |
 | `make crossings` | Runs each block's shortest bench at the five crossings of supply, temperature and passive corners (`benches/crossings.toml`) and writes `doc/crossings.md`. It is not part of CI. |
@@ -380,11 +380,11 @@ The drawn cell is judged in the comparator bench, which holds the comparator alo
 
 The trip point lies within 0.29 LSB of zero at every corner, against -0.15, -0.01 and -0.31 LSB for the schematic, and both decisions next to it are right, so the run ends in SIGNOFF PASS. The decision below the trip point comes right after a full-scale high decision, which is the case that the output latch's coupling to OUTP and OUTM once got wrong (see the design notes, Comparator layout).
 
-With the drawn comparator in the channel, a `.ci/run` of commit cec9066 (stopped before its end) gave test-mode codes up to 13.5 LSB from their sampled VOUT in the 16 mismatch samples, against the 8 LSB of `adc_code_error_mismatch`. The channel therefore simulates the comparator's schematic, with its wire estimates, and the drawn comparator is not in `signoff/cayro.toml` or in CI. `signoff/pending` holds it as `comparator_drawn_in_channel` until the latch is redrawn as two mirrored halves with tracks of their own.
+INN carries 888 fF of MIM, 39.2 fF of plate edge and 54.0 fF of wiring (981 fF), and TOP carries 933 fF from the extracted CAPDAC and 44.7 fF of INP wiring inside the comparator (978 fF), so the two inputs differ by 0.3 %. Cinn was sized from the CAPDAC's extraction before the comparator was drawn, as 888 fF whose 5 % plate edge makes up the rest.
 
-The layout fault `tests/faults/comparator_inn_cap_short.patch` draws Cinn 14.80 um a side, half its area. `make layout` still builds and DRC still passes, but LVS fails on the capacitor's size, so `signoff run signoff/cayro_comparator.toml` catches it when it is run.
+The drawn comparator is in the channel: `signoff/cayro.toml` gives it its layout key, so every channel bench simulates its extraction, and `make test` runs `signoff/cayro_comparator.toml`.
 
-The drawn comparator moves the ADC's offset and error. The adc bench at tt (`signoff sim signoff/cayro.toml adc --corner tt --samples 0 -j 2` at commit 4ecbeb2) gives an offset of -3.97 and -4.34 LSB and an error of 0.56 and 0.87 LSB in its two halves, against -0.50 LSB and 0.036 LSB in the first half with the schematic comparator (see the CAPDAC layout), so `adc_code_error` is now missed at tt as well. On a patched copy with the fault the same run gives -5.97 and -6.16 LSB of offset and 1.49 and 0.66 LSB of error. The bench fails with and without the fault, so it does not single the fault out, and only LVS catches it.
+The layout fault `tests/faults/comparator_inn_cap_short.patch` draws Cinn 14.80 um a side, half its area. `make layout` still builds and DRC still passes, but LVS fails on the capacitor's size, so `signoff run signoff/cayro_comparator.toml` catches it. In `signoff/cayro.toml` the unequal kick on TOP and INN moves the trip point to 0.43, 0.21 and 0.72 LSB and makes one wrong decision at ff_hot (`signoff sim signoff/cayro.toml comparator --corner tt,ss_cold,ff_hot --samples 0` on a patched copy at commit 213b231), so `comparator_wrong_decisions` catches it there.
 
 ## Layout of the repository
 
