@@ -12,6 +12,12 @@ RTL = Path(__file__).resolve().parent.parent / "rtl" / "cayro_sar_ctrl.sv"
 SPACING_NS = 2
 LEAD_NS = 2
 
+# The latch regenerates within the first 60 ns of a strobe at tt and ff_hot, where
+# its time constant is a few ns. Only at ss_cold does it take longer, with a time
+# constant near 10 ns, so the rest of each window takes a breakpoint every 6 ns.
+FINE_NS = 60
+COARSE_SPACING_NS = 6
+
 # CMPCLK rises about 4 ns after the falling CLK edge in the decks, behind the
 # logic's input bridge, the d_cosim delay and the output bridge's edge, so each
 # window runs on by this much beyond twice the decision time.
@@ -100,7 +106,10 @@ def vertices():
     origin = windows[0][0]
     points = []
     for start, stop in windows:
-        for number, time in enumerate(range(start, stop + 1, SPACING_NS)):
+        fine_end = min(stop, start + LEAD_NS + FINE_NS)
+        times = list(range(start, fine_end + 1, SPACING_NS))
+        times += list(range(times[-1] + COARSE_SPACING_NS, stop + COARSE_SPACING_NS, COARSE_SPACING_NS))
+        for number, time in enumerate(times):
             points.append((time - origin, number % 2))
     points.append((repeat_ns(), 0))
     return points

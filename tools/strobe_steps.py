@@ -30,7 +30,9 @@ def main():
         "* regeneration time constant can give the decision the wrong sign. The",
         f"* vertices put a breakpoint every {strobes.SPACING_NS} ns from {strobes.LEAD_NS} ns before "
         f"each strobe's falling",
-        f"* CLK edge until {after} ns after it, twice the comparator's decision time",
+        f"* CLK edge to {strobes.FINE_NS} ns after it and every {strobes.COARSE_SPACING_NS} ns "
+        f"from there",
+        f"* until {after} ns after it, twice the comparator's decision time",
         f"* ({design.COMPARATOR_DECISION_NS} ns) and {strobes.STROBE_DELAY_NS} ns for the logic's "
         f"bridges. They cover the {len(starts)} strobes",
         f"* of a conversion and repeat every {design.REPEAT_CYCLES} cycles, so the step stays short "
