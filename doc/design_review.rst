@@ -171,4 +171,44 @@ The first transistor circuit was run at the three corners, at five crossings of 
      - A planted fault in the drawn comparator is needed once it is extracted.
      - moderate
      - The INN capacitor drawn at half its area in the comparator's layout script.
-     - ``lvs`` in ``signoff/cayro_comparator.toml``, which is not run in CI while the drawn comparator stays out of the channel (``signoff/pending``); no row of the whole run singles it out yet.
+     - ``lvs`` in ``signoff/cayro_comparator.toml``, run by ``make test``, and ``comparator_wrong_decisions`` in the whole run.
+   * - 30
+     - The drawn comparator's trip point lay -4.06, -2.27 and -6.32 LSB from zero (0.04 to 0.06 LSB on the schematic), it decided in 130 ns at ss_cold and covered 27,053 um2. The preamplifier's gain of 4.1 divided the latch's offsets from mismatch and wiring by only 4, and clock tracks ran beside the latch outputs.
+     - serious
+     - An NMOS lvt preamplifier with loads to VDD (gain 13.7, 16.0 and 10.5 on the drawn cell) in front of an NMOS StrongARM on a current-limited tail, drawn in 7,700 um2 with the latch, the output buffers and the output latch as two mirrored halves about the clock axis. A wrong decision after a high decision, from the output latch switching beside the latch outputs, was removed by moving the output buffers to the row ends.
+     - ``comparator_trip`` (within 1 LSB) and ``comparator_preamp_gain`` (at least 10) in ``signoff/cayro_comparator.toml`` and ``signoff/cayro.toml``; trip point 0.18, 0.15 and 0.29 LSB and decisions in 31.7, 81.3 and 24.9 ns at commit 1a0f0f0, extracted.
+   * - 31
+     - In mismatch the ADC's offset had a standard deviation of 4.20 LSB, so one of 16 test-mode samples lay 8.11 LSB from its sampled VOUT.
+     - serious
+     - The new preamplifier's gain, and sizing against the comparator bench in mismatch. Runs with the mismatch switched off device by device show that the preamplifier pair sets the spread (2.44 LSB of about 3.2 on the schematic), not the latch, and the pair's own gate caps the array's attenuation onto TOP, so no size of the lvt pair reaches 2.5 LSB (design notes).
+     - ``adc_code_error_mismatch`` and the new ``adc_offset_sigma_mismatch`` (standard deviation of the offset over the 16 test-mode samples, at most 2.5 LSB) in the whole run.
+   * - 32
+     - The model's VOUT stood 0.49, 0.42 and 0.57 mV below the transistors', so model_agreement sat on its 2 LSB limit at ff_hot.
+     - serious
+     - Each path of the model's front-end deck has its own VISET, supply, REFP and REFN source. The model's VOUT now agrees with the transistors' to 0.0001 mV at tt and ff_hot (schematic comparator, design notes).
+     - ``model_vout_error`` (at most 0.25 mV) from ``model_agree`` at every corner.
+   * - 33
+     - The logic read bit 0 on the edge that raised TOPRST, which clears the comparator's output latch.
+     - moderate
+     - TOPRST rises with TRACK, half a cycle after the read. The old RTL fails 4 of the 16 logic bench cases against the new checks.
+     - ``logic_bench`` (TOPRST on every half cycle) and the channel's codes.
+   * - 34
+     - The strobe breakpoints stopped 60 ns after each strobe, short of the drawn comparator's 130 ns decision at ss_cold, and were shown sufficient only at ss_cold against 2 ns.
+     - moderate
+     - ``cayro/strobes.py`` builds the windows from the RTL's parameters and ``COMPARATOR_DECISION_NS`` (81.3 ns, the drawn cell at ss_cold) and the post-processing fails on a strobe outside a window. The adc bench's history cases were run at every corner against a copy with 0.5 ns steps throughout (design notes).
+     - ``adc``, ``channel`` and ``testmode`` post-processing; tests in ``tests/test_measure.py``.
+   * - 35
+     - The whole run's simulations took about 186 core-minutes, and a machine may have two cores.
+     - serious
+     - The test-mode run changes ZeroAdj after the first hold and reads the next update, which ends the run at 86 us instead of 117 us; the adc and testmode decks cap the step at 200 ns; the strobe windows space their breakpoints 6 ns after the first 60 ns.
+     - The core-minutes of the final ``.ci/run`` in the README.
+   * - 36
+     - TOP carried 10 to 15 % more capacitance than INN once the array was extracted, and the comparator benches loaded TOP differently from the channel.
+     - moderate
+     - Cinn sized from the extracted TOP (888 fF with its plate edge against 933 fF), and the comparator bench and the model's offset deck load TOP as the extracted array does. With the drawn cell INN carries 981 fF and TOP 978 fF.
+     - ``comparator_trip`` against the adc bench's offset.
+   * - 37
+     - The README's plots and several figures came from a run before the boost-load change.
+     - minor
+     - Every figure and plot of the README and the datasheet from the final ``.ci/run``.
+     - README and datasheet.
