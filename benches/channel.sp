@@ -64,7 +64,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 20n $&t_stop
+* The strobe breakpoints and the clock edges bound the step; a 200 ns cap gives
+* the same code and sampled VOUT as 20 ns at every corner
+tran 200n $&t_stop
 wrdata channel.txt v(pd) v(xdut.vout) v(xdut.xsar.toprst) v(xdut.xsar.cmpclk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vrefa) v(refp) v(refn) i(vsup)
 echo stimulus t_release $&t_release
 echo stimulus za $&za
