@@ -205,3 +205,9 @@ The 1 LSB left at ff_hot is not in VOUT. The sampled VOUT lies within 0.01 LSB o
 **ADC bench over the CPU bound.** The 32-input adc bench took 881 s of one core at ss_cold (`signoff sim signoff/cayro.toml adc --corner ss_cold --samples 0 -j 1`, user time), against 10 minutes, and in the whole run it started last and ran 14 minutes, so the run took 28 minutes on 8 cores. The bench now runs its inputs as two halves of 17 (each repeating its first input at the end), chosen by the parameter `half` that the row's `at` sets, so the two run side by side. At ss_cold the halves took 461 s and 436 s of wall time with two runs on the machine (`signoff sim signoff/cayro.toml adc --corner ss_cold --samples 0 -j 2`).
 
 **Whole run over 30 minutes on a loaded host.** A second `.ci/run` of the same design took 34.3 minutes against 24.9 minutes for the first, because every run was 1.3 to 1.5 times slower (a testmode run took 350 to 430 s against 260 s). The channel, testmode, adc, wake and model front-end decks now use the KLU solver. Run alone, a testmode run at tt fell from 270 s to 201 s and the second ss_cold adc half from 506 s to 391 s, with the same codes and sampled voltages to the printed digits in those two runs. In the whole run (`.ci/run` at 3fc97e2) the nominal test-mode codes moved at the other corners, to 522 and 776 at ss_cold (520 and 777 before) and 499 and 755 at ff_hot (498 and 753), and the adc bench's error at ff_hot rose from 0.98 to 1.04 LSB. The ADC's decisions next to MSB-unit carries are that marginal at those corners, as the open adc_code_error row says. The noise and loop decks keep the default solver, because KLU breaks `.noise`. That `.ci/run` took 23.8 minutes.
+
+**Whole run at 186 core-minutes.** The run's simulations took about 186 core-minutes, most of it in the 19 testmode runs and the 9 adc runs, and the strobe windows sized for the drawn comparator made every converting run longer still. A window of 174 ns with a breakpoint every 2 ns took the adc bench's first half at tt from 5.6 minutes of one core without windows to 10.2 minutes (`signoff sim signoff/cayro.toml adc --corner tt --samples 0 --at half=1 -j 1`, user time, drawn comparator, with other runs on the machine). Four changes, none of which moves a figure, bring it back:
+
+- The test-mode run changes ZeroAdj at cycle 40, after the first conversion's hold, instead of at cycle 51, and reads the next update rather than the second, so it stops at 86 us instead of 117 us. With the change at cycle 40 the next update and the one after it gave the same codes at tt, ss_cold and ff_hot and VOUT within 0.013 mV. With the change at cycle 51 the next update was 0.35 mV short at ss_cold and read 776 against 777, so that order is not used (`signoff sim signoff/cayro.toml testmode --corner tt,ss_cold,ff_hot --samples 0` on copies run to 117 us, schematic comparator).
+- The adc, testmode and channel decks cap the step at 200 ns instead of 40 ns or 20 ns. The strobe breakpoints and the clock edges bound the step where it matters, and every code, sampled VOUT and current was the same to the printed digits (adc first half at tt; testmode and channel at all three corners). The adc run fell from 8.1 to 7.0 minutes.
+- The strobe windows keep a breakpoint every 2 ns for the first 60 ns after the CLK edge, where the latch regenerates at tt and ff_hot, and every 6 ns for the rest, which only ss_cold needs and where the latch's time constant is near 10 ns. The adc run took 7.6 minutes against 10.2 with 2 ns throughout, with the same codes.
