@@ -20,7 +20,7 @@ Cayro comparator alone, decisions next to its trip point
 * held under 0.5 ns, because a latch integrated in steps longer than its
 * regeneration time constant can come out with the wrong sign.
 .param lsb={0.5/1024} first=0 trial=0
-.param t_hold=2u t_first=3u t_trial=4u t_stop=5.1u
+.param t_hold=1u t_first=1.5u t_trial=2.5u t_stop=3.6u
 .csparam t_first={t_first}
 .csparam t_trial={t_trial}
 .csparam t_stop={t_stop}
