@@ -12,11 +12,11 @@ RTL = Path(__file__).resolve().parent.parent / "rtl" / "cayro_sar_ctrl.sv"
 SPACING_NS = 2
 LEAD_NS = 2
 
-# The latch regenerates within the first 60 ns of a strobe at tt and ff_hot, where
-# its time constant is a few ns. Only at ss_cold does it take longer, with a time
-# constant near 10 ns, so the rest of each window takes a breakpoint every 6 ns.
-FINE_NS = 60
-COARSE_SPACING_NS = 6
+# The latch decides within the first 40 ns of a strobe at tt and ff_hot, where its
+# time constant is a few ns. Only at ss_cold does it take longer, with a time
+# constant near 10 ns, so the rest of each window takes a breakpoint every 8 ns.
+FINE_NS = 40
+COARSE_SPACING_NS = 8
 
 # CMPCLK rises about 4 ns after the falling CLK edge in the decks, behind the
 # logic's input bridge, the d_cosim delay and the output bridge's edge, so each

@@ -210,4 +210,4 @@ The 1 LSB left at ff_hot is not in VOUT. The sampled VOUT lies within 0.01 LSB o
 
 - The test-mode run changes ZeroAdj at cycle 40, after the first conversion's hold, instead of at cycle 51, and reads the next update rather than the second, so it stops at 86 us instead of 117 us. With the change at cycle 40 the next update and the one after it gave the same codes at tt, ss_cold and ff_hot and VOUT within 0.013 mV. With the change at cycle 51 the next update was 0.35 mV short at ss_cold and read 776 against 777, so that order is not used (`signoff sim signoff/cayro.toml testmode --corner tt,ss_cold,ff_hot --samples 0` on copies run to 117 us, schematic comparator).
 - The adc, testmode and channel decks cap the step at 200 ns instead of 40 ns or 20 ns. The strobe breakpoints and the clock edges bound the step where it matters, and every code, sampled VOUT and current was the same to the printed digits (adc first half at tt; testmode and channel at all three corners). The adc run fell from 8.1 to 7.0 minutes.
-- The strobe windows keep a breakpoint every 2 ns for the first 60 ns after the CLK edge, where the latch regenerates at tt and ff_hot, and every 6 ns for the rest, which only ss_cold needs and where the latch's time constant is near 10 ns. The adc run took 7.6 minutes against 10.2 with 2 ns throughout, with the same codes.
+- The strobe windows keep a breakpoint every 2 ns for the first 40 ns after the CLK edge, where the latch decides at tt and ff_hot, and every 8 ns for the rest, which only ss_cold needs and where the latch's time constant is near 10 ns. With 60 ns and 6 ns the adc run took 7.6 minutes against 10.2 with 2 ns throughout, with the same codes.
