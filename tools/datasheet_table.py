@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-# Where each figure comes from; the amplifier is extracted in every bench that holds it
+# Where each figure comes from; the drawn cells are extracted in every bench that holds them
 SOURCE = {
     "dnl": "model, CAPDAC netlist",
     "model_agreement": "model against the channel",
@@ -21,10 +21,8 @@ SOURCE = {
     "flow_violations": "routed logic",
     "flow_slack_slow": "routed logic",
     "flow_slack_fast": "routed logic",
-    "sampled_cap": "schematic",
-    "adc_code_error": "schematic",
 }
-EXTRACTED = "extracted amplifier, schematic blocks"
+EXTRACTED = "extracted amplifier, CAPDAC and comparator, schematic DAC and bias"
 
 
 def limit_text(spec):
@@ -61,6 +59,11 @@ def main(argv):
             cells.append(" / ".join(f"{value:.4g}" for value in found) if found else "")
         spread = values.get((name, "mismatch"))
         mismatch = f"{min(spread):.4g} to {max(spread):.4g} ({len(spread)} samples)" if spread else ""
+        if "statistic" in spec:
+            # A statistic row holds one figure over its samples
+            statistic = spread
+            cells = [""] * len(CORNERS)
+            mismatch = f"{spec['statistic']} {statistic[0]:.4g} ({spec['samples']} samples)" if statistic else ""
         measured = [value for key, group in values.items() if key[0] == name for value in group]
         if not measured:
             status = "not measured"
