@@ -112,7 +112,7 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 **Decisions that depended on the time step.** At review the ADC alone kept a wrong bit at ss_cold in 2 of 6 identical conversions, with TOP 561 uV above INN before the strobe, and codes moved with the solver and the step cap. The comparator bench (`benches/comparator.sp`, comparator alone) showed the same: with a 5 ns step cap the trip point of a second strobe moved by up to 5 LSB with the decision before it at ff_hot, and came out differently after a one-device edit of the netlist. With the step held under 1 ns the same circuit gave one trip point within 0.03 LSB at every corner, whatever came before. The latch regenerates with a time constant of a few ns, and an implicit integration step longer than about twice that time constant gives the growing difference the wrong sign, so the decision was the simulator's. Gear integration did not help, and `trtol=1` or `reltol=1e-4` left errors of 0.1 to 0.2 LSB and did not shorten the steps in the adc bench. The benches that convert now include `benches/strobe_steps.spice` (written by `tools/strobe_steps.py`), a source whose breakpoints every 2 ns through the first 60 ns of each bit cycle's strobe hold the step short where the latch decides, and leave it free elsewhere. The comparator bench holds its step under 0.5 ns throughout. With the breakpoints, the adc bench's history cases at ss_cold gave the same 17 codes and sampled inputs under KLU with a 20 ns cap, under KLU with a 40 ns cap and under the default solver with a 20 ns cap (`signoff sim` of `adc` with `--at half=3`, copies of the deck for the other two, schematic comparator and drawn CAPDAC). The adc bench now runs with a 40 ns cap.
 
-**Strobe windows shorter than the comparator's decision.** The breakpoint source held the step short for 60 ns after each strobe's CLK edge, and its script carried its own copies of the strobe count, the repeat period and the first strobe's instant. The drawn comparator decides in up to 130.3 ns (ss_cold, in the table under Comparator layout), so its latch would regenerate past the window on long steps, and a change of the sequence would have moved the strobes off the windows with nothing to report it. The script now places the strobes from the sequence constants of `cayro/design.py`, which a test holds equal to the RTL's parameters, and each window runs from 2 ns before the strobe's CLK edge to 10 ns beyond twice `COMPARATOR_DECISION_NS` after it (272 ns). That constant is the worst `comparator.t_decide_ns` of the comparator in use over the corners. The post-processing of the adc, channel and testmode benches reads CMPCLK and fails when a strobe lies outside every window or has less than twice that decision time of window after it. CMPCLK rises 3.7 ns after the CLK edge, so the 60 ns windows left 56 ns after each strobe and would fail the check. At commit b02f37b the adc bench's history cases at tt (`signoff sim signoff/cayro.toml adc --corner tt --samples 0 --at half=3`, schematic comparator, drawn CAPDAC) pass the check on all 170 strobes with 268.3 ns of window after each, and give the same codes, offset (-0.261 LSB) and error (0.465 LSB) as with the 60 ns windows, with no history pair disagreeing. The channel bench gives code 449 with both. The longer windows are costly, because ngspice restarts with a short step at every breakpoint and so holds the step near 0.3 ns through the whole window. The adc run wrote 147,383 time points against 68,734 and took 790 s against 487 s of wall time, and the channel run 11,417 points against 6,846 and 210 s against 137 s (two runs at a time on a shared machine).
+**Strobe windows shorter than the comparator's decision.** The breakpoint source held the step short for 60 ns after each strobe's CLK edge, and its script carried its own copies of the strobe count, the repeat period and the first strobe's instant. The drawn comparator decides in up to 130.3 ns (ss_cold, in the table under Comparator layout), so its latch would regenerate past the window on long steps, and a change of the sequence would have moved the strobes off the windows with nothing to report it. The script now places the strobes from the sequence constants of `cayro/design.py`, which a test holds equal to the RTL's parameters, and each window runs from 2 ns before the strobe's CLK edge to 10 ns beyond twice `COMPARATOR_DECISION_NS` after it (272 ns). That constant is the worst `comparator.t_decide_ns` of the comparator in use over the corners. The post-processing of the adc, channel and testmode benches reads CMPCLK and fails when a strobe lies outside every window or has less than twice that decision time of window after it. CMPCLK rises 3.7 ns after the CLK edge, so the 60 ns windows left 56 ns after each strobe and would fail the check. At commit b02f37b the adc bench's history cases at tt (`signoff sim signoff/cayro.toml adc --corner tt --samples 0 --at half=3`, schematic comparator, drawn CAPDAC) pass the check on all 170 strobes with 268.3 ns of window after each, and give the same codes, offset (-0.261 LSB) and error (0.465 LSB) as with the 60 ns windows, with no history pair disagreeing. The channel bench gives code 449 with both. The longer windows are costly, because ngspice restarts with a short step at every breakpoint and so holds the step near 0.3 ns through the whole window. The adc run wrote 147,383 time points against 68,734 and took 790 s against 487 s of wall time, and the channel run 11,417 points against 6,846 and 210 s against 137 s (two runs at a time on a shared machine). With the redrawn comparator the constant is 81.3 ns (the drawn cell at ss_cold), so each window runs to 174 ns, and the breakpoints are spaced 2 ns for the first 40 ns and 8 ns after that (see Run time).
 
 **Slow latch and an output latch that could keep a decision.** The weak L 8 latch tail made the latch decide 20 uV at TOP in 187 ns at ss_cold, within the 250 ns left before the logic reads it but with little margin, and the set-reset latch kept its state through any strobe whose outputs did not both cross its threshold. Its NOR inputs also loaded the two latch outputs differently, by the state it held. The tail became W 1 L 0.5, so the same decision takes 42 ns at ss_cold, 10 ns at tt and 5 ns at ff_hot (`signoff sim signoff/cayro.toml comparator --corner tt,ss_cold,ff_hot`, schematic). Each latch output now drives one matched inverter, and a NAND latch behind them is cleared from the start of every strobe until the latch decides (UNDEC, from CLKC ahead of the three-inverter clock buffer, so it lets go before the latch resets). A strobe that never resolves therefore reads low and never repeats the decision before it. The preamplifier keeps the stronger latch's kick off TOP and INN.
 
