@@ -195,7 +195,7 @@ The first transistor circuit was run at the three corners, at five crossings of 
    * - 34
      - The strobe breakpoints stopped 60 ns after each strobe, short of the drawn comparator's 130 ns decision at ss_cold, and were shown sufficient only at ss_cold against 2 ns.
      - moderate
-     - ``cayro/strobes.py`` builds the windows from the RTL's parameters and ``COMPARATOR_DECISION_NS`` (81.3 ns, the drawn cell at ss_cold) and the post-processing fails on a strobe outside a window. The adc bench's history cases were run at every corner against a copy with 0.5 ns steps throughout (design notes).
+     - ``cayro/strobes.py`` builds the windows from the RTL's parameters and ``COMPARATOR_DECISION_NS`` (81.3 ns, the drawn cell at ss_cold) and the post-processing fails on a strobe outside a window. The adc bench's history cases were run at every corner against a copy with 0.5 ns steps throughout; the reference stopped on a time-step error after six of the 17 conversions, and those six agree in every code and sampled input (design notes).
      - ``adc``, ``channel`` and ``testmode`` post-processing; tests in ``tests/test_measure.py``.
    * - 35
      - The whole run's simulations took about 186 core-minutes, and a machine may have two cores.
