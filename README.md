@@ -22,61 +22,59 @@ VOUT = VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, and code = 512 + 1024 (VOUT - VR
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 3fc97e2, unless the row names the `.ci/run` of commit f7dbbb7. In the 3fc97e2 run the amplifier (cayro_tia) is the extracted layout, with wiring capacitance, and the bias bank, current DAC, CAPDAC and comparator are schematics with estimated wire loads. In the f7dbbb7 run the amplifier and the CAPDAC are extracted, and the bias bank, current DAC and comparator are schematics; rows that do not name it were not yet brought over from that run. signoff labels the transistor rows "met on the schematic" because some blocks in each bench are still schematics. Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide.
+Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 021da88 with an empty HOME. In that run the amplifier (cayro_tia), the CAPDAC and the comparator are simulated from their extracted layouts, with wiring capacitance, and the bias bank and the current DAC are schematics with estimated wire loads, so signoff labels the transistor rows "met on the schematic". Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Stepped-sensor code error, whole channel (`function_typ`) | at most 12 LSB | 1 (code 449 for 448) | | | met |
 | PD release to a valid code, whole channel (`function`) | at most 60 us | 51.5 | 51.5 | 51.5 | met |
-| Active supply current (`active_current`) | at most 30 uA | 20.9 | | | met |
-| Wake-up to 0.25 mV, 250 nA step (`wake_time`) | at most 40 us | 25.2 | 34.0 | 17.6 | met, 6.0 us of margin at worst, `.ci/run` of f7dbbb7 |
-| Wake-up, stretch | at most 20 us | 25.2 | 34.0 | 17.6 | missed (stretch), `.ci/run` of f7dbbb7 |
-| Test-mode code difference (`test_code_diff`) | 248 to 264 LSB | 256 | 254 | 256 | met, also in the 252 to 260 stretch window |
-| Test-mode difference in mismatch | 248 to 264 LSB | 253 to 259 | | | met, also in the stretch window |
-| TIA phase margin, worst of TIA and follower states (`phase_margin`) | at least 55 deg | 84.6 | 87.8 | 79.7 | met |
-| V-to-I loop phase margin, worse of normal and boost states (`vi_phase_margin`) | at least 55 deg | 67.9 | 68.8 | 67.5 | met |
-| Bias start-up to 1 %, worse of PD release and supply ramp (`bias_startup`) | at most 5 us | 1.17 | 1.42 | 0.97 | met |
+| Active supply current (`active_current`) | at most 30 uA | 23.97 | | | met |
+| Wake-up to 0.25 mV, 250 nA step (`wake_time`) | at most 40 us | 25.2 | 34.0 | 17.6 | met |
+| Wake-up, stretch | at most 20 us | 25.2 | 34.0 | 17.6 | missed (stretch) |
+| Test-mode code difference (`test_code_diff`) | 248 to 264 LSB | 256 | 255 | 257 | met, also in the 252 to 260 stretch window |
+| Test-mode difference in mismatch | 248 to 264 LSB | 250 to 258 | | | met; one sample outside the stretch window |
+| TIA phase margin, worst of TIA and follower states (`phase_margin`) | at least 55 deg | 83.9 | 87.1 | 79.0 | met |
+| V-to-I loop phase margin, worse of normal and boost states (`vi_phase_margin`) | at least 55 deg | 69.8 | 70.8 | 69.3 | met |
+| Bias start-up to 1 %, worse of PD release and supply ramp (`bias_startup`) | at most 5 us | 1.20 | 1.46 | 0.98 | met |
 | Output noise at 125 C, 10 Hz to 1 MHz (`noise`) | at most 0.4 mV | 0.334 | 0.327 | 0.343 | met |
-| Power-down current at 125 C, ff (`powerdown_current`) | at most 0.5 uA | | | 0.0091 | met |
-| Sampled capacitance (`sampled_cap`) | at least 276 fF | 1709 | 1997 | 1472 | met |
-| DNL in mismatch, 10,000 arrays, model (`dnl`) | at most 0.8 LSB | 0.233 | 0.231 | 0.243 | met |
-| Model's first code against the whole channel (`model_agreement`) | at most 2 LSB | 1 | 1 | 1 | met |
+| Power-down current at 125 C, ff (`powerdown_current`) | at most 0.5 uA | | | 0.0133 | met |
+| Sampled capacitance (`sampled_cap`) | at least 276 fF | 2130 | 2419 | 1892 | met |
+| DNL in mismatch, 10,000 arrays, model on the extracted array (`dnl`) | at most 0.8 LSB | 0.232 | 0.254 | 0.272 | met |
+| Model's first code against the whole channel (`model_agreement`) | at most 2 LSB | 0 | 0 | 0 | met |
 | Logic bench failures, 16 cases (`logic_bench`) | 0 | 0 | | | met |
 | Logic outputs unknown after reset (`logic_reset`) | 0 | 0 | | | met |
 | Logic routed by the stock flow, DRC and antenna violations (`flow_violations`) | 0 | 0 | | | met, see [Logic flow](#logic-flow) |
-| Logic slack at the slow and fast Liberty corners, 5 % derate (`flow_slack_slow`, `flow_slack_fast`) | at least 0 ns | 0.667 (slow), 0.229 (fast) | | | met, see [Logic flow](#logic-flow) |
-| ADC alone, worst error about its offset, two runs of 17 inputs (`adc_code_error`, own row) | at most 0.5 LSB | 0.001 | 0.001 | 0.001 | met, `.ci/run` of f7dbbb7 |
-| ADC alone, history pairs whose codes differ, 4 pairs (`adc_history`, own row) | 0 | 0 | 0 | 0 | met, `.ci/run` of f7dbbb7 |
-| Comparator alone, decision 20 uV from its trip point (`comparator_decision_time`, own row) | at most 250 ns | 10.4 | 42.1 | 5.3 | met, `.ci/run` of f7dbbb7, schematic |
-| Comparator alone, wrong or unresolved decisions (`comparator_wrong_decisions`, own row) | 0 | 0 | 0 | 0 | met, `.ci/run` of f7dbbb7, schematic |
-| Wake-up tail after 25 us (`wake_tail`, own row) | at most 0.125 mV | 0.0028 | 0.0165 | 0.0033 | met, `.ci/run` of f7dbbb7 |
-| Test-mode codes against their sampled VOUT in mismatch (`adc_code_error_mismatch`, own row) | at most 8 LSB | 8.11 | | | missed in one of 16 samples, in `signoff/pending`, `.ci/run` of f7dbbb7 |
+| Logic slack at the slow and fast Liberty corners, 5 % derate (`flow_slack_slow`, `flow_slack_fast`) | at least 0 ns | 0.672 (slow), 0.232 (fast) | | | met |
+| ADC alone, worst error about its offset, two runs of 17 inputs (`adc_code_error`, own row) | at most 0.5 LSB | 0.001 | 0.824 | 0.647 | missed at ss_cold and ff_hot, in `signoff/pending` |
+| ADC alone, history pairs whose codes differ, 4 pairs (`adc_history`, own row) | 0 | 0 | 0 | 0 | met |
+| Comparator alone, decision 20 uV from its trip point (`comparator_decision_time`, own row) | at most 250 ns | 31.7 | 81.3 | 24.9 | met |
+| Comparator alone, wrong or unresolved decisions (`comparator_wrong_decisions`, own row) | 0 | 0 | 0 | 0 | met |
+| Comparator alone, trip point (`comparator_trip`, own row) | -1 to 1 LSB | 0.18 | 0.15 | 0.29 | met |
+| Comparator alone, preamplifier gain at the trip point (`comparator_preamp_gain`, own row) | at least 10 | 13.7 | 16.0 | 10.5 | met |
+| Test-mode codes against their sampled VOUT in mismatch (`adc_code_error_mismatch`, own row) | at most 8 LSB | 0.17 to 4.4 | | | met |
+| ADC offset at code 512 in mismatch, standard deviation (`adc_offset_sigma_mismatch`, own row) | at most 2.5 LSB | 2.09 | | | met |
+| Model's VOUT against the transistors' (`model_vout_error`, own row) | at most 0.25 mV | 0.0001 | 0.0026 | 0.0002 | met |
+| Wake-up tail after 25 us (`wake_tail`, own row) | at most 0.125 mV | 0.0028 | 0.0165 | 0.0033 | met |
 
-The drawn amplifier's own configuration, `signoff run signoff/cayro_tia.toml` in the same `.ci/run`, ends in SIGNOFF PASS with no DRC error, an LVS match and `tia_phase_margin` of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot (worst of 54 cases each, extracted netlist). Its area is 29,618 um2. The whole `.ci/run` took 23.8 minutes on 8 cores.
+The drawn cells' own configurations, run by the same `.ci/run`, end in SIGNOFF PASS: `signoff/cayro_tia.toml` (`tia_phase_margin` on the extracted amplifier), `signoff/cayro_capdac.toml` (`capdac_dnl` on the extracted array) and `signoff/cayro_comparator.toml` (the comparator rows on the extracted comparator), each with no DRC error and an LVS match. The three drawn cells cover 29,618 um2 (amplifier), 34,303 um2 (CAPDAC) and 7,700 um2 (comparator), 71,621 um2 in all.
 
 The sub-figures behind the rows, from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| V-to-I margin, normal state and boost state (deg) | 67.9, 71.7 | 68.8, 71.4 | 67.5, 72.5 |
-| Bias start-up after PD release and after a 10 us supply ramp with PD low (us) | 1.17, 0.34 | 1.42, 0.62 | 0.97, 0.18 |
-| Channel, 80 kOhm sensor, ZA 156 (code, and the ideal code of the sampled VOUT) | 449 (449.0) | 79 (79.3) | 818 (818.0) |
-| Test mode, ZA 128 then 144 (codes) | 512, 768 | 522, 776 | 499, 755 |
-| ADC alone, offset in each half (LSB) | -0.46, -0.46 | -0.49, -0.49 | -0.43, -0.42 |
-| Model, first code and the code of its VOUT | 448 (447.9), transistors 449 | 78 (78.3), transistors 79 | 817 (816.8), transistors 818 |
+| V-to-I margin, normal state and boost state (deg) | 69.8, 71.7 | 70.8, 71.4 | 69.3, 72.5 |
+| Bias start-up after PD release and after a 10 us supply ramp with PD low (us) | 1.20, 0.34 | 1.46, 0.62 | 0.98, 0.18 |
+| Channel, 80 kOhm sensor, ZA 156 (code, and the ideal code of the sampled VOUT) | 449 (449.2) | 79 (79.5) | 818 (818.2) |
+| Test mode, ZA 128 then 144 (codes) | 512, 768 | 522, 777 | 498, 755 |
+| ADC alone, offset in each half (LSB) | -0.50, -0.50 | -0.50, -0.68 | 0.10, 0.15 |
+| Model, first code and the code of its VOUT | 449 (449.0), transistors 449 | 79 (79.4), transistors 79 | 818 (818.0), transistors 818 |
+| Model, comparator offset of the drawn cell (mV) | 0.045 | 0.048 | 0.046 |
 
-Over the 16 mismatch samples the test-mode difference has a mean of 255.88 LSB and a standard deviation of 1.54 LSB, so mean plus and minus 3 sigma is 251.2 to 260.5 LSB. The analog path alone (`vout_diff_mv` in LSB) gives 255.87 and 1.59 LSB (251.1 to 260.6). The ADC's offset has a standard deviation of 3.45 LSB, and the offset at code 768 less that at code 512 has 0.47 LSB. The redrawn schematics give the same circuit as before, netlisted in another device order. Against runs before the redraw, the mismatch samples differ. The long benches now use the KLU solver, and with it the nominal test-mode codes at ss_cold and ff_hot moved by up to two codes (see the design notes).
+Over the 16 mismatch samples the test-mode difference spans 250 to 258 LSB, and the ADC's offset at code 512 has a standard deviation of 2.09 LSB (4.20 LSB with the comparator it replaces). Every test-mode code lies within 4.4 LSB of its sampled VOUT. The ADC alone misses its own 0.5 LSB row at ss_cold and ff_hot: at ss_cold the inputs above code 990 read one code low, and at ff_hot the offset sits near half an LSB, so codes on either side of it change by one. A 0.5 ns-step copy of the history run gives the same codes, so the misses are the circuit's (see the design notes).
 
-Four planted faults are run as `[[fault]]` entries, and each is caught:
+FAULTS_TABLE
 
-| Fault (`tests/faults/`) | Slip | Caught by |
-|---|---|---|
-| `tia_cc_layout_short.patch` | the Cc units drawn a decade short in the layout script | `phase_margin`, 4.0 to 15.7 deg, and LVS in `signoff/cayro_tia.toml` |
-| `idac_boost_comp_missing.patch` | the boost compensation left out of the current DAC | `vi_phase_margin`, 39.2 to 43.2 deg |
-| `capdac_term_missing.patch` | the CAPDAC's terminating unit left out of its layout script (before the CAPDAC was drawn, of its schematic) | `dnl`, 1.17 to 1.20 LSB with the schematic (the nominal array gives -0.97 LSB); see [CAPDAC layout](#capdac-layout) for the drawn cell |
-| `sar_repeat_period_long.patch` | the repeat period of the SAR control one cycle long | `logic_bench`, 11 of 16 cases fail |
-
-The run of `signoff/cayro.toml` took 21.8 minutes on 8 cores for its rows and 1.2 minutes for the faults. The longest single runs are the testmode runs (about 4.7 minutes each, 19 of them) and the two halves of the adc bench (about 6 minutes each at ss_cold with the cores shared). The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
+CORE_MINUTES
 
 ![Whole channel at three corners](doc/channel_corners.png)
 

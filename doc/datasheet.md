@@ -10,7 +10,7 @@ code = 512 + 1024 (VOUT - VREFA) / (REFP - REFN)
 
 ## Source of the figures
 
-Unless a table says otherwise, every figure in this datasheet comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 3fc97e2, with the amplifier core simulated from its extracted layout (wiring capacitance) and the bias bank, current DAC, CAPDAC and comparator as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
+Unless a table says otherwise, every figure in this datasheet comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 021da88, with the amplifier core, the CAPDAC and the comparator simulated from their extracted layouts (wiring capacitance) and the bias bank and current DAC as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
 
 ## Ports
 
@@ -48,7 +48,7 @@ Change ZA or TEST between cycle 39 and cycle 48 of a conversion (after its hold 
 
 PD passes through the same two-flop synchroniser when it rises, so the sequencer stops on the second rising CLK edge after PD goes high. A conversion whose result is due within those two cycles completes: D takes the new result and DONE pulses high for one cycle while PD is already high, then falls. A conversion in flight further from its result is abandoned, and D keeps the last complete result.
 
-The sensor current must be steady through the tracking window. VOUT follows a change of the sensor current with the amplifier's closed-loop settling, whose time constant after the reset switch opens is 0.87 us at tt, 3.12 us at ss_cold and 1.85 us at ff_hot in the model (`model_agree`, whole run at 3fc97e2). At those time constants a full-range step (250 mV at VOUT) settles to half an LSB in 6.9 time constants, so a change later than cycle 31 at tt, 16 at ss_cold and 25 at ff_hot is not settled at the hold (cycle 38). A sensor step is slower than that release: a 25 % step at cycle 30 of tracking at tt converted to 469 against 449 when settled (VOUT 10 mV short at the hold, a channel run at the third design review). Treat the code of a conversion during which the sensor moved as unusable, as after a change of ZA or TEST.
+The sensor current must be steady through the tracking window. VOUT follows a change of the sensor current with the amplifier's closed-loop settling, whose time constant after the reset switch opens is 2.34 us at tt, 3.38 us at ss_cold and 1.53 us at ff_hot in the model (`model_agree`, `.ci/run` of 021da88). At those time constants a full-range step (250 mV at VOUT) settles to half an LSB in 6.9 time constants, so a change later than cycle 21 at tt, 14 at ss_cold and 27 at ff_hot is not settled at the hold (cycle 38). A sensor step is slower than that release: a 25 % step at cycle 30 of tracking at tt converted to 469 against 449 when settled (VOUT 10 mV short at the hold, a channel run at the third design review). Treat the code of a conversion during which the sensor moved as unusable, as after a change of ZA or TEST.
 
 ## Tester procedure
 
@@ -62,10 +62,10 @@ The two codes differ in bit 4 of ZA alone, so the difference is one 125 nA DAC u
 | Corner | Code at ZA 128 | Code at ZA 144 | Difference |
 |---|---|---|---|
 | tt | 512 | 768 | 256 |
-| ss_cold | 522 | 776 | 254 |
-| ff_hot | 499 | 755 | 256 |
+| ss_cold | 522 | 777 | 255 |
+| ff_hot | 498 | 755 | 257 |
 
-Over 16 fixed-seed mismatch samples at tt the difference lies between 253 and 259, with a mean of 255.88 and a standard deviation of 1.54 LSB (mean plus and minus 3 sigma 251.2 to 260.5). The absolute codes move with the ADC's offset, whose standard deviation over the same samples is 3.45 LSB, while the difference cancels it.
+Over 16 fixed-seed mismatch samples at tt the difference lies between 250 and 258. The absolute codes move with the ADC's offset, whose standard deviation over the same samples is 2.09 LSB, while the difference cancels it.
 
 ## Specification
 
@@ -73,36 +73,44 @@ Each row is the specification's, with the project's own rows on the ADC at the e
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Mismatch | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_typ | at most 12 | LSB | 1 |  |  |  | extracted amplifier, schematic blocks | met |
-| function | at most 60 | us | 51.5 | 51.5 | 51.5 |  | extracted amplifier, schematic blocks | met |
-| wake_time | at most 40 | us | 23.71 | 32.59 | 20 |  | extracted amplifier, schematic blocks | met |
-| wake_time_stretch | at most 20 | us | 23.71 | 32.59 | 20 |  | extracted amplifier, schematic blocks | missed (stretch) |
-| test_code_diff | 248 to 264 | LSB | 256 | 254 | 256 |  | extracted amplifier, schematic blocks | met |
-| test_code_diff_mismatch | 248 to 264 | LSB |  |  |  | 253 to 259 (16 samples) | extracted amplifier, schematic blocks | met |
-| test_code_diff_stretch | 252 to 260 | LSB | 256 | 254 | 256 |  | extracted amplifier, schematic blocks | met (stretch) |
-| test_code_diff_mismatch_stretch | 252 to 260 | LSB |  |  |  | 253 to 259 (16 samples) | extracted amplifier, schematic blocks | met (stretch) |
-| phase_margin | at least 55 | deg | 84.63 | 87.83 | 79.72 |  | extracted amplifier, schematic blocks | met |
-| vi_phase_margin | at least 55 | deg | 67.9 | 68.78 | 67.53 |  | extracted amplifier, schematic blocks | met |
-| bias_startup | at most 5 | us | 1.173 | 1.419 | 0.9743 |  | extracted amplifier, schematic blocks | met |
-| noise | at most 0.4 | mV | 0.3341 | 0.3269 | 0.3431 |  | extracted amplifier, schematic blocks | met |
-| active_current | at most 30 | uA | 20.89 |  |  |  | extracted amplifier, schematic blocks | met |
-| powerdown_current | at most 0.5 | uA |  |  | 0.0091 |  | extracted amplifier, schematic blocks | met |
-| sampled_cap | at least 276 | fF | 1709 | 1997 | 1472 |  | schematic | met |
-| dnl | at most 0.8 | LSB | 0.2334 | 0.2314 | 0.2425 |  | model, CAPDAC netlist | met |
-| model_agreement | at most 2 | LSB | 1 | 1 | 1 |  | model against the channel | met |
+| function_typ | at most 12 | LSB | 1 |  |  |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| function | at most 60 | us | 51.5 | 51.5 | 51.5 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| wake_time | at most 40 | us | 25.2 | 34.01 | 17.64 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| wake_time_stretch | at most 20 | us | 25.2 | 34.01 | 17.64 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | missed (stretch) |
+| test_code_diff | 248 to 264 | LSB | 256 | 255 | 257 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| test_code_diff_mismatch | 248 to 264 | LSB |  |  |  | 250 to 258 (16 samples) | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| test_code_diff_stretch | 252 to 260 | LSB | 256 | 255 | 257 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met (stretch) |
+| test_code_diff_mismatch_stretch | 252 to 260 | LSB |  |  |  | 250 to 258 (16 samples) | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | missed (stretch) |
+| phase_margin | at least 55 | deg | 83.87 | 87.06 | 78.96 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| vi_phase_margin | at least 55 | deg | 69.78 | 70.76 | 69.25 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| bias_startup | at most 5 | us | 1.199 | 1.457 | 0.9812 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| noise | at most 0.4 | mV | 0.3342 | 0.3269 | 0.3432 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| active_current | at most 30 | uA | 23.97 |  |  |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| powerdown_current | at most 0.5 | uA |  |  | 0.0133 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| sampled_cap | at least 276 | fF | 2130 | 2419 | 1892 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| dnl | at most 0.8 | LSB | 0.2322 | 0.2538 | 0.272 |  | model, CAPDAC netlist | met |
+| model_agreement | at most 2 | LSB | 0 | 0 | 0 |  | model against the channel | met |
 | logic_bench | at most 0 |  | 0 |  |  |  | RTL | met |
 | logic_reset | at most 0 |  | 0 |  |  |  | RTL | met |
 | flow_violations | at most 0 |  | 0 |  |  |  | routed logic | met |
-| flow_slack_slow | at least 0 | ns | 0.6667 |  |  |  | routed logic | met |
-| flow_slack_fast | at least 0 | ns | 0.2292 |  |  |  | routed logic | met |
-| adc_code_error | at most 0.5 | LSB | 0.086 / 0.071 | 0.03 / 2.004 | 1.004 / 1.042 |  | schematic | missed |
-| adc_code_error_mismatch | at most 8 | LSB |  |  |  | 0.41 to 6.85 (16 samples) | extracted amplifier, schematic blocks | met |
+| flow_slack_slow | at least 0 | ns | 0.6719 |  |  |  | routed logic | met |
+| flow_slack_fast | at least 0 | ns | 0.2316 |  |  |  | routed logic | met |
+| adc_code_error | at most 0.5 | LSB | 0.001 / 0.001 | 0.001 / 0.824 | 0.588 / 0.647 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | missed |
+| adc_history | at most 0 | pairs | 0 | 0 | 0 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| comparator_decision_time | at most 250 | ns | 31.71 | 81.3 | 24.89 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| comparator_trip | -1 to 1 | LSB | 0.1816 | 0.1543 | 0.2871 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| comparator_preamp_gain | at least 10 |  | 13.66 | 15.98 | 10.53 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| comparator_wrong_decisions | at most 0 |  | 0 | 0 | 0 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| adc_code_error_mismatch | at most 8 | LSB |  |  |  | 0.17 to 4.4 (16 samples) | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| model_vout_error | at most 0.25 | mV | 0.0001 | 0.0026 | 0.0002 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| adc_offset_sigma_mismatch | at most 2.5 | LSB |  |  |  | sigma 2.089 (16 samples) | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| wake_tail | at most 0.125 | mV | 0.0028 | 0.0165 | 0.0033 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 
-The adc bench runs its inputs in two halves of 17, side by side, and its row gives both halves' errors (half 1 / half 2). The misses of the ADC row sit next to MSB-unit carries after a large input step (833 read as 831 at ss_cold after 255, 552 read as 551 at ff_hot after 383). They are listed in `signoff/pending` with the three attempts made.
+The adc bench runs its inputs in two halves of 17, side by side, and its row gives both halves' errors (half 1 / half 2). The ADC alone misses its 0.5 LSB row at ss_cold, where inputs above code 990 read one code low, and at ff_hot, where the offset sits near half an LSB and codes on either side of it change by one. The row is listed in `signoff/pending`.
 
 The logic rows run once, at tt, because no process corner bears on a logic simulation. The flow times its own slow and fast corners.
 
-The drawn amplifier core has a configuration of its own (`signoff run signoff/cayro_tia.toml`). It ends in SIGNOFF PASS with no DRC error, an LVS match and a phase margin of 78.6, 65.5 and 63.3 degrees at tt, ss_cold and ff_hot on the extracted netlist (worst of 54 cases each), in the same `.ci/run`. Its area is 29,618 um2.
+Each drawn cell has a configuration of its own, and each ends in SIGNOFF PASS in the same `.ci/run` with no DRC error and an LVS match: the amplifier core (`signoff/cayro_tia.toml`, 29,618 um2), the CAPDAC (`signoff/cayro_capdac.toml`, 34,303 um2) and the comparator (`signoff/cayro_comparator.toml`, 7,700 um2, trip point 0.18, 0.15 and 0.29 LSB and preamplifier gain 13.7, 16.0 and 10.5 at tt, ss_cold and ff_hot).
 
 ## Supply current
 
@@ -134,18 +142,18 @@ The channel model (`cayro/model.py`) takes its parameters from block runs that i
 | Parameter or figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Transresistance Rt (MOhm) | 0.996 | 1.138 | 0.853 |
-| Unit current Iu (nA) | 7.84 | 6.84 | 9.17 |
-| VOUT offset V0 (mV) | -3.92 | -3.27 | -4.97 |
-| Settling time constant after the reset switch opens (us) | 0.87 | 3.12 | 1.85 |
-| Comparator offset at TOP (mV) | 0.060 | 0.041 | 0.421 |
+| Unit current Iu (nA) | 7.840 | 6.841 | 9.173 |
+| VOUT offset V0 (mV) | -3.92 | -3.28 | -4.97 |
+| Settling time constant after the reset switch opens (us) | 2.34 | 3.38 | 1.53 |
+| Comparator offset at TOP, drawn cell (mV) | 0.045 | 0.048 | 0.046 |
 | Output noise at 125 C, `.noise` estimate (LSB rms) | 0.68 | 0.67 | 0.70 |
-| VOUT at the hold edge, model (mV) | 568.71 | 388.25 | 748.81 |
-| VOUT sampled in the channel, transistors (mV) | 569.16 | 388.66 | 749.34 |
-| First code, model | 448 | 78 | 817 |
+| VOUT at the hold edge, model (mV) | 569.259 | 388.766 | 749.413 |
+| VOUT sampled in the channel, transistors (mV) | 569.259 | 388.763 | 749.413 |
+| First code, model | 449 | 79 | 818 |
 | First code, transistors | 449 | 79 | 818 |
-| `model_agreement` (LSB, at most 2) | 1 | 1 | 1 |
+| `model_agreement` (LSB, at most 2) | 0 | 0 | 0 |
 
-The transresistance follows the sheet resistance and the unit current follows it inversely, so Rt Iu stays within 0.4 % of 7.8125 mV over the corners. The model's VOUT lies 0.41 to 0.53 mV (about one LSB) below the sampled one at every corner, and the transistor code is one above the model's.
+The transresistance follows the sheet resistance and the unit current follows it inversely, so Rt Iu stays within 0.4 % of 7.8125 mV over the corners. Each path of the model's front-end run has its own VISET, supply and reference sources, and the model's VOUT lies within 0.003 mV of the sampled one at every corner (`model_vout_error`, at most 0.25 mV).
 
 The DNL of the split array comes from the model alone: 10,000 arrays with fixed seeds, each MIM unit off by the kit's matching constant (0.47 % over the square root of its area), with the bridge and LSB-node wiring read from the CAPDAC's netlist.
 
@@ -179,8 +187,9 @@ The logic bench runs the RTL against the CAPDAC and comparator written as equati
 
 These rows of `signoff/pending` stand as this datasheet is written:
 
-- `cayro:spec:adc_code_error`: with the preamplifier the adc bench error about its mean is 0.09, 2.00 and 1.04 LSB at tt, ss_cold and ff_hot (worse of two halves of 17 inputs, .ci/run at 3fc97e2); the misses sit next to MSB-unit carries after a large input step (833 read as 831 at ss_cold after 255, 552 read as 551 at ff_hot after 383), and part of each is the half-LSB rounding of inputs set at code midpoints when the offset is near -0.5 LSB; attempts: the dynamic latch (8.3, 3.5, 5.3 LSB), a cross-coupled preamplifier (0.07 LSB at tt, 39 to 65 LSB offsets in mismatch), the resistor-loaded preamplifier kept
-- `stretch_wake_time`: wake-up is 32.6 us at ss_cold against the 20 us stretch goal (23.7 us at tt, 20.0 us at ff_hot, extracted amplifier); the stretch row gates nothing
+- `cayro:spec:adc_code_error`: the ADC alone is 0.001 LSB about its offset at tt but 0.82 LSB at ss_cold and 0.65 LSB at ff_hot against 0.5, with the comparator of this design.
+- `stretch_wake_time`: wake-up is 34.0 us at ss_cold against the 20 us stretch goal; the stretch row gates nothing.
+- `stretch_test_code_diff_mismatch`: one of the 16 test-mode samples gives 250 LSB against the 252 to 260 stretch window; the stretch row gates nothing.
 
 ## Plots
 
