@@ -72,9 +72,17 @@ The sub-figures behind the rows, from the same run:
 
 Over the 16 mismatch samples the test-mode difference spans 250 to 258 LSB, and the ADC's offset at code 512 has a standard deviation of 2.09 LSB (4.20 LSB with the comparator it replaces). Every test-mode code lies within 4.4 LSB of its sampled VOUT. The ADC alone misses its own 0.5 LSB row at ss_cold and ff_hot: at ss_cold the inputs above code 990 read one code low, and at ff_hot the offset sits near half an LSB, so codes on either side of it change by one. A 0.5 ns-step copy of the history run gives the same codes, so the misses are the circuit's (see the design notes).
 
-FAULTS_TABLE
+Five planted faults are run as `[[fault]]` entries, and each is caught:
 
-CORE_MINUTES
+| Fault (`tests/faults/`) | Slip | Caught by |
+|---|---|---|
+| `tia_cc_layout_short.patch` | the Cc units drawn a decade short in the layout script | `phase_margin`, 3.7 to 15.3 deg, and LVS in `signoff/cayro_tia.toml` |
+| `idac_boost_comp_missing.patch` | the boost compensation left out of the current DAC's schematic | `vi_phase_margin`, 39.2 to 43.2 deg |
+| `capdac_term_missing.patch` | the CAPDAC's terminating unit left out of its layout script | `dnl`, 1.13 to 1.22 LSB, and `capdac_dnl` and LVS in `signoff/cayro_capdac.toml` |
+| `sar_repeat_period_long.patch` | the repeat period of the SAR control one cycle long | `logic_bench`, 11 of 16 cases fail |
+| `comparator_inn_cap_short.patch` | Cinn drawn at half its area in the comparator's layout script | `comparator_wrong_decisions`, one wrong decision at ff_hot, and LVS in `signoff/cayro_comparator.toml` |
+
+The whole `.ci/run` took 34.8 minutes on 8 cores, with 171 minutes of user CPU time. Summed over every simulation folder of its four signoff runs (the last file written less the first), the simulations took 192 core-minutes: 83 in the 9 adc runs, 49 in the 19 testmode runs, 19 in model_agree, 10 in the comparator bench and 41 in everything else, faults included. That is over the 150 core-minutes that keep a two-core machine within CI's 120 minutes, and it stands in `signoff/pending`. A test-mode run now takes 2.6 core-minutes against about 4.2 before, because it reads the update after an early ZeroAdj change and caps its step at 200 ns. An adc run takes 9.2 core-minutes against about 7.5, because the drawn comparator's 174 ns strobe windows and its extraction add more than the 200 ns cap and the graded windows save. The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
 
 ![Whole channel at three corners](doc/channel_corners.png)
 
