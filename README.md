@@ -88,7 +88,7 @@ The whole `.ci/run` took 34.8 minutes on 8 cores, with 171 minutes of user CPU t
 
 ![Wake-up error against the 0.25 mV band](doc/wake_corners.png)
 
-The plots are drawn by `tools/plot_results.py` from the run folders of the same whole run.
+The plots are drawn by `tools/plot_results.py` from the run folders of the same `.ci/run` of 021da88.
 
 ## Use
 
