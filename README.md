@@ -56,7 +56,7 @@ Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.
 | Model's VOUT against the transistors' (`model_vout_error`, own row) | at most 0.25 mV | 0.0001 | 0.0026 | 0.0002 | met |
 | Wake-up tail after 25 us (`wake_tail`, own row) | at most 0.125 mV | 0.0028 | 0.0165 | 0.0033 | met |
 
-The drawn cells' own configurations, run by the same `.ci/run`, end in SIGNOFF PASS: `signoff/cayro_tia.toml` (`tia_phase_margin` on the extracted amplifier), `signoff/cayro_capdac.toml` (`capdac_dnl` on the extracted array) and `signoff/cayro_comparator.toml` (the comparator rows on the extracted comparator), each with no DRC error and an LVS match. The three drawn cells cover 29,618 um2 (amplifier), 34,303 um2 (CAPDAC) and 7,700 um2 (comparator), 71,621 um2 in all.
+The drawn cells' own configurations, run by the same `.ci/run`, end in SIGNOFF PASS, each with no DRC error and an LVS match: `signoff/cayro_tia.toml` (`tia_phase_margin` 78.6, 65.5 and 63.3 deg at tt, ss_cold and ff_hot on the extracted amplifier), `signoff/cayro_capdac.toml` (`capdac_dnl` 0.232, 0.254 and 0.272 LSB on the extracted array) and `signoff/cayro_comparator.toml` (trip point 0.18, 0.15 and 0.29 LSB, preamplifier gain 13.7, 16.0 and 10.5, decisions in 31.7, 81.3 and 24.9 ns and no wrong decision on the extracted comparator). The three drawn cells cover 29,618 um2 (amplifier), 34,303 um2 (CAPDAC) and 7,700 um2 (comparator), 71,621 um2 in all.
 
 The sub-figures behind the rows, from the same run:
 
