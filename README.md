@@ -155,9 +155,9 @@ Its parameters come from runs that the model's own benches make at the corner th
 
 | Parameter | Block run |
 |---|---|
-| Rt, Iu, V0 | `benches/model/frontend.sp`: three analog paths (bias, TIA, DAC, tracking CAPDAC) woken together, at 80 kOhm and ZA 156, 90 kOhm and ZA 156, 80 kOhm and ZA 148; the three settled VOUTs solve the equation above |
+| Rt, Iu, V0 | `benches/model/frontend.sp`: three analog paths (bias, TIA, DAC, tracking CAPDAC) woken together, each with its own supply, VISET, REFP and REFN sources, at 80 kOhm and ZA 156, 90 kOhm and ZA 156, 80 kOhm and ZA 148; the three settled VOUTs solve the equation above |
 | Settling time constant | the same run, a fit of log abs(VOUT - final) on the first path's tail |
-| Comparator offset | `benches/model/comparator.sp`: the comparator with a floating TOP reset by the array's switch size and moved through 32 units of MIM before one strobe, bisected 14 times |
+| Comparator offset | `benches/model/comparator.sp`: the comparator (the extracted cell in the whole run) with a floating TOP reset by the array's switch size and loaded as the extracted CAPDAC loads it (31 unit MIMs, the bridge, their plate edges and 50 fF of wiring), moved through the array before one strobe, bisected 14 times |
 | Noise | `benches/noise.sp` at 125 C, the temperature of the noise row |
 | Unit capacitors, bridge, wiring, mismatch | the CAPDAC's MIM and wiring capacitors read from the netlist, with the kit's area capacitance, edge bias and MIM matching constant read from the corner's parameter files. In an extraction a wiring capacitor between TOP and LSBN adds to the bridge (its plate edges come out that way, about 5 % of its value), one from either node to a bottom-plate net adds to that net's a or b, one to a net that holds still while converting (VSS, VDD, VREFA, REFP, REFN, VOUT, the TRACK and TOPRST lines and their buffered copies) adds to the node's stray, and any other fails the reading |
 
