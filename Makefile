@@ -66,7 +66,7 @@ crossings: all venv
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 --out build/crossings | tee build/crossings.log
 	cp build/crossings.commit build/crossings/commit
-	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
+	$(PYTHON) tools/crossings_table.py build/crossings build/crossings.log doc/crossings.md
 
 netlist: $(NETLISTS)
 
