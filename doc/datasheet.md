@@ -118,18 +118,18 @@ The active current is the mean supply current of the analog blocks from the rele
 
 | Corner | Process, supply, temperature, passives | Active current (uA) |
 |---|---|---|
-| tt | tt, 1.8 V, 27 C | 20.9 |
-| ss_cold | ss, 1.62 V, -40 C, res/cap high | 13.3 |
-| ff_hot | ff, 1.98 V, 125 C, res/cap low | 34.1 |
-| ff_lv_hot_rclow | ff, 1.62 V, 125 C, res/cap low | 32.0 |
-| ss_lv_cold_rclow | ss, 1.62 V, -40 C, res/cap low | 18.3 |
-| ff_hv_hot_rchigh | ff, 1.98 V, 125 C, res/cap high | 25.2 |
-| ss_lv_hot_rchigh | ss, 1.62 V, 125 C, res/cap high | 23.3 |
-| ff_hv_cold_rclow | ff, 1.98 V, -40 C, res/cap low | 20.7 |
+| tt | tt, 1.8 V, 27 C | 24.0 |
+| ss_cold | ss, 1.62 V, -40 C, res/cap high | 15.3 |
+| ff_hot | ff, 1.98 V, 125 C, res/cap low | 39.1 |
+| ff_lv_hot_rclow | ff, 1.62 V, 125 C, res/cap low | 36.8 |
+| ss_lv_cold_rclow | ss, 1.62 V, -40 C, res/cap low | 21.0 |
+| ff_hv_hot_rchigh | ff, 1.98 V, 125 C, res/cap high | 28.9 |
+| ss_lv_hot_rchigh | ss, 1.62 V, 125 C, res/cap high | 26.7 |
+| ff_hv_cold_rclow | ff, 1.98 V, -40 C, res/cap low | 23.7 |
 
-The three corners come from the testmode bench of the whole run, and the five crossings from its runs in `make crossings` at commit 98dab97, before the long benches moved to the KLU solver. The other rows at the crossings are in [crossings.md](crossings.md). `tools/plot_datasheet.py` averages the supply current of each run from the release of PD to its first code. The current rises with temperature and at the low resistor corner, and is highest at 125 C with low resistors (32 to 34 uA). The 30 uA limit applies at typical only.
+The three corners come from the testmode bench of the `.ci/run` of 021da88, and the five crossings from its runs in `make crossings` at commit dc4552f, both with the amplifier, CAPDAC and comparator extracted. The comparator's NMOS preamplifier and its latch tail add about 3 uA to the active current at tt. The other rows at the crossings are in [crossings.md](crossings.md). `tools/plot_datasheet.py` averages the supply current of each run from the release of PD to its first code. The current rises with temperature and at the low resistor corner, and is highest at 125 C with low resistors (37 to 39 uA). The 30 uA limit applies at typical only.
 
-In power-down the analog blocks draw 0.0091 uA at ff, 1.98 V and 125 C (the powerdown bench, transient average), against at most 0.5 uA.
+In power-down the analog blocks draw 0.0133 uA at ff, 1.98 V and 125 C (the powerdown bench, transient average), against at most 0.5 uA.
 
 ## Noise
 
@@ -177,9 +177,9 @@ The SAR control is synthesisable SystemVerilog (`rtl/cayro_sar_ctrl.sv`).
 | `logic_bench.failures`, 16 self-checking cases in Icarus | 0 | 0 | whole run |
 | `logic_reset.unknown_outputs`, 51 output bits over 14,482 samples after RST_N | 0 | 0 | whole run |
 | `flow.violations`, routing DRC and antenna after the stock OpenROAD flow on sky130hd | 0 | 0 | whole run |
-| `flow.slack_slow_ns`, ss, -40 C, 1.60 V Liberty, 5 % derate | at least 0 | 0.667 ns (hold, PD synchroniser) | whole run |
-| `flow.slack_fast_ns`, ff, 100 C, 1.95 V Liberty, 5 % derate | at least 0 | 0.229 ns (hold, PD synchroniser) | whole run |
-| `flow.power_uw`, typical Liberty, default activity | | 3.59 uW | whole run |
+| `flow.slack_slow_ns`, ss, -40 C, 1.60 V Liberty, 5 % derate | at least 0 | 0.672 ns (hold, PD synchroniser) | whole run |
+| `flow.slack_fast_ns`, ff, 100 C, 1.95 V Liberty, 5 % derate | at least 0 | 0.232 ns (hold, PD synchroniser) | whole run |
+| `flow.power_uw`, typical Liberty, default activity | | 3.62 uW | whole run |
 
 The logic bench runs the RTL against the CAPDAC and comparator written as equations. Its cases cover every code at its centre, inputs 0.01 LSB either side of every code edge, both ends of the range, the sampling instant, repeat conversions, PD raised during a conversion, RST_N during operation and through a wake, every ZeroAdj code, and the tester procedure with a ZeroAdj change. The logic draws about 2 uA at 1.8 V from its own supply, which the analog currents above leave out.
 
@@ -193,7 +193,7 @@ These rows of `signoff/pending` stand as this datasheet is written:
 
 ## Plots
 
-The plots are drawn by `tools/plot_datasheet.py` from the run folders of the whole run, and the layout by `tools/plot_layout.py` from the GDS that `make layout` writes.
+The plots are drawn by `tools/plot_datasheet.py` from the run folders of the `.ci/run` of 021da88 and of `make crossings` at dc4552f, and the layout by `tools/plot_layout.py` from the GDS that `make layout` writes.
 
 ![Wake-up error at the three corners](wake_corners.png)
 
