@@ -10,7 +10,7 @@ code = 512 + 1024 (VOUT - VREFA) / (REFP - REFN)
 
 ## Source of the figures
 
-Unless a table says otherwise, every figure in this datasheet comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit 021da88, with the amplifier core, the CAPDAC and the comparator simulated from their extracted layouts (wiring capacitance) and the bias bank and current DAC as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
+Unless a table says otherwise, every figure in this datasheet comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit a1e10de, with the amplifier core, the CAPDAC and the comparator simulated from their extracted layouts (wiring capacitance) and the bias bank and current DAC as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
 
 ## Ports
 
@@ -48,7 +48,7 @@ Change ZA or TEST between cycle 39 and cycle 48 of a conversion (after its hold 
 
 PD passes through the same two-flop synchroniser when it rises, so the sequencer stops on the second rising CLK edge after PD goes high. A conversion whose result is due within those two cycles completes: D takes the new result and DONE pulses high for one cycle while PD is already high, then falls. A conversion in flight further from its result is abandoned, and D keeps the last complete result.
 
-The sensor current must be steady through the tracking window. VOUT follows a change of the sensor current with the amplifier's closed-loop settling, whose time constant after the reset switch opens is 2.34 us at tt, 3.38 us at ss_cold and 1.53 us at ff_hot in the model (`model_agree`, `.ci/run` of 021da88). At those time constants a full-range step (250 mV at VOUT) settles to half an LSB in 6.9 time constants, so a change later than cycle 21 at tt, 14 at ss_cold and 27 at ff_hot is not settled at the hold (cycle 38). A sensor step is slower than that release: a 25 % step at cycle 30 of tracking at tt converted to 469 against 449 when settled (VOUT 10 mV short at the hold, a channel run at the third design review). Treat the code of a conversion during which the sensor moved as unusable, as after a change of ZA or TEST.
+The sensor current must be steady through the tracking window. VOUT follows a change of the sensor current with the amplifier's closed-loop settling, whose time constant after the reset switch opens is 2.34 us at tt, 3.38 us at ss_cold and 1.53 us at ff_hot in the model (`model_agree`, `.ci/run` of a1e10de). At those time constants a full-range step (250 mV at VOUT) settles to half an LSB in 6.9 time constants, so a change later than cycle 21 at tt, 14 at ss_cold and 27 at ff_hot is not settled at the hold (cycle 38). A sensor step is slower than that release: a 25 % step at cycle 30 of tracking at tt converted to 469 against 449 when settled (VOUT 10 mV short at the hold, a channel run at the third design review). Treat the code of a conversion during which the sensor moved as unusable, as after a change of ZA or TEST.
 
 ## Tester procedure
 
@@ -127,7 +127,7 @@ The active current is the mean supply current of the analog blocks from the rele
 | ss_lv_hot_rchigh | ss, 1.62 V, 125 C, res/cap high | 26.7 |
 | ff_hv_cold_rclow | ff, 1.98 V, -40 C, res/cap low | 23.7 |
 
-The three corners come from the testmode bench of the `.ci/run` of 021da88, and the five crossings from its runs in `make crossings` at commit dc4552f, both with the amplifier, CAPDAC and comparator extracted. The comparator's NMOS preamplifier and its latch tail add about 3 uA to the active current at tt. The other rows at the crossings are in [crossings.md](crossings.md). `tools/plot_datasheet.py` averages the supply current of each run from the release of PD to its first code. The current rises with temperature and at the low resistor corner, and is highest at 125 C with low resistors (37 to 39 uA). The 30 uA limit applies at typical only.
+The three corners come from the testmode bench of the `.ci/run` of a1e10de, and the five crossings from its runs in `make crossings` at commit dc4552f, both with the amplifier, CAPDAC and comparator extracted. The comparator's NMOS preamplifier and its latch tail add about 3 uA to the active current at tt. The other rows at the crossings are in [crossings.md](crossings.md). `tools/plot_datasheet.py` averages the supply current of each run from the release of PD to its first code. The current rises with temperature and at the low resistor corner, and is highest at 125 C with low resistors (37 to 39 uA). The 30 uA limit applies at typical only.
 
 In power-down the analog blocks draw 0.0133 uA at ff, 1.98 V and 125 C (the powerdown bench, transient average), against at most 0.5 uA.
 
@@ -193,7 +193,7 @@ These rows of `signoff/pending` stand as this datasheet is written:
 
 ## Plots
 
-The plots are drawn by `tools/plot_datasheet.py` from the run folders of the `.ci/run` of 021da88 and of `make crossings` at dc4552f, and the layout by `tools/plot_layout.py` from the GDS that `make layout` writes.
+The plots are drawn by `tools/plot_datasheet.py` from the run folders of the `.ci/run` of a1e10de and of `make crossings` at dc4552f, and the layout by `tools/plot_layout.py` from the GDS that `make layout` writes.
 
 ![Wake-up error at the three corners](wake_corners.png)
 

@@ -124,7 +124,7 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 **Offset set by the preamplifier pair.** With the new preamplifier the trip point's standard deviation over 16 samples fell from 4.4 to 3.2 LSB, and larger latch devices (input W 40 L 2, cross-coupled W 20 L 2), larger resets or larger buffers left it at 3.0 to 3.2 LSB. Runs with the mismatch switched off device by device (each instance wrapped in a subcircuit that sets MC_MM_SWITCH to 0) gave 2.44 LSB from the pair alone, 0.53 LSB from the loads alone and 0.76 LSB from every other device. The pair's gate loads TOP, so the array's attenuation onto TOP falls from 0.75 to 0.60, and an LSB at TOP is 0.29 mV. A larger pair gains little: ten times the area (W 480 L 4) dropped the attenuation to 0.15. The pair's term therefore stays near 2.3 LSB for any size of nfet_01v8_lvt, and the standard nfet_01v8, which matches 1.6 times better, leaves no headroom for a tail at ss_cold with 0.6 V inputs. The target of 2.5 LSB is not reached with this preamplifier; the test-mode runs of the whole run give the ADC's figure.
 
-**ADC errors near full scale, open.** With the new comparator the ADC alone is 0.001 LSB about its offset at tt but 0.82 LSB at ss_cold and 0.65 LSB at ff_hot (`.ci/run` of 021da88, drawn comparator). At ss_cold the inputs above code 990 read one code low: in the conversion of an input at 1019.5, TOP stood 138 uV below INN at the last strobe (0.47 LSB at TOP) and the decision still came out high, while the comparator alone decides 20 uV from its trip point right after a full-scale decision. The comparator's schematic and the 0.5 ns reference give the same codes, so the cause lies in the circuit; it is not yet found. At ff_hot the offset sits near half an LSB, so the same small memory moves codes on either side of it. The row stands in `signoff/pending` with no fix yet.
+**ADC errors near full scale, open.** With the new comparator the ADC alone is 0.001 LSB about its offset at tt but 0.82 LSB at ss_cold and 0.65 LSB at ff_hot (`.ci/run` of a1e10de, drawn comparator). At ss_cold the inputs above code 990 read one code low: in the conversion of an input at 1019.5, TOP stood 138 uV below INN at the last strobe (0.47 LSB at TOP) and the decision still came out high, while the comparator alone decides 20 uV from its trip point right after a full-scale decision. The comparator's schematic and the 0.5 ns reference give the same codes, so the cause lies in the circuit; it is not yet found. At ff_hot the offset sits near half an LSB, so the same small memory moves codes on either side of it. The row stands in `signoff/pending` with no fix yet.
 
 **Strobe windows against a 0.5 ns reference.** The adc bench's history cases (`--at half=3`) were run at tt, ss_cold and ff_hot on a copy whose transient holds the step at 0.5 ns throughout (`tran 0.5n ... 0 0.5n`), with the comparator's schematic, which regenerates faster than the drawn cell and so asks more of the time step. The runs exceed signoff's time-out, so they were run with ngspice directly on the decks that `signoff sim` had written, with signoff's `.spiceinit`. Each stopped at 242 us with "Timestep too small" on the PD source's branch, after six of the 17 conversions (inputs 1 to 6, which hold the first history pair). In those six conversions every code and every sampled input (to 1 uV) is the same as in the normal deck with the 200 ns cap, both with breakpoints every 2 ns for 60 ns and 6 ns after it and with 2 ns for 40 ns and 8 ns after it, at all three corners. The reference also reads 999 for the input at 1000.5 at ss_cold, so that miss of the adc row is the circuit's, not the time step's. Conversions 7 to 17 have no reference.
 
@@ -215,3 +215,5 @@ The 1 LSB left at ff_hot is not in VOUT. The sampled VOUT lies within 0.01 LSB o
 - The test-mode run changes ZeroAdj at cycle 40, after the first conversion's hold, instead of at cycle 51, and reads the next update rather than the second, so it stops at 86 us instead of 117 us. With the change at cycle 40 the next update and the one after it gave the same codes at tt, ss_cold and ff_hot and VOUT within 0.013 mV. With the change at cycle 51 the next update was 0.35 mV short at ss_cold and read 776 against 777, so that order is not used (`signoff sim signoff/cayro.toml testmode --corner tt,ss_cold,ff_hot --samples 0` on copies run to 117 us, schematic comparator).
 - The adc, testmode and channel decks cap the step at 200 ns instead of 40 ns or 20 ns. The strobe breakpoints and the clock edges bound the step where it matters, and every code, sampled VOUT and current was the same to the printed digits (adc first half at tt; testmode and channel at all three corners). The adc run fell from 8.1 to 7.0 minutes.
 - The strobe windows keep a breakpoint every 2 ns for the first 40 ns after the CLK edge, where the latch decides at tt and ff_hot, and every 8 ns for the rest, which only ss_cold needs and where the latch's time constant is near 10 ns. With 60 ns and 6 ns the adc run took 7.6 minutes against 10.2 with 2 ns throughout, with the same codes.
+
+The `.ci/run` of a1e10de, alone on the machine, took 27.2 minutes on 8 cores and its simulations 145 core-minutes, summed over the simulation folders (adc 62, testmode 38, model_agree 14). A `.ci/run` of the same circuit at 021da88, with other simulations on the machine, gave the same figures but summed 192 core-minutes, so the figure must be taken on an idle machine.
