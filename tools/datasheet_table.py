@@ -61,9 +61,8 @@ def main(argv):
         mismatch = f"{min(spread):.4g} to {max(spread):.4g} ({len(spread)} samples)" if spread else ""
         if "statistic" in spec:
             # A statistic row holds one figure over its samples
-            statistic = spread
             cells = [""] * len(CORNERS)
-            mismatch = f"{spec['statistic']} {statistic[0]:.4g} ({spec['samples']} samples)" if statistic else ""
+            mismatch = f"{spec['statistic']} {spread[0]:.4g} ({spec['samples']} samples)" if spread else ""
         measured = [value for key, group in values.items() if key[0] == name for value in group]
         if not measured:
             status = "not measured"
