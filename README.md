@@ -70,7 +70,7 @@ The sub-figures behind the rows, from the same run:
 | Model, first code and the code of its VOUT | 449 (449.0), transistors 449 | 79 (79.4), transistors 79 | 818 (818.0), transistors 818 |
 | Model, comparator offset of the drawn cell (mV) | 0.045 | 0.048 | 0.046 |
 
-Over the 16 mismatch samples the test-mode difference spans 250 to 258 LSB, and the ADC's offset at code 512 has a standard deviation of 2.09 LSB (4.20 LSB with the comparator it replaces). Every test-mode code lies within 4.4 LSB of its sampled VOUT. The ADC alone misses its own 0.5 LSB row at ss_cold and ff_hot: at ss_cold the inputs above code 990 read one code low, and at ff_hot the offset sits near half an LSB, so codes on either side of it change by one. A 0.5 ns-step copy of the history run gives the same codes, so the misses are the circuit's (see the design notes).
+Over the 16 mismatch samples the test-mode difference spans 250 to 258 LSB, and the ADC's offset at code 512 has a standard deviation of 2.09 LSB (4.20 LSB with the comparator it replaces). Every test-mode code lies within 4.4 LSB of its sampled VOUT. The ADC alone misses its own 0.5 LSB row at ss_cold and ff_hot. At ss_cold the inputs above code 990 read one code low: the latch's clock-edge kick turns differential where the bottom plates sit on REFP behind NMOS switches of 530 kOhm. At ff_hot the static error on TOP follows the code by 0.74 LSB, which the comparator's large input pair on TOP sets. A 0.5 ns-step copy of the history run gives the same codes, so the misses are the circuit's. Three attempts on the schematic (PMOS REFP switches, a cascoded preamplifier, both) gave 0.59 to 0.94 LSB, and the row stays in `signoff/pending` (see the design notes).
 
 Five planted faults are run as `[[fault]]` entries, and each is caught:
 

@@ -106,7 +106,7 @@ Each row is the specification's, with the project's own rows on the ADC at the e
 | adc_offset_sigma_mismatch | at most 2.5 | LSB |  |  |  | sigma 2.089 (16 samples) | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | wake_tail | at most 0.125 | mV | 0.0028 | 0.0165 | 0.0033 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 
-The adc bench runs its inputs in two halves of 17, side by side, and its row gives both halves' errors (half 1 / half 2). The ADC alone misses its 0.5 LSB row at ss_cold, where inputs above code 990 read one code low, and at ff_hot, where the offset sits near half an LSB and codes on either side of it change by one. The row is listed in `signoff/pending`.
+The adc bench runs its inputs in two halves of 17, side by side, and its row gives both halves' errors (half 1 / half 2). The ADC alone misses its 0.5 LSB row at ss_cold, where inputs above code 990 read one code low because the comparator's clock-edge kick turns differential when the bottom plates sit on REFP behind weak NMOS switches, and at ff_hot, where the static error on TOP follows the code by 0.74 LSB, set by the comparator's large input pair on TOP (`.ci/run` of a1e10de, extracted). The row is listed in `signoff/pending`, with three attempts recorded in the design notes.
 
 The logic rows run once, at tt, because no process corner bears on a logic simulation. The flow times its own slow and fast corners.
 
@@ -187,7 +187,7 @@ The logic bench runs the RTL against the CAPDAC and comparator written as equati
 
 These rows of `signoff/pending` stand as this datasheet is written:
 
-- `cayro:spec:adc_code_error`: the ADC alone is 0.001 LSB about its offset at tt but 0.82 LSB at ss_cold and 0.65 LSB at ff_hot against 0.5, with the comparator of this design.
+- `cayro:spec:adc_code_error`: the ADC alone is 0.001 LSB about its offset at tt but 0.82 LSB at ss_cold and 0.65 LSB at ff_hot against 0.5, with the comparator of this design; three attempts on the schematic gave 0.59 to 0.94 LSB (design notes).
 - `stretch_wake_time`: wake-up is 34.0 us at ss_cold against the 20 us stretch goal; the stretch row gates nothing.
 - `stretch_test_code_diff_mismatch`: one of the 16 test-mode samples gives 250 LSB against the 252 to 260 stretch window; the stretch row gates nothing.
 

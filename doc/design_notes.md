@@ -124,7 +124,18 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 **Offset set by the preamplifier pair.** With the new preamplifier the trip point's standard deviation over 16 samples fell from 4.4 to 3.2 LSB, and larger latch devices (input W 40 L 2, cross-coupled W 20 L 2), larger resets or larger buffers left it at 3.0 to 3.2 LSB. Runs with the mismatch switched off device by device (each instance wrapped in a subcircuit that sets MC_MM_SWITCH to 0) gave 2.44 LSB from the pair alone, 0.53 LSB from the loads alone and 0.76 LSB from every other device. The pair's gate loads TOP, so the array's attenuation onto TOP falls from 0.75 to 0.60, and an LSB at TOP is 0.29 mV. A larger pair gains little: ten times the area (W 480 L 4) dropped the attenuation to 0.15. The pair's term therefore stays near 2.3 LSB for any size of nfet_01v8_lvt, and the standard nfet_01v8, which matches 1.6 times better, leaves no headroom for a tail at ss_cold with 0.6 V inputs. The target of 2.5 LSB is not reached with this preamplifier; the test-mode runs of the whole run give the ADC's figure.
 
-**ADC errors near full scale, open.** With the new comparator the ADC alone is 0.001 LSB about its offset at tt but 0.82 LSB at ss_cold and 0.65 LSB at ff_hot (`.ci/run` of a1e10de, drawn comparator). At ss_cold the inputs above code 990 read one code low: in the conversion of an input at 1019.5, TOP stood 138 uV below INN at the last strobe (0.47 LSB at TOP) and the decision still came out high, while the comparator alone decides 20 uV from its trip point right after a full-scale decision. The comparator's schematic and the 0.5 ns reference give the same codes, so the cause lies in the circuit; it is not yet found. At ff_hot the offset sits near half an LSB, so the same small memory moves codes on either side of it. The row stands in `signoff/pending` with no fix yet.
+**ADC errors near full scale and at ff_hot, open after three attempts.** The ADC alone is 0.001 LSB about its offset at tt but 0.82 LSB at ss_cold and 0.65 LSB at ff_hot against 0.5 (`.ci/run` of a1e10de, drawn CAPDAC and comparator). The 0.5 ns reference of the history run gives the same codes, so the misses are the circuit's. The residue TOP less INN was read at every strobe of every conversion and fitted over the last four trials, which gives the DAC's gain onto TOP and a static offset for each conversion. Two mechanisms stand apart.
+
+- At ss_cold the static offset of every conversion lies within -0.11 to -0.25 LSB, so the array itself is right there. The misses are decisions: the last bit of input 991.5 was decided as if TOP stood above INN with TOP 144 uV below it. In the 8 ns after CMPCLK rises, the latch's clock edge pulls TOP down by 6.4 mV and INN by 4.5 mV, so TOP stands 2.0 mV below INN, and 30 to 40 ns later 1.2 mV above it, while the latch is still deciding. In the conversion of input 32.5 both fall by 4.6 mV within 0.1 mV of each other. Near full scale almost every bottom plate sits on REFP through its NMOS lvt switch (W 0.42 L 0.15, gate at VDD), which conducts 530 kOhm at 0.85 V at ss -40 C (8 kOhm at tt, 4.2 kOhm at ff_hot; 3.5 kOhm on REFN at ss_cold, operating points of the device alone). Behind such switches the bottom plates follow a fast kick, so TOP carries less capacitance against it than INN's MIM does, and the common kick through the preamplifier's gates turns differential.
+- At ff_hot the static offset itself follows the code: from +0.11 LSB at codes 4 and 31 to -0.63 LSB at code 991 (0.24 LSB of spread at tt, 0.14 at ss_cold). Copies of a five-input run on the schematic cells (codes 4, 64, 159, 639 and 707) gave 0.78 LSB of spread unchanged, 0.16 LSB at ff 27 C, 0.69 LSB with the three top-plate resets at L 4 (so their leakage is not the cause), 0.59 LSB with INN tied to VREFA through 1 Ohm, and 0.19 LSB with the comparator fed from an ideal unity buffer of TOP. The comparator's W 48 L 4 lvt pair (about 1.6 pF of gate oxide on a node of about 1 pF) therefore sets most of it. The first trials swing TOP up to 80 mV off INN across that gate; how this leaves a code-dependent error only when hot is not yet understood.
+
+Three attempts were made on copies of the schematic decks that `signoff sim signoff/cayro.toml adc --corner ss_cold --at half=2 --schematic` and `--corner ff_hot --at half=1 --schematic` write (schematic cells throughout, error about the offset, 1.118 and 0.648 LSB as drawn), each run with ngspice and signoff's `.spiceinit`:
+
+1. REFP switches as pfet_01v8_lvt (L 0.35, W 1 in every unit, 1.19 and 2.38 um for bits 3 and 4, n-well on VDD, 37 kOhm at ss_cold), each driven by a NAND of its bit and TRKB in place of the NOR: 0.588 LSB at ss_cold and 0.707 LSB at ff_hot. At the last strobe of input 1019.5 TOP's kick now exceeds INN's by at most 0.9 mV, for 10 ns, against 4.7 mV for 20 ns with the NMOS switches, but the inputs from code 640 up still read one low, with static offsets within 0.16 LSB, so a second effect near full scale remains in the comparator.
+2. A cascode pair (nfet_01v8_lvt W 8 L 0.5 on an ideal 1.0 V bias) between the preamplifier pair and its loads, to keep the latch's kick off the pair's drains: 0.647 LSB at ss_cold (six inputs from code 640 up still one low) and 0.942 LSB at ff_hot, where the static offset lost its trend but two conversions stood 0.69 and -0.49 LSB off.
+3. Both together: at ss_cold 16 of the 17 codes are the floor of their ideal code, every input above code 990 included, and input 896.5 reads 895 (0.941 LSB about the offset); at ff_hot 0.942 LSB, where the static offsets of codes 159 and 895 stand at +0.71 and -0.49 LSB against -0.01 to +0.34 LSB for the other fifteen.
+
+None meets 0.5 LSB, and each would redraw a signed-off cell, so none is kept. What the runs point to is a comparator that loads TOP with far less gate than the W 48 L 4 pair, for example a smaller pair with its offset removed by a calibration, together with REFP switches that hold the bottom plates at ss_cold. The best figure stays the extracted 0.82 LSB at ss_cold, and the row stands in `signoff/pending`.
 
 **Strobe windows against a 0.5 ns reference.** The adc bench's history cases (`--at half=3`) were run at tt, ss_cold and ff_hot on a copy whose transient holds the step at 0.5 ns throughout (`tran 0.5n ... 0 0.5n`), with the comparator's schematic, which regenerates faster than the drawn cell and so asks more of the time step. The runs exceed signoff's time-out, so they were run with ngspice directly on the decks that `signoff sim` had written, with signoff's `.spiceinit`. Each stopped at 242 us with "Timestep too small" on the PD source's branch, after six of the 17 conversions (inputs 1 to 6, which hold the first history pair). In those six conversions every code and every sampled input (to 1 uV) is the same as in the normal deck with the 200 ns cap, both with breakpoints every 2 ns for 60 ns and 6 ns after it and with 2 ns for 40 ns and 8 ns after it, at all three corners. The reference also reads 999 for the input at 1000.5 at ss_cold, so that miss of the adc row is the circuit's, not the time step's. Conversions 7 to 17 have no reference.
 
