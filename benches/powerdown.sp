@@ -54,6 +54,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* Go straight to gmin stepping for the operating point: at ss, 1.62 V, 125 C, res/cap
+* high the plain Newton start took a res_xhigh_po body source to 3e188 V, which
+* ngspice reports as an error although gmin stepping then found the same point
+option noopiter
 tran 20n 20u
 wrdata powerdown.txt v(xdut.vout) i(vsup)
 echo stimulus t_from $&t_from

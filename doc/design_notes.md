@@ -188,6 +188,8 @@ About 35 aC of differential charge landed on the latch outputs (about 23 fF each
 
 **Fault that left Cinn floating.** The first fault patch changed only the capacitor's size, but the script reached the bottom plate at a fixed offset from the centre, so the smaller capacitor would also have lost its VSS connection. The script now computes the bottom-plate drop from the capacitor's side, so that the patch halves the capacitor and changes nothing else.
 
+**Operating point that overflowed at one crossing.** At ss, 1.62 V, 125 C, res/cap high the powerdown bench gave no figure (`make crossings` at dc4552f): ngspice's plain Newton start for the operating point took the body source of one of the drawn comparator's res_xhigh_po loads to 3e188 V and printed an error, although its gmin stepping then found the operating point and the transient ran to the end. The bench now starts the operating point with gmin stepping (`option noopiter`). At that crossing it gives 0.0085 uA with no error, the figure that the earlier run's waveform gives (`signoff sim benches/crossings.toml powerdown --corner ss_lv_hot_rchigh`), and 0.0133, 0.0021 and 0.0018 uA at ff_hot, tt and ss_cold as before (`signoff sim signoff/cayro.toml powerdown`, extracted amplifier, CAPDAC and comparator).
+
 ## Model
 
 **Noise deck at 27 C.** Run through the model's header at tt and 27 C, the noise deck found a false operating point (VOUT at -0.25 V, `op_in_rails = 0`) and printed 0.014 mV. The row itself runs at 125 C, where the operating point is sound. The model now runs the deck at 125 C with a copy of the corner's header, fails when `op_in_rails` is not 1, and states its noise term as the 125 C `.noise` estimate.
