@@ -57,6 +57,11 @@ vviset viset_dc 0 1.1
 xv vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens={rsens} rstsw_on={rstsw_on} vinj=1
 xi vdd vss vrefa_dc sbias_dc viset_dc loop_case rsens={rsens} rstsw_on={rstsw_on} iinj=1
 
+* Start the operating point with ISET and SUM at VREFA. At ss, 1.62 V, 125 C, res/cap
+* high the 80 kOhm case's plain Newton start settled on a false point, ISET at 46 V,
+* 4 mA out of VISET and VOUT at the rail; from this start it finds VOUT at 0.16 V
+.nodeset v(xv.iset)=0.6 v(xi.iset)=0.6 v(xv.sum)=0.6 v(xi.sum)=0.6
+
 .control
 set num_threads=1
 

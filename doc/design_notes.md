@@ -188,8 +188,6 @@ About 35 aC of differential charge landed on the latch outputs (about 23 fF each
 
 **Fault that left Cinn floating.** The first fault patch changed only the capacitor's size, but the script reached the bottom plate at a fixed offset from the centre, so the smaller capacitor would also have lost its VSS connection. The script now computes the bottom-plate drop from the capacitor's side, so that the patch halves the capacitor and changes nothing else.
 
-**Operating point that overflowed at one crossing.** At ss, 1.62 V, 125 C, res/cap high the powerdown bench gave no figure (`make crossings` at dc4552f): ngspice's plain Newton start for the operating point took the body source of one of the drawn comparator's res_xhigh_po loads to 3e188 V and printed an error, although its gmin stepping then found the operating point and the transient ran to the end. The bench now starts the operating point with gmin stepping (`option noopiter`). At that crossing it gives 0.0085 uA with no error, the figure that the earlier run's waveform gives (`signoff sim benches/crossings.toml powerdown --corner ss_lv_hot_rchigh`), and 0.0133, 0.0021 and 0.0018 uA at ff_hot, tt and ss_cold as before (`signoff sim signoff/cayro.toml powerdown`, extracted amplifier, CAPDAC and comparator).
-
 ## Model
 
 **Noise deck at 27 C.** Run through the model's header at tt and 27 C, the noise deck found a false operating point (VOUT at -0.25 V, `op_in_rails = 0`) and printed 0.014 mV. The row itself runs at 125 C, where the operating point is sound. The model now runs the deck at 125 C with a copy of the corner's header, fails when `op_in_rails` is not 1, and states its noise term as the 125 C `.noise` estimate.
@@ -216,6 +214,12 @@ The agreement figures before and after both changes come from `signoff sim signo
 | code_error_lsb | 1 | 0 | 1 |
 
 The 1 LSB left at ff_hot is not in VOUT. The sampled VOUT lies within 0.01 LSB of the transition from 817 to 818 (`code_of_vout_model` 818.00), where the model converts as an ideal converter would and the transistors read one code higher.
+
+## Operating points
+
+**An operating point that overflowed.** At ss, 1.62 V, 125 C, res/cap high the powerdown bench gave no figure (`make crossings` at dc4552f): ngspice's plain Newton start for the operating point took the body source of one of the drawn comparator's res_xhigh_po loads to 3e188 V and printed an error, although its gmin stepping then found the operating point and the transient ran to the end. The bench now starts the operating point with gmin stepping (`option noopiter`). At that crossing it gives 0.0085 uA with no error, the figure that the earlier run's waveform gives (`signoff sim benches/crossings.toml powerdown --corner ss_lv_hot_rchigh`), and 0.0133 uA at ff_hot as in the last `.ci/run` (0.0021 and 0.0018 uA at tt and ss_cold) (`signoff sim signoff/cayro.toml powerdown`, extracted amplifier, CAPDAC and comparator).
+
+**A false operating point in the loop bench.** At the same crossing the loop bench found no crossover in its 80 kOhm case: its operating point had ISET at 46 V, 4 mA flowing out of VISET and VOUT at the rail, a point that ngspice's plain Newton start converged to. The bench now gives ISET and SUM a start at VREFA (`.nodeset`, 0.6 V), and from there the case settles with VOUT at 0.162 V and SUM at VREFA, with a phase margin of 115.8 degrees, and the bench's worst figure at that crossing is 86.4 degrees (`signoff sim benches/crossings.toml loop --corner ss_lv_hot_rchigh`). At tt, ss_cold and ff_hot the start moves no phase margin by more than 0.08 degrees (the follower's at ff_hot, 78.96 to 79.04) (`signoff sim signoff/cayro.toml loop --corner tt,ss_cold,ff_hot`, extracted amplifier).
 
 ## Run time
 
