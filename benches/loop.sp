@@ -242,8 +242,12 @@ let op_in_rails = (op_vmax_v lt $vdd_op + 0.01) * (op_vmin_v gt -0.01)
 let idd_tia_ua = $idd_op
 print op_vmax_v op_vmin_v op_in_rails idd_tia_ua
 
-* worst margin of the four cases
+* worst margin of the four cases, and no figure from an operating point outside the rails
 let pm_deg = $pm_worst
-print pm_deg
+if op_in_rails
+  print pm_deg
+else
+  echo an operating point leaves the rails, so the phase margin has no figure
+end
 .endc
 .end

@@ -60,6 +60,11 @@ irset_inject viset iset dc 0 ac {inject_rset}
 vsegment segment 0 1
 xsegment segment 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=33.82
 
+* Start the operating point near the channel's own: ISET and SUM at VREFA, VOUT and the
+* middle of Rf a little below. From ngspice's own start the solver settled at ss, 1.62 V,
+* 125 C on a false point, SUM at 46 V, Rf's middle at -1.2 kV and VOUT at -0.42 V
+.nodeset v(iset)=0.6 v(sum)=0.6 v(vout)=0.5 v(x1.rf10)=0.55
+
 * input for .noise, kept apart from the circuit
 vnoise_input noise_input 0 dc 0 ac 1
 rnoise_input noise_input 0 1k
@@ -78,6 +83,7 @@ let four_kt = 4 * 1.380649e-23 * temp_k
 let vout_op_v = v(vout)
 let op_in_rails = (vecmax(v(vout)) lt v(vdd)) * (v(x1.rf10) gt 0) * (v(x1.rf10) lt v(vdd)) * (v(x1.rs5) gt 0) * (v(x1.rs5) lt v(vdd))
 print r_segment temp_k vout_op_v op_in_rails
+set op_ok = "$&op_in_rails"
 set four_kt = "$&four_kt"
 set r_segment = "$&r_segment"
 
@@ -113,8 +119,12 @@ let noise_rset_uv = sqrt(mean(slices) * (count - 1)) * 1e6
 print noise_rset_uv
 set noise_rset = "$&noise_rset_uv"
 
-* sum in power
+* sum in power, and give no figure from an operating point outside the rails
 let vout_rms_mv = sqrt($noise_spice^2 + $noise_rf^2 + $noise_rset^2) / 1000
-print vout_rms_mv
+if $op_ok
+  print vout_rms_mv
+else
+  echo the operating point leaves the rails, so the noise has no figure
+end
 .endc
 .end
