@@ -13,70 +13,59 @@ load cayro_capdac -force
 # Switch row, from the bottom: p-device sources and drains (C4), p-devices
 # with an n-tap below them, gates of both logic rows (C3), n-devices with a
 # p-tap above them, n-device sources and drains with the switch gates (C2),
-# the bottom-plate switches, and their sources and drains and the REFP
-# switches' well (C1)
+# the bottom-plate switches, and their sources and drains (C1)
 set rowP 6.5
 set rowN 17.0
 set rowS 25.0
 channel C4 0.8 0.8 {VDD TB PMID PON NMID NON}
 channel C3 9.8 0.8 {T TRK TB X Y}
 channel C2 19.5 0.8 {VSS TB PON NON TRK TRKB}
-channel C1 27.0 0.8 {BM VOUT REFP REFN VDD}
-set rowtop 30.6
+channel C1 27.0 0.8 {BM VOUT REFP REFN}
+set rowtop 29.8
 set width 10.2
-# Columns where a slice's metal2 rises past the BM track, kept clear of the bottom-plate exits
-set keepout {}
 
 # One unit's switches and drivers: a thermometer or binary bit, in the
-# schematic's names, with its NMOS and REFP switch widths
+# schematic's names, with its switch width
 proc slice {x0 unit} {
     global rowP rowN rowS
-    lassign $unit bit input base sw psw
+    lassign $unit bit input base sw
     if {$base eq "BM"} {
-        set npm NPM\[$bit\]; set ponb PONB\[$bit\]
+        set tb TB\[$bit\]; set pmid PMID\[$bit\]; set pon PON\[$bit\]
         set nmid NMID\[$bit\]; set non NON\[$bit\]; set node BM\[$bit\]; set tag M$bit
     } else {
-        set npm NPML\[$bit\]; set ponb PONBL\[$bit\]
+        set tb LB\[$bit\]; set pmid PMIDL\[$bit\]; set pon PONL\[$bit\]
         set nmid NMIDL\[$bit\]; set non NONL\[$bit\]; set node BL\[$bit\]; set tag L$bit
     }
     set c [list [expr {$x0+0.75}] [expr {$x0+2.25}] [expr {$x0+3.75}] [expr {$x0+5.25}] [expr {$x0+6.75}]]
     set n [list [expr {$x0+1.5}] [expr {$x0+3.0}] [expr {$x0+4.5}] [expr {$x0+6.0}] [expr {$x0+7.5}]]
-    # REFP select: a NAND of TRKB (on C3's TB track) and the bit
     foreach {name cx s d g} [list \
-        PPA [lindex $c 1] VDD [list PON $ponb] {TB TRKB} \
-        PPB [lindex $c 2] VDD [list PON $ponb] [list T $input] \
+        PI [lindex $c 0] VDD [list TB $tb] [list T $input] \
+        PPA [lindex $c 1] VDD [list PMID $pmid] TRK \
+        PPB [lindex $c 2] [list PMID $pmid] [list PON $pon] [list TB $tb] \
         PNA [lindex $c 3] VDD [list NMID $nmid] TRK \
         PNB [lindex $c 4] [list NMID $nmid] [list NON $non] [list T $input]] {
         mos pfet_01v8 M$name$tag 0.42 0.35 1 $cx $rowP $s $d $g C3 C4
     }
-    foreach {name cx s d g} [list \
-        NPA [lindex $n 1] [list TB $npm] [list PON $ponb] {TB TRKB} \
-        NPB [lindex $n 2] VSS [list TB $npm] [list T $input] \
-        NNA [lindex $n 3] VSS [list NON $non] TRK \
-        NNB [lindex $n 4] VSS [list NON $non] [list T $input]] {
-        mos nfet_01v8 M$name$tag 0.42 0.15 1 $cx $rowN $s $d $g C3 C2
+    foreach {name cx d g} [list \
+        NI [lindex $n 0] [list TB $tb] [list T $input] \
+        NPA [lindex $n 1] [list PON $pon] TRK \
+        NPB [lindex $n 2] [list PON $pon] [list TB $tb] \
+        NNA [lindex $n 3] [list NON $non] TRK \
+        NNB [lindex $n 4] [list NON $non] [list T $input]] {
+        mos nfet_01v8 M$name$tag 0.42 0.15 1 $cx $rowN VSS $d $g C3 C2
     }
     foreach {name cx s g} [list \
         SV [lindex $c 0] VOUT TRK \
-        SN [lindex $c 1] REFN [list NON $non]] {
+        SP [lindex $c 1] REFP [list PON $pon] \
+        SN [lindex $c 2] REFN [list NON $non]] {
         mos nfet_01v8_lvt M$name$tag $sw 0.15 1 $cx $rowS $s [list BM $node] $g C2 C1
     }
-    # The REFP switch is a PMOS in a well of its own on VDD, with the well's
-    # tap right of it; an NMOS with its gate at VDD barely conducts at 0.85 V
-    # at ss_cold. Two fingers above W 1.2 keep it within the switch row.
-    set px [expr {$x0+5.0}]
-    set pnf [expr {$psw > 1.2 ? 2 : 1}]
-    mos pfet_01v8_lvt MSP$tag [expr {$psw/$pnf}] 0.35 $pnf $px $rowS REFP [list BM $node] [list PON $ponb] C2 C1
-    rect nwell [expr {$x0+3.8}] [expr {$rowS-1.3}] [expr {$x0+7.0}] [expr {$rowS+1.3}]
-    tap nsd [expr {$x0+6.1}] [expr {$rowS-0.4}] [expr {$x0+6.6}] [expr {$rowS+0.4}]
-    stub C1 VDD [expr {$x0+6.35}] $rowS
-    global keepout
-    lappend keepout [expr {$px - $pnf*0.32}] [expr {$px + $pnf*0.32}] [expr {$x0+6.35}]
-    hop [expr {$x0+8.75}] $ponb C2 PON C4 PON
+    hop [expr {$x0+8.25}] $tb C2 TB C3 TB C4 TB
+    hop [expr {$x0+8.75}] $pon C2 PON C4 PON
     hop [expr {$x0+9.25}] $non C2 NON C4 NON
     stub C4 VDD [expr {$x0+9.8}] [expr {$rowP-2.25}]
     stub C2 VSS [expr {$x0+9.8}] [expr {$rowN+1.5}]
-    pin $input m3 [lindex $c 2] [set ::track(C3,T)] 1
+    pin $input m3 [expr {$x0+0.75}] [set ::track(C3,T)] 1
     return $node
 }
 
@@ -114,8 +103,8 @@ mos nfet_01v8_lvt MStv 0.42 0.15 1 [expr {$x0+0.75}] $rowS VOUT {BM BT} TRK C2 C
 mos nfet_01v8_lvt MStn 0.42 0.15 1 [expr {$x0+2.25}] $rowS REFN {BM BT} TRKB C2 C1
 set exit(BT) [expr {$x0+3.3}]
 set x0 16.0
-foreach {bit sw psw} {0 0.42 1 1 0.42 1 2 0.42 1 3 0.5 1.2 4 1 2.4} {
-    set node [slice $x0 [list $bit L$bit BL $sw $psw]]
+foreach {bit sw} {0 0.42 1 0.42 2 0.42 3 0.5 4 1} {
+    set node [slice $x0 [list $bit L$bit BL $sw]]
     set exit($node) [expr {$x0+4.5}]
     set x0 [expr {$x0 + $width}]
 }
@@ -157,7 +146,7 @@ foreach c {8 9 10 11 12 13 14 15} {
         if {![info exists cell($c,$r)]} continue
         lassign $cell($c,$r) name node
         set bit [string trim [string range $node 2 end] {[]}]
-        slice $x0 [list $bit T$bit BM 0.42 1]
+        slice $x0 [list $bit T$bit BM 0.42]
         set exit($node) [expr {$x0+4.5}]
         set x0 [expr {$x0 + $width}]
     }
@@ -197,7 +186,7 @@ foreach node [array names exit] {
     set window [expr {$node eq "BT" ? 0.6 : 4.8}]
     for {set x [expr {$exit($node)}]} {$x <= $exit($node) + $window} {set x [expr {$x + 0.1}]} {
         set d 99
-        foreach t [concat $taken $keepout] { set d [expr {min($d, abs($x - $t))}] }
+        foreach t $taken { set d [expr {min($d, abs($x - $t))}] }
         if {$d > $best} { set best $d; set bestx $x }
     }
     set exit($node) $bestx
@@ -389,8 +378,6 @@ reach RU VREFA [expr {$xT - 2.0}]
 # Carry VSS and RST up the left edge to the resets
 hop 0.6 VSS C2 VSS RD VSS
 hop 1.2 RST C2 PON RD RST
-# and VDD from the logic rows to the REFP switches' wells
-hop 1.8 VDD C4 VDD C1 VDD
 
 # Draw the tracks
 tracks

@@ -135,26 +135,48 @@ C {devices/lab_pin.sym} -600 740 0 1 {name=l7e sig_type=std_logic lab=REFN}
 N -760 860 -600 860 {lab=VREFA}
 C {devices/lab_pin.sym} -600 860 0 1 {name=l7g sig_type=std_logic lab=VREFA}
 T {thermometer half on TOP, 31 units} 440 -300 0 0 0.3 0.3 {}
+N 500 200 560 200 {lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
 C {devices/lab_wire.sym} 520 -220 0 1 {name=l8a sig_type=std_logic lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
+C {sky130_fd_pr/pfet_01v8.sym} 600 150 0 0 {name=MPM[30:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {bit inverters, L 0.35 for low leakage} 540 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MNM[30:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit inverters} 540 300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 120 0 1 {name=l91 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 150 0 1 {name=l92 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 250 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 280 0 1 {name=l94 sig_type=std_logic lab=VSS}
+N 560 150 560 200 {lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
+N 560 200 560 250 {lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
+N 560 150 580 150 {lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
+N 560 250 580 250 {lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
+N 620 180 620 200 {lab=TB[30:0]}
+N 620 200 620 220 {lab=TB[30:0]}
+N 620 200 720 200 {lab=TB[30:0]}
+C {devices/lab_pin.sym} 720 200 0 1 {name=l8b sig_type=std_logic lab=TB[30:0]}
 C {sky130_fd_pr/pfet_01v8.sym} 900 50 0 0 {name=MPPA[30:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 900 130 0 0 {name=MPPB[30:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {REFP select: NAND of TRKB and the bit, low while the bit is set} 880 -20 0 0 0.2 0.2 {}
+T {REFP select, drives one switch gate} 880 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MNPA[30:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 260 0 0 {name=MNPB[30:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {REFP select, minimum} 880 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 20 0 1 {name=l101 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 50 0 1 {name=l102 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 50 0 0 {name=l104 sig_type=std_logic lab=TRKB}
-C {devices/lab_pin.sym} 880 130 0 0 {name=l105 sig_type=std_logic lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
-N 920 80 920 100 {lab=PONB[30:0]}
-C {devices/lab_pin.sym} 920 90 0 0 {name=l106 sig_type=std_logic lab=PONB[30:0]}
-C {devices/lab_pin.sym} 880 260 0 0 {name=l107 sig_type=std_logic lab=TRKB}
-C {devices/lab_pin.sym} 1000 260 0 0 {name=l108 sig_type=std_logic lab=T30,T29,T28,T27,T26,T25,T24,T23,T22,T21,T20,T19,T18,T17,T16,T15,T14,T13,T12,T11,T10,T9,T8,T7,T6,T5,T4,T3,T2,T1,T0}
+C {devices/lab_pin.sym} 880 50 0 0 {name=l104 sig_type=std_logic lab=TRK}
+C {devices/lab_pin.sym} 880 130 0 0 {name=l105 sig_type=std_logic lab=TB[30:0]}
+N 920 80 920 100 {lab=PMID[30:0]}
+C {devices/lab_pin.sym} 920 90 0 0 {name=l106 sig_type=std_logic lab=PMID[30:0]}
+N 920 160 920 200 {lab=PON[30:0]}
+N 920 200 920 230 {lab=PON[30:0]}
+N 920 200 1040 200 {lab=PON[30:0]}
+N 1040 200 1040 230 {lab=PON[30:0]}
+C {devices/lab_pin.sym} 880 260 0 0 {name=l107 sig_type=std_logic lab=TRK}
+C {devices/lab_pin.sym} 1000 260 0 0 {name=l108 sig_type=std_logic lab=TB[30:0]}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 290 0 1 {name=l10a sig_type=std_logic lab=NPM[30:0]}
+C {devices/lab_pin.sym} 920 290 0 1 {name=l10a sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 260 0 1 {name=l10b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 290 0 1 {name=l10c sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1040 200 0 1 {name=l8c sig_type=std_logic lab=PON[30:0]}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 50 0 0 {name=MPNA[30:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 130 0 0 {name=MPNB[30:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {REFN select, drives one switch gate} 1180 -20 0 0 0.2 0.2 {}
@@ -178,16 +200,16 @@ C {devices/lab_pin.sym} 1340 260 0 1 {name=l11b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 290 0 1 {name=l11c sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 200 0 1 {name=l8d sig_type=std_logic lab=NON[30:0]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 60 0 0 {name=MSMV[30:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 180 0 0 {name=MSMP[30:0] W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 180 0 0 {name=MSMP[30:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 300 0 0 {name=MSMN[30:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1480 60 0 0 {name=l121 sig_type=std_logic lab=TRK}
-C {devices/lab_pin.sym} 1480 180 0 0 {name=l122 sig_type=std_logic lab=PONB[30:0]}
+C {devices/lab_pin.sym} 1480 180 0 0 {name=l122 sig_type=std_logic lab=PON[30:0]}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l123 sig_type=std_logic lab=NON[30:0]}
 C {devices/lab_pin.sym} 1520 90 0 1 {name=l124 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1520 210 0 1 {name=l125 sig_type=std_logic lab=REFP}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l126 sig_type=std_logic lab=REFN}
 C {devices/lab_pin.sym} 1520 60 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 180 0 1 {name=l128 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 180 0 1 {name=l128 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l129 sig_type=std_logic lab=VSS}
 N 1520 30 1600 30 {lab=BM[30:0]}
 N 1520 150 1600 150 {lab=BM[30:0]}
@@ -228,25 +250,48 @@ T {top plate on LSBN} 3340 300 0 0 0.2 0.2 {}
 N 3300 270 3300 -120 {lab=TOP}
 N 3300 330 3300 580 {lab=LSBN}
 T {binary half on LSBN} 440 560 0 0 0.3 0.3 {}
+N 440 900 560 900 {lab=L4,L3,L2,L1,L0}
+C {devices/lab_pin.sym} 440 900 0 0 {name=l9a sig_type=std_logic lab=L4,L3,L2,L1,L0}
+C {sky130_fd_pr/pfet_01v8.sym} 600 850 0 0 {name=MPL[4:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {bit inverters, L 0.35 for low leakage} 540 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 950 0 0 {name=MNL[4:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bit inverters} 540 1000 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 820 0 1 {name=l131 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 850 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 950 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 980 0 1 {name=l134 sig_type=std_logic lab=VSS}
+N 560 850 560 900 {lab=L4,L3,L2,L1,L0}
+N 560 900 560 950 {lab=L4,L3,L2,L1,L0}
+N 560 850 580 850 {lab=L4,L3,L2,L1,L0}
+N 560 950 580 950 {lab=L4,L3,L2,L1,L0}
+N 620 880 620 900 {lab=LB[4:0]}
+N 620 900 620 920 {lab=LB[4:0]}
+N 620 900 720 900 {lab=LB[4:0]}
+C {devices/lab_pin.sym} 720 900 0 1 {name=l9b sig_type=std_logic lab=LB[4:0]}
 C {sky130_fd_pr/pfet_01v8.sym} 900 750 0 0 {name=MPPLA[4:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 900 830 0 0 {name=MPPLB[4:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {REFP select: NAND of TRKB and the bit, low while the bit is set} 880 680 0 0 0.2 0.2 {}
+T {REFP select, drives one switch gate} 880 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 960 0 0 {name=MNPLA[4:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 960 0 0 {name=MNPLB[4:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {REFP select, minimum} 880 1010 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 720 0 1 {name=l141 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 750 0 1 {name=l142 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l143 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 750 0 0 {name=l144 sig_type=std_logic lab=TRKB}
-C {devices/lab_pin.sym} 880 830 0 0 {name=l145 sig_type=std_logic lab=L4,L3,L2,L1,L0}
-N 920 780 920 800 {lab=PONBL[4:0]}
-C {devices/lab_pin.sym} 920 790 0 0 {name=l146 sig_type=std_logic lab=PONBL[4:0]}
-C {devices/lab_pin.sym} 880 960 0 0 {name=l147 sig_type=std_logic lab=TRKB}
-C {devices/lab_pin.sym} 1000 960 0 0 {name=l148 sig_type=std_logic lab=L4,L3,L2,L1,L0}
+C {devices/lab_pin.sym} 880 750 0 0 {name=l144 sig_type=std_logic lab=TRK}
+C {devices/lab_pin.sym} 880 830 0 0 {name=l145 sig_type=std_logic lab=LB[4:0]}
+N 920 780 920 800 {lab=PMIDL[4:0]}
+C {devices/lab_pin.sym} 920 790 0 0 {name=l146 sig_type=std_logic lab=PMIDL[4:0]}
+N 920 860 920 900 {lab=PONL[4:0]}
+N 920 900 920 930 {lab=PONL[4:0]}
+N 920 900 1040 900 {lab=PONL[4:0]}
+N 1040 900 1040 930 {lab=PONL[4:0]}
+C {devices/lab_pin.sym} 880 960 0 0 {name=l147 sig_type=std_logic lab=TRK}
+C {devices/lab_pin.sym} 1000 960 0 0 {name=l148 sig_type=std_logic lab=LB[4:0]}
 C {devices/lab_pin.sym} 920 960 0 1 {name=l149 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 990 0 1 {name=l14a sig_type=std_logic lab=NPML[4:0]}
+C {devices/lab_pin.sym} 920 990 0 1 {name=l14a sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 960 0 1 {name=l14b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1040 990 0 1 {name=l14c sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1040 900 0 1 {name=l9c sig_type=std_logic lab=PONL[4:0]}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=MPNLA[4:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 830 0 0 {name=MPNLB[4:0] W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {REFN select, drives one switch gate} 1180 680 0 0 0.2 0.2 {}
@@ -272,16 +317,16 @@ C {devices/lab_pin.sym} 1340 960 0 1 {name=l15b sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 990 0 1 {name=l15c sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 900 0 1 {name=l9d sig_type=std_logic lab=NONL[4:0]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 760 0 0 {name=MSL4V W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 880 0 0 {name=MSL4P W=2.4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 880 0 0 {name=MSL4P W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=MSL4N W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1480 760 0 0 {name=l161 sig_type=std_logic lab=TRK}
-C {devices/lab_pin.sym} 1480 880 0 0 {name=l162 sig_type=std_logic lab=PONBL[4]}
+C {devices/lab_pin.sym} 1480 880 0 0 {name=l162 sig_type=std_logic lab=PONL[4]}
 C {devices/lab_pin.sym} 1480 1000 0 0 {name=l163 sig_type=std_logic lab=NONL[4]}
 C {devices/lab_pin.sym} 1520 790 0 1 {name=l164 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1520 910 0 1 {name=l165 sig_type=std_logic lab=REFP}
 C {devices/lab_pin.sym} 1520 1030 0 1 {name=l166 sig_type=std_logic lab=REFN}
 C {devices/lab_pin.sym} 1520 760 0 1 {name=l167 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 880 0 1 {name=l168 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 880 0 1 {name=l168 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 1000 0 1 {name=l169 sig_type=std_logic lab=VSS}
 N 1520 730 1600 730 {lab=BL[4]}
 N 1520 850 1600 850 {lab=BL[4]}
@@ -290,16 +335,16 @@ N 1600 730 1600 850 {lab=BL[4]}
 N 1600 850 1600 970 {lab=BL[4]}
 C {devices/lab_pin.sym} 1600 910 0 1 {name=l16a sig_type=std_logic lab=BL[4]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 760 0 0 {name=MSL3V W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 880 0 0 {name=MSL3P W=1.2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 880 0 0 {name=MSL3P W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 1000 0 0 {name=MSL3N W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1730 760 0 0 {name=l171 sig_type=std_logic lab=TRK}
-C {devices/lab_pin.sym} 1730 880 0 0 {name=l172 sig_type=std_logic lab=PONBL[3]}
+C {devices/lab_pin.sym} 1730 880 0 0 {name=l172 sig_type=std_logic lab=PONL[3]}
 C {devices/lab_pin.sym} 1730 1000 0 0 {name=l173 sig_type=std_logic lab=NONL[3]}
 C {devices/lab_pin.sym} 1770 790 0 1 {name=l174 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1770 910 0 1 {name=l175 sig_type=std_logic lab=REFP}
 C {devices/lab_pin.sym} 1770 1030 0 1 {name=l176 sig_type=std_logic lab=REFN}
 C {devices/lab_pin.sym} 1770 760 0 1 {name=l177 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1770 880 0 1 {name=l178 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1770 880 0 1 {name=l178 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1770 1000 0 1 {name=l179 sig_type=std_logic lab=VSS}
 N 1770 730 1850 730 {lab=BL[3]}
 N 1770 850 1850 850 {lab=BL[3]}
@@ -308,16 +353,16 @@ N 1850 730 1850 850 {lab=BL[3]}
 N 1850 850 1850 970 {lab=BL[3]}
 C {devices/lab_pin.sym} 1850 910 0 1 {name=l17a sig_type=std_logic lab=BL[3]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 760 0 0 {name=MSLV[2:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 880 0 0 {name=MSLP[2:0] W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 880 0 0 {name=MSLP[2:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1000 0 0 {name=MSLN[2:0] W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 760 0 0 {name=l181 sig_type=std_logic lab=TRK}
-C {devices/lab_pin.sym} 1980 880 0 0 {name=l182 sig_type=std_logic lab=PONBL[2:0]}
+C {devices/lab_pin.sym} 1980 880 0 0 {name=l182 sig_type=std_logic lab=PONL[2:0]}
 C {devices/lab_pin.sym} 1980 1000 0 0 {name=l183 sig_type=std_logic lab=NONL[2:0]}
 C {devices/lab_pin.sym} 2020 790 0 1 {name=l184 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 2020 910 0 1 {name=l185 sig_type=std_logic lab=REFP}
 C {devices/lab_pin.sym} 2020 1030 0 1 {name=l186 sig_type=std_logic lab=REFN}
 C {devices/lab_pin.sym} 2020 760 0 1 {name=l187 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2020 880 0 1 {name=l188 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2020 880 0 1 {name=l188 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2020 1000 0 1 {name=l189 sig_type=std_logic lab=VSS}
 N 2020 730 2100 730 {lab=BL[2:0]}
 N 2020 850 2100 850 {lab=BL[2:0]}
@@ -373,13 +418,3 @@ T {same as the TOP reset} 3380 700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3400 610 0 0 {name=l9r sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 3440 610 0 1 {name=l9s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3440 640 0 1 {name=l9t sig_type=std_logic lab=VREFA}
-
-C {devices/lab_pin.sym} 920 160 0 1 {name=l10d sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l10e sig_type=std_logic lab=PONB[30:0]}
-C {devices/lab_pin.sym} 1040 230 0 1 {name=l10f sig_type=std_logic lab=NPM[30:0]}
-C {devices/lab_pin.sym} 920 860 0 1 {name=l14d sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 930 0 1 {name=l14e sig_type=std_logic lab=PONBL[4:0]}
-C {devices/lab_pin.sym} 1040 930 0 1 {name=l14f sig_type=std_logic lab=NPML[4:0]}
-T {REFP switch pfet_01v8_lvt W 1 L 0.35: 37 kOhm at 0.85 V at ss_cold,} 1420 -150 0 0 0.2 0.2 {}
-T {where an NMOS with its gate at VDD passes 530 kOhm} 1420 -130 0 0 0.2 0.2 {}
-T {REFP PMOS: bit 4 W 2.4, bit 3 W 1.2, bits 2 to 0 W 1, 2.4 times the NMOS} 1500 1140 0 0 0.2 0.2 {}
