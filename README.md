@@ -296,7 +296,7 @@ The capacitor DAC is drawn by `layout/cayro_capdac.tcl` in the same way as the a
 
 The 64 unit capacitors (cap_mim_m3_1, 3.45 um square) sit in four rows of sixteen inside a ring of dummy units, whose plates are shorted and tied to VSS. The dummies are not in the schematic, and LVS drops them as shorted devices. The right half holds the 31 thermometer units. Their order is chosen so that every unit's neighbours, diagonal ones included, belong to codes at least three steps away, and each partial sum of units stays near the centre of the half. The left half holds the binary groups (16, 8, 4, 2 and 1 units) and the terminating unit, mirrored so that their bottom-plate strips face away from the thermometer half. The bridge (W 3.55 um, L 3.45 um) and the two top-plate resets sit just left of the ring.
 
-TOP is one metal4 net. A strip over each thermometer column joins its top plates and a bar one row above the top row joins the strips. From there TOP leaves on the right and runs round the top of the ring and down its left side to the bridge and its reset, so it never passes the binary half. Every bottom plate leaves on a metal2 track of its own, beside its thermometer column and away from TOP, or under the LSB node's strip in the binary half. Below the array the tracks fan in on metal3 to a row of 37 slices, one a bottom-plate net in the order of the array's columns. A thermometer or binary slice holds the net's three switches and their drivers in three device rows with their own track channels: NMOS lvt switches to VOUT and REFN, a PMOS lvt switch to REFP in an n-well of its own on VDD with its tap beside it, a NAND of TRKB and the bit that turns the PMOS on, and a NOR of TRK and the bit for REFN. The terminating unit's slice holds its two switches, and the TRACK and TOPRST buffers sit at the left end of the row. So that the last thermometer column and the top row see the same neighbours as the other units, a column of TOP metal over VSS plates stands right of the thermometer half and a row of it under the bar.
+TOP is one metal4 net. A strip over each thermometer column joins its top plates and a bar one row above the top row joins the strips. From there TOP leaves on the right and runs round the top of the ring and down its left side to the bridge and its reset, so it never passes the binary half. Every bottom plate leaves on a metal2 track of its own, beside its thermometer column and away from TOP, or under the LSB node's strip in the binary half. Below the array the tracks fan in on metal3 to a row of 37 slices, one a bottom-plate net in the order of the array's columns. A thermometer or binary slice holds the net's three switches and their drivers (an inverter and two NOR gates) in three device rows with their own track channels. The terminating unit's slice holds its two switches, and the TRACK and TOPRST buffers sit at the left end of the row. So that the last thermometer column and the top row see the same neighbours as the other units, a column of TOP metal over VSS plates stands right of the thermometer half and a row of it under the bar.
 
 | Check (`signoff run signoff/cayro_capdac.toml` at commit 3bfc2b6) | Result |
 |---|---|

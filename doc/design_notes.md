@@ -124,19 +124,19 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 **Offset set by the preamplifier pair.** With the new preamplifier the trip point's standard deviation over 16 samples fell from 4.4 to 3.2 LSB, and larger latch devices (input W 40 L 2, cross-coupled W 20 L 2), larger resets or larger buffers left it at 3.0 to 3.2 LSB. Runs with the mismatch switched off device by device (each instance wrapped in a subcircuit that sets MC_MM_SWITCH to 0) gave 2.44 LSB from the pair alone, 0.53 LSB from the loads alone and 0.76 LSB from every other device. The pair's gate loads TOP, so the array's attenuation onto TOP falls from 0.75 to 0.60, and an LSB at TOP is 0.29 mV. A larger pair gains little: ten times the area (W 480 L 4) dropped the attenuation to 0.15. The pair's term therefore stays near 2.3 LSB for any size of nfet_01v8_lvt, and the standard nfet_01v8, which matches 1.6 times better, leaves no headroom for a tail at ss_cold with 0.6 V inputs. The target of 2.5 LSB is not reached with this preamplifier; the test-mode runs of the whole run give the ADC's figure.
 
-**ADC errors near full scale: REFP switches that barely conducted.** With the redrawn comparator the ADC alone was 0.001 LSB about its offset at tt but 0.82 LSB at ss_cold and 0.65 LSB at ff_hot against 0.5 (`.ci/run` of a1e10de, drawn CAPDAC and comparator), and the 0.5 ns reference of the history run gave the same codes. The residue TOP less INN was read at every strobe of every conversion and fitted over the last four trials, which gives the DAC's gain onto TOP and a static offset for each conversion. At ss_cold the static offset of every conversion lay within -0.11 to -0.25 LSB, so the misses were decisions: the last bit of input 991.5 was decided as if TOP stood above INN with TOP 144 uV below it. In the 8 ns after CMPCLK rose, the latch's clock edge pulled TOP down by 6.4 mV and INN by 4.5 mV, so TOP stood 2.0 mV below INN, and 30 to 40 ns later 1.2 mV above it, while the latch was still deciding; in the conversion of input 32.5 both fell by 4.6 mV within about 0.1 mV of each other. Near full scale almost every bottom plate sat on REFP through its NMOS lvt switch (W 0.42 L 0.15, gate at VDD), which conducts 530 kOhm at 0.85 V at ss -40 C (8 kOhm at tt, 4.2 kOhm at ff_hot; 3.5 kOhm on REFN at ss_cold, operating points of the device alone). Behind such switches the bottom plates follow a fast kick, so TOP carried less capacitance against it than INN's MIM does, and the common kick turned differential.
+**ADC errors near full scale and at ff_hot, open after three attempts.** With the redrawn comparator the ADC alone was 0.001 LSB about its offset at tt but 0.82 LSB at ss_cold and 0.65 LSB at ff_hot against 0.5 (`.ci/run` of a1e10de, drawn CAPDAC and comparator), and the 0.5 ns reference of the history run gave the same codes. The residue TOP less INN was read at every strobe of every conversion and fitted over the last four trials, which gives the DAC's gain onto TOP and a static offset for each conversion. At ss_cold the static offset of every conversion lay within -0.11 to -0.25 LSB, so the misses were decisions: the last bit of input 991.5 was decided as if TOP stood above INN with TOP 144 uV below it. In the 8 ns after CMPCLK rose, the latch's clock edge pulled TOP down by 6.4 mV and INN by 4.5 mV, so TOP stood 2.0 mV below INN, and 30 to 40 ns later 1.2 mV above it, while the latch was still deciding; in the conversion of input 32.5 both fell by 4.6 mV within about 0.1 mV of each other. Near full scale almost every bottom plate sat on REFP through its NMOS lvt switch (W 0.42 L 0.15, gate at VDD), which conducts 530 kOhm at 0.85 V at ss -40 C (8 kOhm at tt, 4.2 kOhm at ff_hot; 3.5 kOhm on REFN at ss_cold, operating points of the device alone). Behind such switches the bottom plates follow a fast kick, so TOP carried less capacitance against it than INN's MIM does, and the common kick turned differential.
 
-Each REFP switch is now a pfet_01v8_lvt (L 0.35, W 1, 1.2 um for bit 3 and 2.4 um in two fingers for bit 4) in an n-well of its own on VDD, 37 kOhm at ss_cold, 19 kOhm at tt and 14 kOhm at ff_hot. A NAND of TRKB and the bit drives it, from the same four devices as the NOR before, so the bit inverters went. In the layout each slice's REFP switch sits right of the NMOS switches with its well tap beside it, VDD reaches the switch row on a new track of C1, and the bottom-plate exits keep clear of the switch's rising stubs; the CAPDAC grew from 34,303 to 34,610 um2 and stays DRC clean with an LVS match (`signoff run signoff/cayro_capdac.toml`, SIGNOFF PASS, capdac_dnl 0.274 LSB). On copies of the schematic decks the change took ss_cold from 1.118 to 0.588 LSB; drawn and extracted, with the comparator unchanged, the adc row gives 0.001 and 0.001 LSB at ss_cold (halves 1 and 2, against 0.001 and 0.824) and 0.589 and 0.589 LSB at ff_hot (against 0.588 and 0.647), with every input above code 990 now read right (`signoff sim signoff/cayro.toml adc --corner ss_cold,ff_hot --at half=1,2`).
+The first attempt made each REFP switch a pfet_01v8_lvt (L 0.35, W 1, 1.2 um for bit 3 and 2.4 um in two fingers for bit 4) in an n-well of its own on VDD, 37 kOhm at ss_cold, 19 kOhm at tt and 14 kOhm at ff_hot. A NAND of TRKB and the bit drove it, from the same four devices as the NOR, so the bit inverters went. In the layout each slice's REFP switch sat right of the NMOS switches with its well tap beside it, VDD reached the switch row on a new track of C1, and the bottom-plate exits kept clear of the switch's rising stubs; the CAPDAC grew from 34,303 to 34,610 um2 and stayed DRC clean with an LVS match (`signoff run signoff/cayro_capdac.toml`, SIGNOFF PASS, capdac_dnl 0.274 LSB). On copies of the schematic decks the change took ss_cold from 1.118 to 0.588 LSB; drawn and extracted, with the comparator unchanged, the adc row gives 0.001 and 0.001 LSB at ss_cold (halves 1 and 2, against 0.001 and 0.824) and 0.589 and 0.589 LSB at ff_hot (against 0.588 and 0.647), with every input above code 990 read right (`signoff sim signoff/cayro.toml adc --corner ss_cold,ff_hot --at half=1,2`). The `.ci/run` of that commit (ad2c3d8, fresh clone, empty HOME) confirmed the adc row, but the ADC's offset at code 512 spread 2.99 LSB over the 16 mismatch samples against the 2.5 LSB row (2.09 before). The switches cannot move a static offset at code 512, but the kit draws each instance's mismatch in turn, so the new and removed devices changed every draw, and 16 samples estimate a standard deviation only to about 18 %. That was not shown by a run, and a met row cannot be traded for a missed one, so the NMOS switches are back and the change waits for a larger set of samples.
 
-**ADC errors at ff_hot, open.** At ff_hot the static offset itself follows the code. Before the REFP change it ran from +0.11 LSB at codes 4 and 31 to -0.63 LSB at code 991 (0.24 LSB of spread at tt, 0.14 at ss_cold, `.ci/run` of a1e10de). Copies of a five-input run on the schematic cells (codes 4, 64, 159, 639 and 707) gave 0.78 LSB of spread unchanged, 0.16 LSB at ff 27 C, 0.69 LSB with the three top-plate resets at L 4 (so their leakage is not the cause), 0.59 LSB with INN tied to VREFA through 1 Ohm, and 0.19 LSB with the comparator fed from an ideal unity buffer of TOP. The comparator's W 48 L 4 lvt pair, about 1.6 pF of gate oxide on a node of about 1 pF, therefore sets most of it. The first trials swing TOP up to 80 mV off INN across that gate; how this leaves a code-dependent error only when hot is not yet understood.
+**The static error at ff_hot.** At ff_hot the static offset itself follows the code. It ran from +0.11 LSB at codes 4 and 31 to -0.63 LSB at code 991 (0.24 LSB of spread at tt, 0.14 at ss_cold, `.ci/run` of a1e10de). Copies of a five-input run on the schematic cells (codes 4, 64, 159, 639 and 707) gave 0.78 LSB of spread unchanged, 0.16 LSB at ff 27 C, 0.69 LSB with the three top-plate resets at L 4 (so their leakage is not the cause), 0.59 LSB with INN tied to VREFA through 1 Ohm, and 0.19 LSB with the comparator fed from an ideal unity buffer of TOP. The comparator's W 48 L 4 lvt pair, about 1.6 pF of gate oxide on a node of about 1 pF, therefore sets most of it. The first trials swing TOP up to 80 mV off INN across that gate; how this leaves a code-dependent error only when hot is not yet understood.
 
 Three attempts were made, the first two on copies of the schematic decks that `signoff sim signoff/cayro.toml adc --corner ss_cold --at half=2 --schematic` and `--corner ff_hot --at half=1 --schematic` write (1.118 and 0.648 LSB as designed), run with ngspice and signoff's `.spiceinit`:
 
-1. The PMOS REFP switches above: 0.707 LSB at ff_hot on the schematic, and 0.589 LSB drawn, where the codes read the same as before.
+1. The PMOS REFP switches above: 0.707 LSB at ff_hot on the schematic, and 0.589 LSB drawn, where the codes read the same as before; not kept, for the offset row.
 2. A cascode pair (nfet_01v8_lvt W 8 L 0.5 on an ideal 1.0 V bias) between the preamplifier pair and its loads, to keep the latch's kick off the pair's drains, alone and with the PMOS switches: 0.942 LSB at ff_hot both ways, where two conversions' static offsets stood at +0.69 to +0.71 and -0.49 LSB.
 3. A smaller input pair, with the PMOS switches. On the schematic, ff_hot gives 0.006 LSB with every smaller pair tried (W 12, 16, 20 and 24 at L 4, W 24 at L 2.67, W 32 and 40 at L 2). At ss_cold W 12 and 16 at L 4, W 24 at L 2.67 and W 32 to 56 at L 2 give 0.001 LSB, while W 20 and 24 at L 4 and W 64 at L 2 leave one or two codes low; with the NMOS switches, W 12 and 16 at L 4 still gave 0.706 and 0.530 LSB at ss_cold. Drawn and extracted, W 40 L 2 and W 56 L 2 (5 and 7 um fingers in the same common-centroid rows) still give 0.589 and 0.647 LSB and 0.589 and 0.589 LSB at ff_hot, and the ADC's offset in the 16 mismatch samples spreads 2.59 and 3.02 LSB against the 2.5 LSB row (2.09 with W 48 L 4), with decisions at ss_cold in 92.6 and 88.6 ns against 81.3.
 
-The pair stays W 48 L 4, and the row stands in `signoff/pending` with 0.589 LSB at ff_hot. The runs point to a comparator that loads TOP with far less gate than this pair and takes its offset from elsewhere, for example a small pair with an offset calibration.
+The pair stays W 48 L 4 and the REFP switches NMOS, and the row stands in `signoff/pending` with its best kept figure, 0.82 LSB at ss_cold. The runs point to a comparator that loads TOP with far less gate than this pair and takes its offset from elsewhere, for example a small pair with an offset calibration.
 
 **Strobe windows against a 0.5 ns reference.** The adc bench's history cases (`--at half=3`) were run at tt, ss_cold and ff_hot on a copy whose transient holds the step at 0.5 ns throughout (`tran 0.5n ... 0 0.5n`), with the comparator's schematic, which regenerates faster than the drawn cell and so asks more of the time step. The runs exceed signoff's time-out, so they were run with ngspice directly on the decks that `signoff sim` had written, with signoff's `.spiceinit`. Each stopped at 242 us with "Timestep too small" on the PD source's branch, after six of the 17 conversions (inputs 1 to 6, which hold the first history pair). In those six conversions every code and every sampled input (to 1 uV) is the same as in the normal deck with the 200 ns cap, both with breakpoints every 2 ns for 60 ns and 6 ns after it and with 2 ns for 40 ns and 8 ns after it, at all three corners. The reference also reads 999 for the input at 1000.5 at ss_cold, so that miss of the adc row is the circuit's, not the time step's. Conversions 7 to 17 have no reference.
 
@@ -222,7 +222,7 @@ The 1 LSB left at ff_hot is not in VOUT. The sampled VOUT lies within 0.01 LSB o
 
 **A false operating point in the loop bench.** At the same crossing the loop bench found no crossover in its 80 kOhm case: its operating point had ISET at 46 V, 4 mA flowing out of VISET and VOUT at the rail, a point that ngspice's plain Newton start converged to. The bench now gives ISET and SUM a start at VREFA (`.nodeset`, 0.6 V), and from there the case settles with VOUT at 0.162 V and SUM at VREFA, with a phase margin of 115.8 degrees, and the bench's worst figure at that crossing is 86.4 degrees (`signoff sim benches/crossings.toml loop --corner ss_lv_hot_rchigh`). At tt, ss_cold and ff_hot the start moves no phase margin by more than 0.08 degrees (the follower's at ff_hot, 78.96 to 79.04) (`signoff sim signoff/cayro.toml loop --corner tt,ss_cold,ff_hot`, extracted amplifier).
 
-**A false operating point in the noise bench.** With the PMOS REFP switches in the CAPDAC the noise bench's operating point at ss_cold (at 125 C) and at the two ss crossings came out with SUM at 46 V, the middle of Rf at -1.2 kV and VOUT at -0.42 V, and the bench still printed a noise figure of 0.024 mV from it, below the row's limit (`signoff sim signoff/cayro.toml noise` and `make crossings` at d608744). The bench starts the operating point with ISET and SUM at VREFA, VOUT at 0.5 V and the middle of Rf at 0.55 V (`.nodeset`), and gives VOUT 0.448 V and 0.3269 mV at ss_cold, 0.3341 mV at tt and 0.3432 mV at ff_hot, as before the change. Source stepping found the same point. The noise and loop benches now print no figure when an operating point leaves the rails, so such a point fails its row instead of passing it.
+**A false operating point in the noise bench.** With the PMOS REFP switches of the first attempt in the CAPDAC the noise bench's operating point at ss_cold (at 125 C) and at the two ss crossings came out with SUM at 46 V, the middle of Rf at -1.2 kV and VOUT at -0.42 V, and the bench still printed a noise figure of 0.024 mV from it, below the row's limit (`signoff sim signoff/cayro.toml noise` and `make crossings` at d608744). The bench starts the operating point with ISET and SUM at VREFA, VOUT at 0.5 V and the middle of Rf at 0.55 V (`.nodeset`), and gives VOUT 0.448 V and 0.3269 mV at ss_cold, 0.3341 mV at tt and 0.3432 mV at ff_hot, as before the change. Source stepping found the same point. The noise and loop benches now print no figure when an operating point leaves the rails, so such a point fails its row instead of passing it.
 
 ## Run time
 
