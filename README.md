@@ -22,7 +22,7 @@ VOUT = VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, and code = 512 + 1024 (VOUT - VR
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit a1e10de with an empty HOME. In that run the amplifier (cayro_tia), the CAPDAC and the comparator are simulated from their extracted layouts, with wiring capacitance, and the bias bank and the current DAC are schematics with estimated wire loads, so signoff labels the transistor rows "met on the schematic". Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide.
+Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit b3ab361 with an empty HOME (the figures are those of commit a1e10de's run to the rounding shown, the circuit being the same). In that run the amplifier (cayro_tia), the CAPDAC and the comparator are simulated from their extracted layouts, with wiring capacitance, and the bias bank and the current DAC are schematics with estimated wire loads, so signoff labels the transistor rows "met on the schematic". Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -82,13 +82,13 @@ Five planted faults are run as `[[fault]]` entries, and each is caught:
 | `sar_repeat_period_long.patch` | the repeat period of the SAR control one cycle long | `logic_bench`, 11 of 16 cases fail |
 | `comparator_inn_cap_short.patch` | Cinn drawn at half its area in the comparator's layout script | `comparator_wrong_decisions`, one wrong decision at ff_hot, and LVS in `signoff/cayro_comparator.toml` |
 
-The whole `.ci/run` took 27.2 minutes on 8 cores, with 143 minutes of user CPU time. Summed over every simulation folder of its four signoff runs (the last file written less the first), the simulations took 145 core-minutes, within the 150 that keep a two-core machine within CI's 120 minutes: 62 in the 9 adc runs, 38 in the 19 testmode runs, 14 in model_agree, 8 in the comparator bench and 24 in everything else, faults included. An earlier `.ci/run` of the same circuit (commit 021da88) gave the same figures but summed 192 core-minutes, because other simulations shared the machine with it, so the figure holds only on an otherwise idle machine. A test-mode run now takes 2.0 core-minutes against about 4.2 before, because it reads the update after an early ZeroAdj change and caps its step at 200 ns. An adc run takes 6.9 core-minutes against about 7.5, because the drawn comparator's 174 ns strobe windows and its extraction add almost as much as the 200 ns cap and the graded windows save. The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
+The whole `.ci/run` of b3ab361 took 28.2 minutes on 8 cores. Summed over every simulation folder of its four signoff runs (the last file written less the first), the simulations took 155.5 core-minutes, over the 150 that keep a two-core machine well within CI's 120 minutes, and the item stands in `signoff/pending`: 67.5 in the 9 adc runs, 40.7 in the 19 testmode runs, 14.2 in model_agree and 33.1 in everything else, faults included. The run of a1e10de summed 145.3 core-minutes with the same adc and testmode decks and circuit; the adc runs took 3 % less to 25 % more in the later run and the whole sum 7 % more, with the machine otherwise idle in both, so the figure moves by that much from run to run. A test-mode run now takes 2.0 core-minutes against about 4.2 before, because it reads the update after an early ZeroAdj change and caps its step at 200 ns. An adc run takes 6.9 core-minutes against about 7.5, because the drawn comparator's 174 ns strobe windows and its extraction add almost as much as the 200 ns cap and the graded windows save. The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
 
 ![Whole channel at three corners](doc/channel_corners.png)
 
 ![Wake-up error against the 0.25 mV band](doc/wake_corners.png)
 
-The plots are drawn by `tools/plot_results.py` from the run folders of the same `.ci/run` of a1e10de.
+The plots are drawn by `tools/plot_results.py` from the run folders of the `.ci/run` of a1e10de, whose channel and wake decks and circuit are the same as at b3ab361.
 
 ## Use
 

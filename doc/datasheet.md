@@ -10,7 +10,7 @@ code = 512 + 1024 (VOUT - VREFA) / (REFP - REFN)
 
 ## Source of the figures
 
-Unless a table says otherwise, every figure in this datasheet comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit a1e10de, with the amplifier core, the CAPDAC and the comparator simulated from their extracted layouts (wiring capacitance) and the bias bank and current DAC as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
+Unless a table says otherwise, every figure in this datasheet comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit b3ab361, with the amplifier core, the CAPDAC and the comparator simulated from their extracted layouts (wiring capacitance) and the bias bank and current DAC as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
 
 ## Ports
 
@@ -81,10 +81,10 @@ Each row is the specification's, with the project's own rows on the ADC at the e
 | test_code_diff_mismatch | 248 to 264 | LSB |  |  |  | 250 to 258 (16 samples) | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | test_code_diff_stretch | 252 to 260 | LSB | 256 | 255 | 257 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met (stretch) |
 | test_code_diff_mismatch_stretch | 252 to 260 | LSB |  |  |  | 250 to 258 (16 samples) | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | missed (stretch) |
-| phase_margin | at least 55 | deg | 83.87 | 87.06 | 78.96 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| phase_margin | at least 55 | deg | 83.87 | 87.06 | 79.04 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | vi_phase_margin | at least 55 | deg | 69.78 | 70.76 | 69.25 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | bias_startup | at most 5 | us | 1.199 | 1.457 | 0.9812 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
-| noise | at most 0.4 | mV | 0.3342 | 0.3269 | 0.3432 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| noise | at most 0.4 | mV | 0.3341 | 0.3269 | 0.3431 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | active_current | at most 30 | uA | 23.97 |  |  |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | powerdown_current | at most 0.5 | uA |  |  | 0.0133 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | sampled_cap | at least 276 | fF | 2130 | 2419 | 1892 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
