@@ -61,8 +61,9 @@ vsegment segment 0 1
 xsegment segment 0 0 sky130_fd_pr__res_xhigh_po_1p41 L=33.82
 
 * Start the operating point near the channel's own: ISET and SUM at VREFA, VOUT and the
-* middle of Rf a little below. From ngspice's own start the solver settled at ss, 1.62 V,
-* 125 C on a false point, SUM at 46 V, Rf's middle at -1.2 kV and VOUT at -0.42 V
+* middle of Rf a little below. With PMOS REFP switches tried in the CAPDAC, ngspice's own
+* start settled at ss, 1.62 V, 125 C on a false point, SUM at 46 V, Rf's middle at -1.2 kV
+* and VOUT at -0.42 V
 .nodeset v(iset)=0.6 v(sum)=0.6 v(vout)=0.5 v(x1.rf10)=0.55
 
 * input for .noise, kept apart from the circuit
