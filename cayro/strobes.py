@@ -9,14 +9,17 @@ from cayro import design
 from cayro.measure import crossings
 
 RTL = Path(__file__).resolve().parent.parent / "rtl" / "cayro_sar_ctrl.sv"
-SPACING_NS = 2
 LEAD_NS = 2
 
-# The latch decides within the first 40 ns of a strobe at tt and ff_hot, where its
-# time constant is a few ns. Only at ss_cold does it take longer, with a time
-# constant near 10 ns, so the rest of each window takes a breakpoint every 8 ns.
+# The drawn latch decides within the first 40 ns of a strobe at tt and ff_hot,
+# where its regeneration time constant is 3 to 4 ns (31.7 and 24.9 ns for 15 to
+# 60 uV at TOP); a breakpoint every 4 ns holds the step under twice that. Only
+# at ss_cold does it take longer, with a time constant near 10 ns (81.3 ns), so
+# the rest of each window takes a breakpoint every 16 ns. Each breakpoint costs
+# about four time points, since ngspice restarts at a tenth of the gap after it.
+SPACING_NS = 4
 FINE_NS = 40
-COARSE_SPACING_NS = 8
+COARSE_SPACING_NS = 16
 
 # CMPCLK rises about 4 ns after the falling CLK edge in the decks, behind the
 # logic's input bridge, the d_cosim delay and the output bridge's edge, so each

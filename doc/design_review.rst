@@ -198,9 +198,9 @@ The first transistor circuit was run at the three corners, at five crossings of 
      - ``cayro/strobes.py`` builds the windows from the RTL's parameters and ``COMPARATOR_DECISION_NS`` (81.3 ns, the drawn cell at ss_cold) and the post-processing fails on a strobe outside a window. The adc bench's history cases were run at every corner against a copy with 0.5 ns steps throughout; the reference stopped on a time-step error after six of the 17 conversions, and those six agree in every code and sampled input (design notes).
      - ``adc``, ``channel`` and ``testmode`` post-processing; tests in ``tests/test_measure.py``.
    * - 35
-     - The whole run's simulations took about 186 core-minutes, and a machine may have two cores.
+     - The whole run's simulations took about 186 core-minutes (155.5 in the ``.ci/run`` of b3ab361), and a machine may have two cores.
      - serious
-     - The test-mode run changes ZeroAdj after the first hold and reads the next update, which ends the run at 86 us instead of 117 us; the adc and testmode decks cap the step at 200 ns; the strobe windows space their breakpoints 6 ns after the first 60 ns.
+     - The test-mode run changes ZeroAdj after the first hold and reads the next update, which ends the run at 86 us instead of 117 us; the adc and testmode decks cap the step at 200 ns; the strobe windows space their breakpoints 4 ns apart for the first 40 ns and 16 ns after that; the adc deck gives trtol back its default of 7, which the logic's d_cosim lowers to 1 for the whole circuit.
      - The core-minutes of the final ``.ci/run`` in the README.
    * - 36
      - TOP carried 10 to 15 % more capacitance than INN once the array was extracted, and the comparator benches loaded TOP differently from the channel.

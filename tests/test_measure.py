@@ -314,7 +314,7 @@ def test_strobes_of_the_sequence():
     for (start, end), strobe in zip(strobes.windows_ns(), starts):
         assert start == strobe - 2
         assert 2 * design.COMPARATOR_DECISION_NS + strobes.STROBE_DELAY_NS <= end - strobe
-        assert end - strobe < 2 * design.COMPARATOR_DECISION_NS + strobes.STROBE_DELAY_NS + 2
+        assert end - strobe < 2 * design.COMPARATOR_DECISION_NS + strobes.STROBE_DELAY_NS + strobes.COARSE_SPACING_NS
 
 
 def test_every_crossing_is_found():

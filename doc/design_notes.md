@@ -112,7 +112,7 @@ A static preamplifier in front of the latch (PMOS lvt pair W 8 L 18, short diode
 
 **Decisions that depended on the time step.** At review the ADC alone kept a wrong bit at ss_cold in 2 of 6 identical conversions, with TOP 561 uV above INN before the strobe, and codes moved with the solver and the step cap. The comparator bench (`benches/comparator.sp`, comparator alone) showed the same: with a 5 ns step cap the trip point of a second strobe moved by up to 5 LSB with the decision before it at ff_hot, and came out differently after a one-device edit of the netlist. With the step held under 1 ns the same circuit gave one trip point within 0.03 LSB at every corner, whatever came before. The latch regenerates with a time constant of a few ns, and an implicit integration step longer than about twice that time constant gives the growing difference the wrong sign, so the decision was the simulator's. Gear integration did not help, and `trtol=1` or `reltol=1e-4` left errors of 0.1 to 0.2 LSB and did not shorten the steps in the adc bench. The benches that convert now include `benches/strobe_steps.spice` (written by `tools/strobe_steps.py`), a source whose breakpoints every 2 ns through the first 60 ns of each bit cycle's strobe hold the step short where the latch decides, and leave it free elsewhere. The comparator bench holds its step under 0.5 ns throughout. With the breakpoints, the adc bench's history cases at ss_cold gave the same 17 codes and sampled inputs under KLU with a 20 ns cap, under KLU with a 40 ns cap and under the default solver with a 20 ns cap (`signoff sim` of `adc` with `--at half=3`, copies of the deck for the other two, schematic comparator and drawn CAPDAC). The adc bench now runs with a 40 ns cap.
 
-**Strobe windows shorter than the comparator's decision.** The breakpoint source held the step short for 60 ns after each strobe's CLK edge, and its script carried its own copies of the strobe count, the repeat period and the first strobe's instant. The drawn comparator decides in up to 130.3 ns (ss_cold, in the table under Comparator layout), so its latch would regenerate past the window on long steps, and a change of the sequence would have moved the strobes off the windows with nothing to report it. The script now places the strobes from the sequence constants of `cayro/design.py`, which a test holds equal to the RTL's parameters, and each window runs from 2 ns before the strobe's CLK edge to 10 ns beyond twice `COMPARATOR_DECISION_NS` after it (272 ns). That constant is the worst `comparator.t_decide_ns` of the comparator in use over the corners. The post-processing of the adc, channel and testmode benches reads CMPCLK and fails when a strobe lies outside every window or has less than twice that decision time of window after it. CMPCLK rises 3.7 ns after the CLK edge, so the 60 ns windows left 56 ns after each strobe and would fail the check. At commit b02f37b the adc bench's history cases at tt (`signoff sim signoff/cayro.toml adc --corner tt --samples 0 --at half=3`, schematic comparator, drawn CAPDAC) pass the check on all 170 strobes with 268.3 ns of window after each, and give the same codes, offset (-0.261 LSB) and error (0.465 LSB) as with the 60 ns windows, with no history pair disagreeing. The channel bench gives code 449 with both. The longer windows are costly, because ngspice restarts with a short step at every breakpoint and so holds the step near 0.3 ns through the whole window. The adc run wrote 147,383 time points against 68,734 and took 790 s against 487 s of wall time, and the channel run 11,417 points against 6,846 and 210 s against 137 s (two runs at a time on a shared machine). With the redrawn comparator the constant is 81.3 ns (the drawn cell at ss_cold), so each window runs to 174 ns, and the breakpoints are spaced 2 ns for the first 40 ns and 8 ns after that (see Run time).
+**Strobe windows shorter than the comparator's decision.** The breakpoint source held the step short for 60 ns after each strobe's CLK edge, and its script carried its own copies of the strobe count, the repeat period and the first strobe's instant. The drawn comparator decides in up to 130.3 ns (ss_cold, in the table under Comparator layout), so its latch would regenerate past the window on long steps, and a change of the sequence would have moved the strobes off the windows with nothing to report it. The script now places the strobes from the sequence constants of `cayro/design.py`, which a test holds equal to the RTL's parameters, and each window runs from 2 ns before the strobe's CLK edge to 10 ns beyond twice `COMPARATOR_DECISION_NS` after it (272 ns). That constant is the worst `comparator.t_decide_ns` of the comparator in use over the corners. The post-processing of the adc, channel and testmode benches reads CMPCLK and fails when a strobe lies outside every window or has less than twice that decision time of window after it. CMPCLK rises 3.7 ns after the CLK edge, so the 60 ns windows left 56 ns after each strobe and would fail the check. At commit b02f37b the adc bench's history cases at tt (`signoff sim signoff/cayro.toml adc --corner tt --samples 0 --at half=3`, schematic comparator, drawn CAPDAC) pass the check on all 170 strobes with 268.3 ns of window after each, and give the same codes, offset (-0.261 LSB) and error (0.465 LSB) as with the 60 ns windows, with no history pair disagreeing. The channel bench gives code 449 with both. The longer windows are costly, because ngspice restarts with a short step at every breakpoint and so holds the step near 0.3 ns through the whole window. The adc run wrote 147,383 time points against 68,734 and took 790 s against 487 s of wall time, and the channel run 11,417 points against 6,846 and 210 s against 137 s (two runs at a time on a shared machine). With the redrawn comparator the constant is 81.3 ns (the drawn cell at ss_cold), so each window runs to 174 ns, and the breakpoints were spaced 2 ns for the first 40 ns and 8 ns after that, and now 4 ns and 16 ns (see Run time).
 
 **Slow latch and an output latch that could keep a decision.** The weak L 8 latch tail made the latch decide 20 uV at TOP in 187 ns at ss_cold, within the 250 ns left before the logic reads it but with little margin, and the set-reset latch kept its state through any strobe whose outputs did not both cross its threshold. Its NOR inputs also loaded the two latch outputs differently, by the state it held. The tail became W 1 L 0.5, so the same decision takes 42 ns at ss_cold, 10 ns at tt and 5 ns at ff_hot (`signoff sim signoff/cayro.toml comparator --corner tt,ss_cold,ff_hot`, schematic). Each latch output now drives one matched inverter, and a NAND latch behind them is cleared from the start of every strobe until the latch decides (UNDEC, from CLKC ahead of the three-inverter clock buffer, so it lets go before the latch resets). A strobe that never resolves therefore reads low and never repeats the decision before it. The preamplifier keeps the stronger latch's kick off TOP and INN.
 
@@ -237,3 +237,8 @@ The 1 LSB left at ff_hot is not in VOUT. The sampled VOUT lies within 0.01 LSB o
 - The strobe windows keep a breakpoint every 2 ns for the first 40 ns after the CLK edge, where the latch decides at tt and ff_hot, and every 8 ns for the rest, which only ss_cold needs and where the latch's time constant is near 10 ns. With 60 ns and 6 ns the adc run took 7.6 minutes against 10.2 with 2 ns throughout, with the same codes.
 
 The `.ci/run` of a1e10de, alone on the machine, took 27.2 minutes on 8 cores and its simulations 145 core-minutes, summed over the simulation folders (adc 62, testmode 38, model_agree 14). A `.ci/run` of the same circuit at 021da88, with other simulations on the machine, gave the same figures but summed 192 core-minutes, so the figure must be taken on an idle machine.
+
+**Whole run at 155.5 core-minutes.** The `.ci/run` of b3ab361 summed 155.5 core-minutes over its simulation folders against the budget of 150 (adc 67.5 in 9 runs, testmode 40.7 in 19). A profile of a 4-input copy of the adc deck at tt (ngspice `rusage all`, drawn CAPDAC and comparator, one run alone) put about 70 % of the time in device loading, about 85 % of the time points in the ten bit cycles of each conversion and about 32 % in the strobe windows: without them the copy took 116 s against 171 s, but the comparator then decided wrongly at ff_hot, so the windows stay. Two changes bring the run under the budget:
+
+- The strobe windows take a breakpoint every 4 ns for their first 40 ns and every 16 ns after that, instead of 2 ns and 8 ns. After each breakpoint ngspice restarts at a tenth of the gap to the next one, so each costs a few time points. In a copy of the comparator bench with these windows in place of its 0.5 ns step cap every decision was right at tt, ss_cold and ff_hot, with the trip point within 0.03 LSB of the 0.5 ns reference (0.02 LSB with 2 ns and 8 ns). The 17 testmode runs at tt (nominal and 16 mismatch samples) and the channel at tt gave the same codes and sampled voltages to the printed digits as the `.ci/run` of b3ab361 (`signoff sim signoff/cayro.toml testmode --corner tt --samples 16` and `signoff sim signoff/cayro.toml channel --corner tt`), and a testmode run fell from 1.8 to 2.5 core-minutes to 1.7 to 1.8. On the adc deck alone it saved about 4 %.
+- The adc deck sets `xtrtol=7`. The logic's d_cosim makes ngspice lower trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and the option gives it back its default. On the 4-input copy the run took 136 s against 169 s, and 120 s with the new spacing too. It moves the ADC's marginal decisions: with both changes 3 of the 153 codes of the three corner runs moved by one LSB in scratch runs (ff_hot half 1 input 4, ff_hot half 2 input 16, ss_cold half 2 input 13), the error at ff_hot went from 0.588 to 0.647 LSB (half 1) and from 0.647 to 0.706 LSB (half 2) and at ss_cold from 0.823 to 0.765 LSB, all under the open adc_code_error row. The testmode and channel decks keep trtol at 1: with it one testmode run of 19 moved a code (tt sample 15, low code 494 to 495), and their rows are met. Device bypass (`bypass=1`) moved codes by 5 LSB and gear integration took longer (175 s), so neither is used.
