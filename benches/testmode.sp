@@ -58,6 +58,11 @@ cload_done DONE 0 20f
 .options klu
 .control
 set num_threads=1
+* The logic's d_cosim makes ngspice lower trtol from 7 to 1 for the whole
+* circuit. Its default of 7 takes about a quarter less time here; it moves
+* offsets by 0.01 LSB and one code of the 16 mismatch samples by one LSB
+* (see doc/design_notes.md, Run time)
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
