@@ -20,7 +20,9 @@ Cayro comparator alone, decisions next to its trip point
 * held under 0.5 ns, because a latch integrated in steps longer than its
 * regeneration time constant can come out with the wrong sign.
 .param lsb={0.5/1024} first=0 trial=0
-.param t_hold=1u t_first=1.5u t_trial=2.5u t_stop=3.6u
+* Each run starts from the operating point with TOPRST high and the latch reset,
+* which a longer hold would only repeat, so TOPRST falls 0.2 us in
+.param t_hold=0.2u t_first=0.7u t_trial=1.7u t_stop=2.8u
 .csparam t_first={t_first}
 .csparam t_trial={t_trial}
 .csparam t_stop={t_stop}

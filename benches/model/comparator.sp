@@ -4,8 +4,13 @@ Cayro model, comparator offset block run
 * moved by a step on every bottom plate just before one strobe. A bisection on
 * the step finds where the decision turns. The step is held under 0.5 ns, so
 * that the latch's regeneration is integrated truly.
-.param step=0 t_open=2u t_step=2.5u t_strobe=3u
+.param step=0 t_open=0.2u t_step=0.7u t_strobe=1.2u
 .csparam half_vdd={vdd/2}
+* The run starts from the operating point with TOPRST high and power-down
+* released, which a longer reset would only repeat, so TOPRST falls 0.2 us in
+.csparam t_held={t_strobe - 10n}
+.csparam t_read={t_strobe + 0.4u}
+.csparam t_end={t_strobe + 0.45u}
 
 * Supply, references and power-down released from the start
 vsup vdd_source 0 {vdd}
@@ -124,10 +129,10 @@ while trials < 14
   let middle = (low + high) / 2
   alterparam step = $&middle
   reset
-  tran 0.1n 3.45u 0 0.5n
-  meas tran decision find v(cmpout) at=3.4u
-  meas tran difference find v(top) at=2.99u
-  meas tran reference find v(xdut.inn) at=2.99u
+  tran 0.1n $&t_end 0 0.5n
+  meas tran decision find v(cmpout) at=$&t_read
+  meas tran difference find v(top) at=$&t_held
+  meas tran reference find v(xdut.inn) at=$&t_held
   if decision > half_vdd
     let high = middle
   else
