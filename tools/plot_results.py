@@ -31,7 +31,7 @@ def channel_plot(runs, output):
         axes[1].plot(time, wave["v(done)"] / vdd, label=corner)
     axes[0].set_ylabel("VOUT (mV)")
     axes[0].legend(fontsize=8)
-    axes[0].set_title("Whole channel, sensor stepped to 80 kOhm, ZA 156 (amplifier, CAPDAC and comparator extracted)", fontsize=9)
+    axes[0].set_title("Whole channel, sensor stepped to 80 kOhm, ZA 156\n(amplifier, CAPDAC and comparator extracted)", fontsize=9)
     axes[1].set_ylabel("DONE / VDD")
     axes[1].set_xlabel("time from PD release (us)")
     axes[1].set_xlim(-2, None)

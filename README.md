@@ -22,7 +22,7 @@ VOUT = VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, and code = 512 + 1024 (VOUT - VR
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit b3ab361 with an empty HOME (the figures are those of commit a1e10de's run to the rounding shown, the circuit being the same). In that run the amplifier (cayro_tia), the CAPDAC and the comparator are simulated from their extracted layouts, with wiring capacitance, and the bias bank and the current DAC are schematics with estimated wire loads, so signoff labels the transistor rows "met on the schematic". Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide.
+Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit c8e5681 with an empty HOME, held to two cores. Its figures are those of the runs of b3ab361 and a1e10de to the rounding shown, the circuit being the same, except the ADC alone's and the test mode's in mismatch, whose decks now run with ngspice's default trtol, and the model's comparator offset at ff_hot (see the paragraph on run time below). In that run the amplifier (cayro_tia), the CAPDAC and the comparator are simulated from their extracted layouts, with wiring capacitance, and the bias bank and the current DAC are schematics with estimated wire loads, so signoff labels the transistor rows "met on the schematic". Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -45,14 +45,14 @@ Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.
 | Logic outputs unknown after reset (`logic_reset`) | 0 | 0 | | | met |
 | Logic routed by the stock flow, DRC and antenna violations (`flow_violations`) | 0 | 0 | | | met, see [Logic flow](#logic-flow) |
 | Logic slack at the slow and fast Liberty corners, 5 % derate (`flow_slack_slow`, `flow_slack_fast`) | at least 0 ns | 0.672 (slow), 0.232 (fast) | | | met |
-| ADC alone, worst error about its offset, two runs of 17 inputs (`adc_code_error`, own row) | at most 0.5 LSB | 0.001 | 0.824 | 0.647 | missed at ss_cold and ff_hot, in `signoff/pending` |
+| ADC alone, worst error about its offset, two runs of 17 inputs (`adc_code_error`, own row) | at most 0.5 LSB | 0.002 | 0.766 | 0.707 | missed at ss_cold and ff_hot, in `signoff/pending` |
 | ADC alone, history pairs whose codes differ, 4 pairs (`adc_history`, own row) | 0 | 0 | 0 | 0 | met |
 | Comparator alone, decision 20 uV from its trip point (`comparator_decision_time`, own row) | at most 250 ns | 31.7 | 81.3 | 24.9 | met |
 | Comparator alone, wrong or unresolved decisions (`comparator_wrong_decisions`, own row) | 0 | 0 | 0 | 0 | met |
 | Comparator alone, trip point (`comparator_trip`, own row) | -1 to 1 LSB | 0.18 | 0.15 | 0.29 | met |
 | Comparator alone, preamplifier gain at the trip point (`comparator_preamp_gain`, own row) | at least 10 | 13.7 | 16.0 | 10.5 | met |
-| Test-mode codes against their sampled VOUT in mismatch (`adc_code_error_mismatch`, own row) | at most 8 LSB | 0.17 to 4.4 | | | met |
-| ADC offset at code 512 in mismatch, standard deviation (`adc_offset_sigma_mismatch`, own row) | at most 2.5 LSB | 2.09 | | | met |
+| Test-mode codes against their sampled VOUT in mismatch (`adc_code_error_mismatch`, own row) | at most 8 LSB | 0.18 to 4.4 | | | met |
+| ADC offset at code 512 in mismatch, standard deviation (`adc_offset_sigma_mismatch`, own row) | at most 2.5 LSB | 2.03 | | | met |
 | Model's VOUT against the transistors' (`model_vout_error`, own row) | at most 0.25 mV | 0.0001 | 0.0026 | 0.0002 | met |
 | Wake-up tail after 25 us (`wake_tail`, own row) | at most 0.125 mV | 0.0028 | 0.0165 | 0.0033 | met |
 
@@ -66,9 +66,9 @@ The sub-figures behind the rows, from the same run:
 | Bias start-up after PD release and after a 10 us supply ramp with PD low (us) | 1.20, 0.34 | 1.46, 0.62 | 0.98, 0.18 |
 | Channel, 80 kOhm sensor, ZA 156 (code, and the ideal code of the sampled VOUT) | 449 (449.2) | 79 (79.5) | 818 (818.2) |
 | Test mode, ZA 128 then 144 (codes) | 512, 768 | 522, 777 | 498, 755 |
-| ADC alone, offset in each half (LSB) | -0.50, -0.50 | -0.50, -0.68 | 0.10, 0.15 |
+| ADC alone, offset in each half (LSB) | -0.495, -0.495 | -0.498, -0.733 | 0.144, 0.203 |
 | Model, first code and the code of its VOUT | 449 (449.0), transistors 449 | 79 (79.4), transistors 79 | 818 (818.0), transistors 818 |
-| Model, comparator offset of the drawn cell (mV) | 0.045 | 0.048 | 0.046 |
+| Model, comparator offset of the drawn cell (mV) | 0.045 | 0.048 | 0.047 |
 
 Over the 16 mismatch samples the test-mode difference spans 250 to 258 LSB, and the ADC's offset at code 512 has a standard deviation of 2.09 LSB (4.20 LSB with the comparator it replaces). Every test-mode code lies within 4.4 LSB of its sampled VOUT. The ADC alone misses its own 0.5 LSB row at ss_cold and ff_hot. At ss_cold the inputs above code 990 read one code low: the latch's clock-edge kick turns differential where the bottom plates sit on REFP behind NMOS switches of 530 kOhm. At ff_hot the static error on TOP follows the code by 0.74 LSB, which the comparator's large input pair on TOP sets. A 0.5 ns-step copy of the history run gives the same codes, so the misses are the circuit's. Three attempts on the schematic (PMOS REFP switches, a cascoded preamplifier, both) gave 0.59 to 0.94 LSB, and the row stays in `signoff/pending` (see the design notes).
 
@@ -82,13 +82,13 @@ Five planted faults are run as `[[fault]]` entries, and each is caught:
 | `sar_repeat_period_long.patch` | the repeat period of the SAR control one cycle long | `logic_bench`, 11 of 16 cases fail |
 | `comparator_inn_cap_short.patch` | Cinn drawn at half its area in the comparator's layout script | `comparator_wrong_decisions`, one wrong decision at ff_hot, and LVS in `signoff/cayro_comparator.toml` |
 
-The whole `.ci/run` of b3ab361 took 28.2 minutes on 8 cores. Summed over every simulation folder of its four signoff runs (the last file written less the first), the simulations took 155.5 core-minutes, over the 150 that keep a two-core machine well within CI's 120 minutes, and the item stands in `signoff/pending`: 67.5 in the 9 adc runs, 40.7 in the 19 testmode runs, 14.2 in model_agree and 33.1 in everything else, faults included. The run of a1e10de summed 145.3 core-minutes with the same adc and testmode decks and circuit; the adc runs took 3 % less to 25 % more in the later run and the whole sum 7 % more, with the machine otherwise idle in both, so the figure moves by that much from run to run. A test-mode run now takes 2.0 core-minutes against about 4.2 before, because it reads the update after an early ZeroAdj change and caps its step at 200 ns. An adc run takes 6.9 core-minutes against about 7.5, because the drawn comparator's 174 ns strobe windows and its extraction add almost as much as the 200 ns cap and the graded windows save. The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
+The whole `.ci/run` of c8e5681, held to two cores (`taskset -c 0,1`) as on a two-core machine, took 66.2 minutes, within CI's 120. Summed over every simulation folder of its four signoff runs, faults included (the last file written less the first), the simulations took 136.0 core-minutes, within the budget of 150: 52.7 in the 9 adc runs, 27.3 in the 19 testmode runs, 13.5 in model_agree, 9.9 in the fault runs, 21.3 in the other benches and 11.3 in the logic flow, which places and routes rather than simulates and is counted all the same. The same measure gave 155.5 for the run of b3ab361 and 158.7 for the two-core run of d99439b. Three changes since b3ab361 account for it: strobe windows with breakpoints 4 ns and 16 ns apart, ngspice's default trtol of 7 in the adc and testmode decks, and the comparator decks' reset shortened to 0.2 us (design notes, Run time). The figure also moves with the machine: the 9 adc runs, whose deck is the same as at d99439b, took 52.2 and 63.1 core-minutes in the two runs of that commit against 52.7 here, and a run of d294648 that a machine shutdown cut off had taken 2.5 to 2.7 core-minutes for each testmode run that this run did in 1.44 on average, so a slower machine than this one could sum more than 150. The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
 
 ![Whole channel at three corners](doc/channel_corners.png)
 
 ![Wake-up error against the 0.25 mV band](doc/wake_corners.png)
 
-The plots are drawn by `tools/plot_results.py` from the run folders of the `.ci/run` of a1e10de, whose channel and wake decks and circuit are the same as at b3ab361.
+The plots are drawn by `tools/plot_results.py` from the run folders of the `.ci/run` of c8e5681 (extracted amplifier, CAPDAC and comparator).
 
 ## Use
 

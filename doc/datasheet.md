@@ -10,7 +10,7 @@ code = 512 + 1024 (VOUT - VREFA) / (REFP - REFN)
 
 ## Source of the figures
 
-Unless a table says otherwise, every figure in this datasheet comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit b3ab361, with the amplifier core, the CAPDAC and the comparator simulated from their extracted layouts (wiring capacitance) and the bias bank and current DAC as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
+Unless a table says otherwise, every figure in this datasheet comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit c8e5681, with the amplifier core, the CAPDAC and the comparator simulated from their extracted layouts (wiring capacitance) and the bias bank and current DAC as schematics with estimated wire loads. The DNL comes from the model, and the logic figures from the RTL and its routed netlist. Noise is a `.noise` estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. Mismatch rows use 16 fixed-seed samples at tt.
 
 ## Ports
 
@@ -48,7 +48,7 @@ Change ZA or TEST between cycle 39 and cycle 48 of a conversion (after its hold 
 
 PD passes through the same two-flop synchroniser when it rises, so the sequencer stops on the second rising CLK edge after PD goes high. A conversion whose result is due within those two cycles completes: D takes the new result and DONE pulses high for one cycle while PD is already high, then falls. A conversion in flight further from its result is abandoned, and D keeps the last complete result.
 
-The sensor current must be steady through the tracking window. VOUT follows a change of the sensor current with the amplifier's closed-loop settling, whose time constant after the reset switch opens is 2.34 us at tt, 3.38 us at ss_cold and 1.53 us at ff_hot in the model (`model_agree`, `.ci/run` of a1e10de). At those time constants a full-range step (250 mV at VOUT) settles to half an LSB in 6.9 time constants, so a change later than cycle 21 at tt, 14 at ss_cold and 27 at ff_hot is not settled at the hold (cycle 38). A sensor step is slower than that release: a 25 % step at cycle 30 of tracking at tt converted to 469 against 449 when settled (VOUT 10 mV short at the hold, a channel run at the third design review). Treat the code of a conversion during which the sensor moved as unusable, as after a change of ZA or TEST.
+The sensor current must be steady through the tracking window. VOUT follows a change of the sensor current with the amplifier's closed-loop settling, whose time constant after the reset switch opens is 2.34 us at tt, 3.38 us at ss_cold and 1.53 us at ff_hot in the model (`model_agree`, `.ci/run` of c8e5681). At those time constants a full-range step (250 mV at VOUT) settles to half an LSB in 6.9 time constants, so a change later than cycle 21 at tt, 14 at ss_cold and 27 at ff_hot is not settled at the hold (cycle 38). A sensor step is slower than that release: a 25 % step at cycle 30 of tracking at tt converted to 469 against 449 when settled (VOUT 10 mV short at the hold, a channel run at the third design review). Treat the code of a conversion during which the sensor moved as unusable, as after a change of ZA or TEST.
 
 ## Tester procedure
 
@@ -65,7 +65,7 @@ The two codes differ in bit 4 of ZA alone, so the difference is one 125 nA DAC u
 | ss_cold | 522 | 777 | 255 |
 | ff_hot | 498 | 755 | 257 |
 
-Over 16 fixed-seed mismatch samples at tt the difference lies between 250 and 258. The absolute codes move with the ADC's offset, whose standard deviation over the same samples is 2.09 LSB, while the difference cancels it.
+Over 16 fixed-seed mismatch samples at tt the difference lies between 250 and 258. The absolute codes move with the ADC's offset, whose standard deviation over the same samples is 2.03 LSB, while the difference cancels it.
 
 ## Specification
 
@@ -95,18 +95,18 @@ Each row is the specification's, with the project's own rows on the ADC at the e
 | flow_violations | at most 0 |  | 0 |  |  |  | routed logic | met |
 | flow_slack_slow | at least 0 | ns | 0.6719 |  |  |  | routed logic | met |
 | flow_slack_fast | at least 0 | ns | 0.2316 |  |  |  | routed logic | met |
-| adc_code_error | at most 0.5 | LSB | 0.001 / 0.001 | 0.001 / 0.824 | 0.588 / 0.647 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | missed |
+| adc_code_error | at most 0.5 | LSB | 0.002 / 0.002 | 0.001 / 0.766 | 0.648 / 0.707 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | missed |
 | adc_history | at most 0 | pairs | 0 | 0 | 0 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | comparator_decision_time | at most 250 | ns | 31.71 | 81.3 | 24.89 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | comparator_trip | -1 to 1 | LSB | 0.1816 | 0.1543 | 0.2871 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | comparator_preamp_gain | at least 10 |  | 13.66 | 15.98 | 10.53 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | comparator_wrong_decisions | at most 0 |  | 0 | 0 | 0 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
-| adc_code_error_mismatch | at most 8 | LSB |  |  |  | 0.17 to 4.4 (16 samples) | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| adc_code_error_mismatch | at most 8 | LSB |  |  |  | 0.18 to 4.4 (16 samples) | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | model_vout_error | at most 0.25 | mV | 0.0001 | 0.0026 | 0.0002 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
-| adc_offset_sigma_mismatch | at most 2.5 | LSB |  |  |  | sigma 2.089 (16 samples) | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
+| adc_offset_sigma_mismatch | at most 2.5 | LSB |  |  |  | sigma 2.028 (16 samples) | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 | wake_tail | at most 0.125 | mV | 0.0028 | 0.0165 | 0.0033 |  | extracted amplifier, CAPDAC and comparator, schematic DAC and bias | met |
 
-The adc bench runs its inputs in two halves of 17, side by side, and its row gives both halves' errors (half 1 / half 2). The ADC alone misses its 0.5 LSB row at ss_cold, where inputs above code 990 read one code low because the comparator's clock-edge kick turns differential when the bottom plates sit on REFP behind weak NMOS switches, and at ff_hot, where the static error on TOP follows the code by 0.74 LSB, set by the comparator's large input pair on TOP (`.ci/run` of a1e10de, extracted). The row is listed in `signoff/pending`, with three attempts recorded in the design notes.
+The adc bench runs its inputs in two halves of 17, side by side, and its row gives both halves' errors (half 1 / half 2). The ADC alone misses its 0.5 LSB row at ss_cold, where inputs above code 990 read one code low because the comparator's clock-edge kick turns differential when the bottom plates sit on REFP behind weak NMOS switches, and at ff_hot, where the static error on TOP follows the code by 0.74 LSB, set by the comparator's large input pair on TOP (`.ci/run` of a1e10de, extracted). The row is listed in `signoff/pending`, with three attempts recorded in the design notes. The adc deck runs with ngspice's default trtol of 7 where the logic's d_cosim would lower it to 1, which moved three codes of its corner runs by one LSB against the run of b3ab361 and the error from 0.824 to 0.766 LSB at ss_cold and from 0.647 to 0.707 LSB at ff_hot (design notes, Run time).
 
 The logic rows run once, at tt, because no process corner bears on a logic simulation. The flow times its own slow and fast corners.
 
@@ -118,16 +118,16 @@ The active current is the mean supply current of the analog blocks from the rele
 
 | Corner | Process, supply, temperature, passives | Active current (uA) |
 |---|---|---|
-| tt | tt, 1.8 V, 27 C | 24.0 |
-| ss_cold | ss, 1.62 V, -40 C, res/cap high | 15.3 |
+| tt | tt, 1.8 V, 27 C | 23.9 |
+| ss_cold | ss, 1.62 V, -40 C, res/cap high | 15.2 |
 | ff_hot | ff, 1.98 V, 125 C, res/cap low | 39.1 |
-| ff_lv_hot_rclow | ff, 1.62 V, 125 C, res/cap low | 36.8 |
-| ss_lv_cold_rclow | ss, 1.62 V, -40 C, res/cap low | 21.0 |
+| ff_lv_hot_rclow | ff, 1.62 V, 125 C, res/cap low | 36.7 |
+| ss_lv_cold_rclow | ss, 1.62 V, -40 C, res/cap low | 20.9 |
 | ff_hv_hot_rchigh | ff, 1.98 V, 125 C, res/cap high | 28.9 |
-| ss_lv_hot_rchigh | ss, 1.62 V, 125 C, res/cap high | 26.7 |
-| ff_hv_cold_rclow | ff, 1.98 V, -40 C, res/cap low | 23.7 |
+| ss_lv_hot_rchigh | ss, 1.62 V, 125 C, res/cap high | 26.6 |
+| ff_hv_cold_rclow | ff, 1.98 V, -40 C, res/cap low | 23.6 |
 
-The three corners come from the testmode bench of the `.ci/run` of a1e10de, and the five crossings from its runs in `make crossings` at commit dc4552f, both with the amplifier, CAPDAC and comparator extracted. The comparator's NMOS preamplifier and its latch tail add about 3 uA to the active current at tt. The other rows at the crossings are in [crossings.md](crossings.md). `tools/plot_datasheet.py` averages the supply current of each run from the release of PD to its first code. The current rises with temperature and at the low resistor corner, and is highest at 125 C with low resistors (37 to 39 uA). The 30 uA limit applies at typical only.
+The three corners come from the testmode bench of the `.ci/run` of c8e5681, and the five crossings from its runs in `make crossings` at the same commit, both with the amplifier, CAPDAC and comparator extracted. The comparator's NMOS preamplifier and its latch tail add about 3 uA to the active current at tt. The other rows at the crossings are in [crossings.md](crossings.md). `tools/plot_datasheet.py` averages the supply current of each run from the release of PD to its first code. The current rises with temperature and at the low resistor corner, and is highest at 125 C with low resistors (37 to 39 uA). The 30 uA limit applies at typical only.
 
 In power-down the analog blocks draw 0.0133 uA at ff, 1.98 V and 125 C (the powerdown bench, transient average), against at most 0.5 uA.
 
@@ -145,7 +145,7 @@ The channel model (`cayro/model.py`) takes its parameters from block runs that i
 | Unit current Iu (nA) | 7.840 | 6.841 | 9.173 |
 | VOUT offset V0 (mV) | -3.92 | -3.28 | -4.97 |
 | Settling time constant after the reset switch opens (us) | 2.34 | 3.38 | 1.53 |
-| Comparator offset at TOP, drawn cell (mV) | 0.045 | 0.048 | 0.046 |
+| Comparator offset at TOP, drawn cell (mV) | 0.045 | 0.048 | 0.047 |
 | Output noise at 125 C, `.noise` estimate (LSB rms) | 0.68 | 0.67 | 0.70 |
 | VOUT at the hold edge, model (mV) | 569.259 | 388.766 | 749.413 |
 | VOUT sampled in the channel, transistors (mV) | 569.259 | 388.763 | 749.413 |
@@ -187,13 +187,15 @@ The logic bench runs the RTL against the CAPDAC and comparator written as equati
 
 These rows of `signoff/pending` stand as this datasheet is written:
 
-- `cayro:spec:adc_code_error`: the ADC alone is 0.001 LSB about its offset at tt but 0.82 LSB at ss_cold and 0.65 LSB at ff_hot against 0.5, with the comparator of this design; three attempts on the schematic gave 0.59 to 0.94 LSB (design notes).
+- `cayro:spec:adc_code_error`: the ADC alone is 0.002 LSB about its offset at tt but 0.77 LSB at ss_cold and 0.71 LSB at ff_hot against 0.5, with the comparator of this design; three attempts on the schematic gave 0.59 to 0.94 LSB (design notes).
 - `stretch_wake_time`: wake-up is 34.0 us at ss_cold against the 20 us stretch goal; the stretch row gates nothing.
 - `stretch_test_code_diff_mismatch`: one of the 16 test-mode samples gives 250 LSB against the 252 to 260 stretch window; the stretch row gates nothing.
+- `crossings_adc_code_error`: at four of the five crossings in [crossings.md](crossings.md) the ADC alone misses 0.5 LSB (0.825 to 1.472 LSB), for the same causes.
+- `crossings_adc_history`: at ff, 1.62 V, 125 C, res/cap low one history pair reads 800 and 801 for an input 0.2 LSB above that carry, where the ADC's static error puts the code edge at the input; with the adc deck's trtol at 1 it reads 801 both times.
 
 ## Plots
 
-The plots are drawn by `tools/plot_datasheet.py` from the run folders of the `.ci/run` of a1e10de and of `make crossings` at dc4552f, and the layout by `tools/plot_layout.py` from the GDS that `make layout` writes.
+The plots are drawn by `tools/plot_datasheet.py` from the run folders of the `.ci/run` of c8e5681 and of `make crossings` at the same commit, and the layout by `tools/plot_layout.py` from the GDS that `make layout` writes.
 
 ![Wake-up error at the three corners](wake_corners.png)
 

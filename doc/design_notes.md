@@ -240,5 +240,13 @@ The `.ci/run` of a1e10de, alone on the machine, took 27.2 minutes on 8 cores and
 
 **Whole run at 155.5 core-minutes.** The `.ci/run` of b3ab361 summed 155.5 core-minutes over its simulation folders against the budget of 150 (adc 67.5 in 9 runs, testmode 40.7 in 19). A profile of a 4-input copy of the adc deck at tt (ngspice `rusage all`, drawn CAPDAC and comparator, one run alone) put about 70 % of the time in device loading, about 85 % of the time points in the ten bit cycles of each conversion and about 32 % in the strobe windows: without them the copy took 116 s against 171 s, but the comparator then decided wrongly at ff_hot, so the windows stay. Two changes bring the run under the budget:
 
-- The strobe windows take a breakpoint every 4 ns for their first 40 ns and every 16 ns after that, instead of 2 ns and 8 ns. After each breakpoint ngspice restarts at a tenth of the gap to the next one, so each costs a few time points. In a copy of the comparator bench with these windows in place of its 0.5 ns step cap every decision was right at tt, ss_cold and ff_hot, with the trip point within 0.03 LSB of the 0.5 ns reference (0.02 LSB with 2 ns and 8 ns). The 17 testmode runs at tt (nominal and 16 mismatch samples) and the channel at tt gave the same codes and sampled voltages to the printed digits as the `.ci/run` of b3ab361 (`signoff sim signoff/cayro.toml testmode --corner tt --samples 16` and `signoff sim signoff/cayro.toml channel --corner tt`), and a testmode run fell from 1.8 to 2.5 core-minutes to 1.7 to 1.8. On the adc deck alone it saved about 4 %.
+- The strobe windows take a breakpoint every 4 ns for their first 40 ns and every 16 ns after that, instead of 2 ns and 8 ns. After each breakpoint ngspice restarts at a tenth of the gap to the next one, so each costs a few time points. In a copy of the comparator bench with these windows in place of its 0.5 ns step cap every decision was right at tt, ss_cold and ff_hot, with the trip point within 0.03 LSB of the 0.5 ns reference (0.02 LSB with 2 ns and 8 ns). The 17 testmode runs at tt (nominal and 16 mismatch samples) and the channel at tt gave the same codes and sampled voltages to the printed digits as the `.ci/run` of b3ab361 (`signoff sim signoff/cayro.toml testmode --corner tt --samples 16` and `signoff sim signoff/cayro.toml channel --corner tt`), and those runs took 1.7 to 1.8 core-minutes each, seven at a time, against 1.8 to 2.5 in the run of b3ab361. On the adc deck alone it saved about 4 %.
 - The adc deck sets `xtrtol=7`. The logic's d_cosim makes ngspice lower trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and the option gives it back its default. On the 4-input copy the run took 136 s against 169 s, and 120 s with the new spacing too. It moves the ADC's marginal decisions: with both changes 3 of the 153 codes of the three corner runs moved by one LSB in scratch runs (ff_hot half 1 input 4, ff_hot half 2 input 16, ss_cold half 2 input 13), the error at ff_hot went from 0.588 to 0.647 LSB (half 1) and from 0.647 to 0.706 LSB (half 2) and at ss_cold from 0.823 to 0.765 LSB, all under the open adc_code_error row. The testmode and channel decks keep trtol at 1: with it one testmode run of 19 moved a code (tt sample 15, low code 494 to 495), and their rows are met. Device bypass (`bypass=1`) moved codes by 5 LSB and gear integration took longer (175 s), so neither is used.
+
+The `.ci/run` of d99439b, which has both changes, passed (rc 0) in 29.4 minutes on 8 cores. Every printed figure other than the adc bench's was the same as in the run of b3ab361, and the adc bench moved the same three codes as the scratch runs (errors 0.002, 0.766 and 0.707 LSB at tt, ss_cold and ff_hot, against 0.001, 0.824 and 0.647). Its simulation folders summed 167.4 core-minutes (adc 63.1, testmode 47.3, model_agree 19.1, faults 10.7), more than before, because the machine ran slower: model_agree, whose decks did not change, took 19.1 core-minutes against 14.2, and the adc runs at tt took 6.6 core-minutes each against 3.8 to 4.0 earlier the same day with two runs on the machine (`signoff sim signoff/cayro.toml adc --corner tt -j 2`). A second `.ci/run` of d99439b held to two cores (`taskset -c 0,1`), as on a two-core machine, passed (rc 0) in 82.4 minutes, within CI's 120, and its simulation folders summed 158.7 core-minutes (adc 52.2, testmode 44.8, model_agree 18.6, faults 13.9). By that measure the budget of 150 was still missed, so the testmode deck, the second largest, took `set xtrtol=7` too. Its 17 runs at tt went from 42.9 to 32.3 core-minutes (`signoff sim signoff/cayro.toml testmode --corner tt --samples 16 -j 4` on d99439b and on a copy with the change, run side by side). It moved an offset by 0.01 LSB in 13 of those 17 runs, one code (sample 15, low code 494 to 495, its difference 255 to 254) and the offset spread from 2.089 to 2.028 LSB; at ss_cold one offset moved by 0.01 LSB and VOUT by 3 uV, and ff_hot was the same to the printed digits. Every testmode row stays met. The channel deck keeps trtol at 1, since its runs cost little and its code is the one the model's agreement is judged on.
+
+Two more decks spent time on nothing. Both comparator decks start each of their 15 to 17 runs from the operating point with TOPRST high and the latch reset, and then held that state for 1 us (the comparator bench) or 2 us (the model's offset deck) at the 0.5 ns step cap before TOPRST fell. Both now let TOPRST fall 0.2 us in and keep every later interval as it was. The comparator bench gave every printed figure the same at tt, ss_cold and ff_hot (`signoff sim signoff/cayro.toml comparator --corner tt,ss_cold,ff_hot`), and a run at tt fell from 95 s to 74 s, two runs on the machine. The model's agreement bench gave every figure the same at the three corners but the comparator offset at ff_hot, 0.0463 to 0.0467 mV, one step of its bisection (0.49 uV), and its comparator deck fell from 129 s to 57 to 65 s (`signoff sim signoff/cayro.toml model_agree --corner tt,ss_cold,ff_hot`). A 200 ns or 100 ns step cap on the model's front-end deck, which takes a quarter of that bench, was tried and not kept: the settled VOUT then wandered by 60 to 70 uV in its last microsecond against 7 uV with the 20 ns cap, and the model's VOUT error at ff_hot rose from 0.0002 to 0.0137 mV.
+
+The `.ci/run` of c8e5681, which has every change above, passed (rc 0) on a fresh clone with an empty HOME, held to two cores, in 66.2 minutes. Its simulation folders summed 136.0 core-minutes (adc 52.7, testmode 27.3, model_agree 13.5, faults 9.9, the logic flow 11.3, the rest 21.3), within the budget of 150. Against the run of d99439b every figure of the datasheet's table of rows, of the adc bench and of the model's bench was the same but those that the two changes since moved: the test-mode mismatch figures moved as the scratch runs above had shown (offset spread 2.028 LSB, mismatch code error 0.18 to 4.4 LSB, the differences still 250 to 258), and the model's comparator offset at ff_hot read 0.0467 mV. The machine's speed still moves the sum: a `.ci/run` of d294648 held to two cores, cut off by a machine shutdown before it ended, had taken 2.5 to 2.7 core-minutes for each testmode run, against 1.44 on average in this run with the same deck.
+
+**A history pair at one crossing.** `make crossings` at c8e5681 gave adc_history 1 at ff_lv_hot_rclow (0 at 42a600b): the input at 800.2 read 800 after an input far below and 801 after one far above. At that crossing the ADC's static error is about 0.8 LSB near that code, so the 800/801 edge lies at the input and the decision is marginal. Copies of that run, with ngspice on the deck that `signoff sim` had written, read 801 both times with trtol 1 and the breakpoints 4/16 ns apart, and with trtol 1 and 2/8 ns; with trtol 7 and 2/8 ns they read 800 and 801 as the run did. So the adc deck's trtol of 7 decides that one marginal decision, not the strobe spacing. The adc deck keeps trtol 7, since trtol 1 costs the adc runs about a quarter more time (136 s against 169 s on the 4-input copy above), some 10 to 13 core-minutes of the run's budget, and the pair stands in `signoff/pending` as a crossing item beside the adc_code_error misses that the same static error causes there. The rows at tt, ss_cold and ff_hot, which CI runs, are unchanged. The same run gave wake_tail a figure at every crossing (at most 0.0022 mV).
