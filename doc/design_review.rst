@@ -200,7 +200,7 @@ The first transistor circuit was run at the three corners, at five crossings of 
    * - 35
      - The whole run's simulations took about 186 core-minutes (155.5 in the ``.ci/run`` of b3ab361), and a machine may have two cores.
      - serious
-     - The test-mode run changes ZeroAdj after the first hold and reads the next update, which ends the run at 86 us instead of 117 us; the adc and testmode decks cap the step at 200 ns; the strobe windows space their breakpoints 4 ns apart for the first 40 ns and 16 ns after that; the adc and testmode decks give trtol back its default of 7, which the logic's d_cosim lowers to 1 for the whole circuit; both comparator decks release TOPRST 0.2 us after their operating point instead of 1 us and 2 us. The ``.ci/run`` of c8e5681, held to two cores, summed 136.0 core-minutes in 66.2 minutes.
+     - The test-mode run changes ZeroAdj after the first hold and reads the next update, which ends the run at 86 us instead of 117 us; the adc and testmode decks cap the step at 200 ns; the strobe windows space their breakpoints 4 ns apart for the first 40 ns and 16 ns after that; the adc and testmode decks give trtol back its default of 7, which the logic's d_cosim lowers to 1 for the whole circuit; both comparator decks release TOPRST 0.2 us after their operating point instead of 1 us and 2 us. The ``.ci/run`` of c8e5681, held to two cores, summed 136.0 core-minutes in 66.2 minutes; on all 8 cores, with eight runs slowing each other, the run of d227c62 summed 155.5.
      - The core-minutes of the final ``.ci/run`` in the README.
    * - 36
      - TOP carried 10 to 15 % more capacitance than INN once the array was extracted, and the comparator benches loaded TOP differently from the channel.

@@ -247,6 +247,6 @@ The `.ci/run` of d99439b, which has both changes, passed (rc 0) in 29.4 minutes 
 
 Two more decks spent time on nothing. Both comparator decks start each of their 15 to 17 runs from the operating point with TOPRST high and the latch reset, and then held that state for 1 us (the comparator bench) or 2 us (the model's offset deck) at the 0.5 ns step cap before TOPRST fell. Both now let TOPRST fall 0.2 us in and keep every later interval as it was. The comparator bench gave every printed figure the same at tt, ss_cold and ff_hot (`signoff sim signoff/cayro.toml comparator --corner tt,ss_cold,ff_hot`), and a run at tt fell from 95 s to 74 s, two runs on the machine. The model's agreement bench gave every figure the same at the three corners but the comparator offset at ff_hot, 0.0463 to 0.0467 mV, one step of its bisection (0.49 uV), and its comparator deck fell from 129 s to 57 to 65 s (`signoff sim signoff/cayro.toml model_agree --corner tt,ss_cold,ff_hot`). A 200 ns or 100 ns step cap on the model's front-end deck, which takes a quarter of that bench, was tried and not kept: the settled VOUT then wandered by 60 to 70 uV in its last microsecond against 7 uV with the 20 ns cap, and the model's VOUT error at ff_hot rose from 0.0002 to 0.0137 mV.
 
-The `.ci/run` of c8e5681, which has every change above, passed (rc 0) on a fresh clone with an empty HOME, held to two cores, in 66.2 minutes. Its simulation folders summed 136.0 core-minutes (adc 52.7, testmode 27.3, model_agree 13.5, faults 9.9, the logic flow 11.3, the rest 21.3), within the budget of 150. Against the run of d99439b every figure of the datasheet's table of rows, of the adc bench and of the model's bench was the same but those that the two changes since moved: the test-mode mismatch figures moved as the scratch runs above had shown (offset spread 2.028 LSB, mismatch code error 0.18 to 4.4 LSB, the differences still 250 to 258), and the model's comparator offset at ff_hot read 0.0467 mV. The machine's speed still moves the sum: a `.ci/run` of d294648 held to two cores, cut off by a machine shutdown before it ended, had taken 2.5 to 2.7 core-minutes for each testmode run, against 1.44 on average in this run with the same deck.
+The `.ci/run` of c8e5681, which has every change above, passed (rc 0) on a fresh clone with an empty HOME, held to two cores, in 66.2 minutes. Its simulation folders summed 136.0 core-minutes (adc 52.7, testmode 27.3, model_agree 13.5, faults 9.9, the logic flow 11.3, the rest 21.3), within the budget of 150. Against the run of d99439b every figure of the datasheet's table of rows, of the adc bench and of the model's bench was the same but those that the two changes since moved: the test-mode mismatch figures moved as the scratch runs above had shown (offset spread 2.028 LSB, mismatch code error 0.18 to 4.4 LSB, the differences still 250 to 258), and the model's comparator offset at ff_hot read 0.0467 mV. The machine's speed still moves the sum: a `.ci/run` of d294648 held to two cores, cut off by a machine shutdown before it ended, had taken 2.5 to 2.7 core-minutes for each testmode run, against 1.44 on average in this run with the same deck. Eight runs at once slow each other too: a `.ci/run` of d227c62 (the same decks, with the records of this run) on all 8 cores of the same machine passed (rc 0) in 26.8 minutes and summed 155.5 core-minutes, with each adc run about 17 % and each testmode run about 32 % longer than in the two-core run.
 
 **A history pair at one crossing.** `make crossings` at c8e5681 gave adc_history 1 at ff_lv_hot_rclow (0 at 42a600b): the input at 800.2 read 800 after an input far below and 801 after one far above. At that crossing the ADC's static error is about 0.8 LSB near that code, so the 800/801 edge lies at the input and the decision is marginal. Copies of that run, with ngspice on the deck that `signoff sim` had written, read 801 both times with trtol 1 and the breakpoints 4/16 ns apart, and with trtol 1 and 2/8 ns; with trtol 7 and 2/8 ns they read 800 and 801 as the run did. So the adc deck's trtol of 7 decides that one marginal decision, not the strobe spacing. The adc deck keeps trtol 7, since trtol 1 costs the adc runs about a quarter more time (136 s against 169 s on the 4-input copy above), some 10 to 13 core-minutes of the run's budget, and the pair stands in `signoff/pending` as a crossing item beside the adc_code_error misses that the same static error causes there. The rows at tt, ss_cold and ff_hot, which CI runs, are unchanged. The same run gave wake_tail a figure at every crossing (at most 0.0022 mV).
