@@ -4,10 +4,10 @@ Cayro model, comparator offset block run
 * moved by a step on every bottom plate just before one strobe. A bisection on
 * the step finds where the decision turns. The step is held under 0.5 ns, so
 * that the latch's regeneration is integrated truly.
-.param step=0 t_open=0.2u t_step=0.7u t_strobe=1.2u
-.csparam half_vdd={vdd/2}
 * The run starts from the operating point with TOPRST high and power-down
 * released, which a longer reset would only repeat, so TOPRST falls 0.2 us in
+.param step=0 t_open=0.2u t_step=0.7u t_strobe=1.2u
+.csparam half_vdd={vdd/2}
 .csparam t_held={t_strobe - 10n}
 .csparam t_read={t_strobe + 0.4u}
 .csparam t_end={t_strobe + 0.45u}
