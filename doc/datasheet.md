@@ -192,6 +192,8 @@ These rows of `signoff/pending` stand as this datasheet is written:
 - `stretch_test_code_diff_mismatch`: one of the 16 test-mode samples gives 250 LSB against the 252 to 260 stretch window; the stretch row gates nothing.
 - `crossings_adc_code_error`: at four of the five crossings in [crossings.md](crossings.md) the ADC alone misses 0.5 LSB (0.825 to 1.472 LSB), for the same causes.
 - `crossings_adc_history`: at ff, 1.62 V, 125 C, res/cap low one history pair reads 800 and 801 for an input 0.2 LSB above that carry, where the ADC's static error puts the code edge at the input; with the adc deck's trtol at 1 it reads 801 both times.
+- `second_range`: the specification's later work, a second transimpedance range, is not built yet.
+- `cayro_idac_drawn`, `cayro_bias_drawn`: the current DAC and the bias bank have no layout yet and are simulated as schematics with estimated wire loads.
 
 ## Plots
 
