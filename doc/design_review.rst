@@ -212,3 +212,8 @@ The first transistor circuit was run at the three corners, at five crossings of 
      - minor
      - Every figure and plot of the README and the datasheet from the final ``.ci/run``.
      - README and datasheet.
+   * - 38
+     - The datasheet gave the active current of ss_lv_cold_rclow as typical, left out SBIAS's 1 uA in power-down, and set no ZA for a 25 % step where Rf is high.
+     - moderate
+     - README and datasheet corrected.
+     - README and datasheet.

@@ -20,6 +20,8 @@ The gain is ratiometric. Rf, Rset and Rtest are cut from one 50 kOhm res_xhigh_p
 
 VOUT = VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm, and code = 512 + 1024 (VOUT - VREFA)/(REFP - REFN).
 
+The sensor current's gain follows the sheet resistance, so a 25 % step from the cancelled baseline can leave the 250 mV span; the opening section of the [datasheet](doc/datasheet.md) says where to set ZA to read it.
+
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.ci/run` made on a fresh clone of commit c8e5681 with an empty HOME, held to two cores. Its figures are those of the runs of b3ab361 and a1e10de to the rounding shown, the circuit being the same, except the ADC alone's and the test mode's in mismatch, whose decks now run with ngspice's default trtol, and the model's comparator offset at ff_hot (see the paragraph on run time below). In that run the amplifier (cayro_tia), the CAPDAC and the comparator are simulated from their extracted layouts, with wiring capacitance, and the bias bank and the current DAC are schematics with estimated wire loads, so signoff labels the transistor rows "met on the schematic". Noise is a `.noise` estimate at 125 C at each process corner. Mismatch rows use 16 fixed-seed samples at tt. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same figures as a user guide.
@@ -37,7 +39,7 @@ Every figure below comes from the whole `signoff run signoff/cayro.toml` that `.
 | V-to-I loop phase margin, worse of normal and boost states (`vi_phase_margin`) | at least 55 deg | 69.8 | 70.8 | 69.3 | met |
 | Bias start-up to 1 %, worse of PD release and supply ramp (`bias_startup`) | at most 5 us | 1.20 | 1.46 | 0.98 | met |
 | Output noise at 125 C, 10 Hz to 1 MHz (`noise`) | at most 0.4 mV | 0.334 | 0.327 | 0.343 | met |
-| Power-down current at 125 C, ff (`powerdown_current`) | at most 0.5 uA | | | 0.0133 | met |
+| Power-down supply current at 125 C, ff (`powerdown_current`) | at most 0.5 uA | | | 0.0133 | met |
 | Sampled capacitance (`sampled_cap`) | at least 276 fF | 2130 | 2419 | 1892 | met |
 | DNL in mismatch, 10,000 arrays, model on the extracted array (`dnl`) | at most 0.8 LSB | 0.232 | 0.254 | 0.272 | met |
 | Model's first code against the whole channel (`model_agreement`) | at most 2 LSB | 0 | 0 | 0 | met |

@@ -1,8 +1,8 @@
 # Cayro chemiresistor readout channel
 
-Cayro reads a 100 kOhm carbon-nanotube chemiresistor for a battery-free gas-sensing tag on SKY130. You bias the sensor at 100 mV against the virtual ground of a 1 MOhm transimpedance amplifier (TIA), cancel its baseline current with the 8-bit ZeroAdj code of a current DAC, and read a 10-bit code from a split-array SAR ADC. The channel sleeps in power-down, and after you release PD it delivers its first code in 51.5 us at every corner. It runs from 1.62 V to 1.98 V over -40 C to 125 C on 1.8 V devices, and draws 20.9 uA while awake at typical.
+Cayro reads a 100 kOhm carbon-nanotube chemiresistor for a battery-free gas-sensing tag on SKY130. You bias the sensor at 100 mV against the virtual ground of a 1 MOhm transimpedance amplifier (TIA), cancel its baseline current with the 8-bit ZeroAdj code of a current DAC, and read a 10-bit code from a split-array SAR ADC. The channel sleeps in power-down, and after you release PD it delivers its first code in 51.5 us at every corner. It runs from 1.62 V to 1.98 V over -40 C to 125 C on 1.8 V devices, and draws 23.97 uA while awake at typical.
 
-The gain is ratiometric. The feedback resistor Rf, the DAC's set resistor Rset and the test resistor Rtest are cut from one res_xhigh_po segment, and the DAC's unit current is (VISET - VREFA)/(128 Rset), so one ZeroAdj step moves VOUT by Iu Rf = 7.8125 mV, which is 16 LSB, whatever the sheet resistance. The sensor current is not ratiometric, so its gain follows the sheet resistance (about plus and minus 15 % over the corners).
+The gain is ratiometric. The feedback resistor Rf, the DAC's set resistor Rset and the test resistor Rtest are cut from one res_xhigh_po segment, and the DAC's unit current is (VISET - VREFA)/(128 Rset), so one ZeroAdj step moves VOUT by Iu Rf = 7.8125 mV, which is 16 LSB, whatever the sheet resistance. The sensor current is not ratiometric, so its gain follows the sheet resistance (about plus and minus 15 % over the corners). The span about the cancelled baseline is therefore 250 mV over Rt either way, about 220 nA at ss_cold (Rt in the Model section), so a 25 % step from the cancelled baseline reaches the ends of the span at typical and leaves it where Rf is high. To read a step of known direction at every corner, set ZA 16 steps (125 mV) beyond the cancelled code, above it for a falling resistance and below it for a rising one. A 25 % step in either direction from one setting does not fit at ss_cold.
 
 VOUT = VREFA - (Iin - ZA x 7.8125 nA) x 1 MOhm
 
@@ -129,7 +129,7 @@ The active current is the mean supply current of the analog blocks from the rele
 
 The three corners come from the testmode bench of the `.ci/run` of c8e5681, and the five crossings from its runs in `make crossings` at the same commit, both with the amplifier, CAPDAC and comparator extracted. The comparator's NMOS preamplifier and its latch tail add about 3 uA to the active current at tt. The other rows at the crossings are in [crossings.md](crossings.md). `tools/plot_datasheet.py` averages the supply current of each run from the release of PD to its first code. The current rises with temperature and at the low resistor corner, and is highest at 125 C with low resistors (37 to 39 uA). The 30 uA limit applies at typical only.
 
-In power-down the analog blocks draw 0.0133 uA at ff, 1.98 V and 125 C (the powerdown bench, transient average), against at most 0.5 uA.
+In power-down the analog blocks draw 0.0133 uA at ff, 1.98 V and 125 C (the powerdown bench, transient average), against at most 0.5 uA. This is the supply current. In power-down the sensor, or Rtest when TEST is high, stays connected to SUM, which the reset switch and the clamp hold at VREFA, so SBIAS keeps driving about 1 uA (100 mV across 100 kOhm) through it into VREFA. Switch SBIAS off with PD where that current counts.
 
 ## Noise
 
