@@ -84,7 +84,7 @@ Five planted faults are run as `[[fault]]` entries, and each is caught:
 | `sar_repeat_period_long.patch` | the repeat period of the SAR control one cycle long | `logic_bench`, 11 of 16 cases fail |
 | `comparator_inn_cap_short.patch` | Cinn drawn at half its area in the comparator's layout script | `comparator_wrong_decisions`, one wrong decision at ff_hot, and LVS in `signoff/cayro_comparator.toml` |
 
-The whole `.ci/run` of c8e5681, held to two cores (`taskset -c 0,1`) as on a two-core machine, took 66.2 minutes, within CI's 120. Summed over every simulation folder of its four signoff runs, faults included (the last file written less the first), the simulations took 136.0 core-minutes, within the budget of 150: 52.7 in the 9 adc runs, 27.3 in the 19 testmode runs, 13.5 in model_agree, 9.9 in the fault runs, 21.3 in the other benches and 11.3 in the logic flow, which places and routes rather than simulates and is counted all the same. The same measure gave 155.5 for the run of b3ab361 and 158.7 for the two-core run of d99439b. Three changes since b3ab361 account for it: strobe windows with breakpoints 4 ns and 16 ns apart, ngspice's default trtol of 7 in the adc and testmode decks, and the comparator decks' reset shortened to 0.2 us (design notes, Run time). The figure also moves with the machine: the 9 adc runs, whose deck is the same as at d99439b, took 52.2 and 63.1 core-minutes in the two runs of that commit against 52.7 here, and a run of d294648 that a machine shutdown cut off had taken 2.5 to 2.7 core-minutes for each testmode run that this run did in 1.44 on average, so a slower machine than this one could sum more than 150. A `.ci/run` of d227c62 (the same decks and circuit, with these records) on all 8 cores of the same machine passed (rc 0) in 26.8 minutes and summed 155.5 core-minutes (adc 61.7, testmode 36.1, model_agree 16.5, faults 9.9, the flow 7.5): with eight runs at once each adc run took about 17 % and each testmode run about 32 % longer than with two, so the measure is over 150 on eight busy cores, and the budget is met as measured on the two cores it is set for. The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
+The whole `.ci/run` of c8e5681, held to two cores (`taskset -c 0,1`) as on a two-core machine, took 66.2 minutes, within CI's 120. Summed over every simulation folder of its four signoff runs, faults included (the last file written less the first), the simulations took 136.0 core-minutes, within the budget of 150: 52.7 in the 9 adc runs, 27.3 in the 19 testmode runs, 13.5 in model_agree, 9.9 in the fault runs, 21.3 in the other benches and 11.3 in the logic flow, which places and routes rather than simulates and is counted all the same. The same measure gave 155.5 for the run of b3ab361 and 158.7 for the two-core run of d99439b. Three changes since b3ab361 account for it: strobe windows with breakpoints 4 ns and 16 ns apart, ngspice's default trtol of 7 in the adc and testmode decks, and the comparator decks' reset shortened to 0.2 us (design notes, Run time). The figure also moves with the machine: the 9 adc runs, whose deck is the same as at d99439b, took 52.2 and 63.1 core-minutes in the two runs of that commit against 52.7 here, and a run of d294648 that a machine shutdown cut off had taken 2.5 to 2.7 core-minutes for each testmode run that this run did in 1.44 on average, so a slower machine than this one could sum more than 150. A `.ci/run` of d227c62 (the same decks and circuit, with these records) on all 8 cores of the same machine passed (rc 0) in 26.8 minutes and summed 155.5 core-minutes (adc 61.7, testmode 36.1, model_agree 16.5, faults 9.9, the flow 7.5): with eight runs at once each adc run took about 17 % and each testmode run about 32 % longer than with two, so the measure is over 150 on eight busy cores, and the budget is met as measured on the two cores it is set for. The `.ci/run` of 5c84d74, with the same decks, summed 256.7 core-minutes on 8 cores on a machine that ran an adc bench about twice as slowly, so the budget is open again in signoff/pending (design notes, Run time). The figures at the five crossings of supply, temperature and passive corners are in [doc/crossings.md](doc/crossings.md).
 
 ![Whole channel at three corners](doc/channel_corners.png)
 

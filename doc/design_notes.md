@@ -249,4 +249,6 @@ Two more decks spent time on nothing. Both comparator decks start each of their 
 
 The `.ci/run` of c8e5681, which has every change above, passed (rc 0) on a fresh clone with an empty HOME, held to two cores, in 66.2 minutes. Its simulation folders summed 136.0 core-minutes (adc 52.7, testmode 27.3, model_agree 13.5, faults 9.9, the logic flow 11.3, the rest 21.3), within the budget of 150. Against the run of d99439b every figure of the datasheet's table of rows, of the adc bench and of the model's bench was the same but those that the two changes since moved: the test-mode mismatch figures moved as the scratch runs above had shown (offset spread 2.028 LSB, mismatch code error 0.18 to 4.4 LSB, the differences still 250 to 258), and the model's comparator offset at ff_hot read 0.0467 mV. The machine's speed still moves the sum: a `.ci/run` of d294648 held to two cores, cut off by a machine shutdown before it ended, had taken 2.5 to 2.7 core-minutes for each testmode run, against 1.44 on average in this run with the same deck. Eight runs at once slow each other too: a `.ci/run` of d227c62 (the same decks, with the records of this run) on all 8 cores of the same machine passed (rc 0) in 26.8 minutes and summed 155.5 core-minutes, with each adc run about 17 % and each testmode run about 32 % longer than in the two-core run.
 
+**The budget on a slower machine.** The `.ci/run` of 5c84d74, which changes documents only and keeps every deck of c8e5681, passed (rc 0) on a fresh clone with an empty HOME on 8 cores in about 40 minutes, with the same verdicts, but its simulation folders summed 256.7 core-minutes (adc 116.7, testmode 52.6, model_agree 20.9). `signoff sim signoff/cayro.toml adc --corner tt` alone on the idle machine afterwards took 13.1 minutes and 38.5 minutes of user time for its three runs, about 12.8 core-minutes a run against 5.9 in the two-core run of c8e5681: the machine ran about twice as slow with the same deck. On a two-core machine of that speed the run would likely pass CI's 120 minutes. Not fixed: no bench has been made cheaper since; the budget stands in signoff/pending as run_core_minutes.
+
 **A history pair at one crossing.** `make crossings` at c8e5681 gave adc_history 1 at ff_lv_hot_rclow (0 at 42a600b): the input at 800.2 read 800 after an input far below and 801 after one far above. At that crossing the ADC's static error is about 0.8 LSB near that code, so the 800/801 edge lies at the input and the decision is marginal. Copies of that run, with ngspice on the deck that `signoff sim` had written, read 801 both times with trtol 1 and the breakpoints 4/16 ns apart, and with trtol 1 and 2/8 ns; with trtol 7 and 2/8 ns they read 800 and 801 as the run did. So the adc deck's trtol of 7 decides that one marginal decision, not the strobe spacing. The adc deck keeps trtol 7, since trtol 1 costs the adc runs about a quarter more time (136 s against 169 s on the 4-input copy above), some 10 to 13 core-minutes of the run's budget, and the pair stands in `signoff/pending` as a crossing item beside the adc_code_error misses that the same static error causes there. The rows at tt, ss_cold and ff_hot, which CI runs, are unchanged. The same run gave wake_tail a figure at every crossing (at most 0.0022 mV).
